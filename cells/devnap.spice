@@ -3,11 +3,16 @@
 * CORE
 * Everything but the wake sequencer, so that the sequence bench can run the
 * sequencer's RTL in its place.
-.subckt devnap_core vdd vss clk cs we addr4 addr3 addr2 addr1 addr0
+* vddc feeds the cell rail and vddp the periphery, both through the header.
+.subckt devnap_core vdd vddc vddp vss clk cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ hdr_en iso ready
++ hdr_en iso_n ready
 
-xheader hdr_en vdd vcell vperi vss devnap_header
+* ISOLATION
+* Always on. It drives the sixteen wordline NORs and the eight DOUT gates.
+xiso iso iso_n vdd vss sg13g2_inv_4
+
+xheader hdr_en vdd vddc vddp vcell vperi vss devnap_header
 
 xcontrol clk cs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 ready
 + la1 la2 la3 la4 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
@@ -43,8 +48,8 @@ xsense7 sain7 sainb7 sae iso dout7 vperi vdd vss devnap_senseamp
 * MACRO
 .subckt devnap vdd vss clk rst_n sleep settle1 settle0 ready cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-xsequencer clk rst_n sleep settle1 settle0 hdr_en iso ready vdd vss devnap_sequencer
-xcore vdd vss clk cs we addr4 addr3 addr2 addr1 addr0
+xsequencer clk rst_n sleep settle1 settle0 hdr_en iso_n ready vdd vss devnap_sequencer
+xcore vdd vdd vdd vss clk cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ hdr_en iso ready devnap_core
++ hdr_en iso_n ready devnap_core
 .ends devnap

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Types out the 16 x 16 devnap cell array as cells/devnap_array.spice."""
 import sys
 from pathlib import Path
 

@@ -1,6 +1,8 @@
 * devnap power header
 
-.subckt devnap_header hdr_en vdd vcell vperi vss
+* The cell feed (vddc) and the periphery feed (vddp) are the macro's VDD. They
+* are ports of their own so that a bench can take each domain's current apart.
+.subckt devnap_header hdr_en vdd vddc vddp vcell vperi vss
 
 * SEGMENT GATE DRIVE
 * Always-on inverter chain. Each segment gate is active low and turns on one
@@ -24,21 +26,21 @@ xmdn7 gate4 mid4 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd
 * VCELL SEGMENTS
 * 1 + 2 + 3 + 4 um keeps the droop of a write under 30 mV; L above minimum
 * cuts their off-state leakage into the clamped rail.
-xmseg1 vcell gate1 vdd vdd sg13_lv_pmos w=1u l=0.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmseg2 vcell gate2 vdd vdd sg13_lv_pmos w=2u l=0.15u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
-xmseg3 vcell gate3 vdd vdd sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.57p as=1.02p pd=3.76u ps=6.36u
-xmseg4 vcell gate4 vdd vdd sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd=5.52u ps=9.36u
+xmseg1 vcell gate1 vddc vddc sg13_lv_pmos w=1u l=0.15u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmseg2 vcell gate2 vddc vddc sg13_lv_pmos w=2u l=0.15u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmseg3 vcell gate3 vddc vddc sg13_lv_pmos w=3u l=0.15u ng=2 ad=0.57p as=1.02p pd=3.76u ps=6.36u
+xmseg4 vcell gate4 vddc vddc sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd=5.52u ps=9.36u
 
 * RETENTION CLAMP
 * Diode-connected PMOS. Its drop is set by the array leakage it carries, so
 * its size follows the worst retention corner (fs, 85 C).
-xmclamp vdd vcell vcell vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmclamp vddc vcell vcell vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * VPERI SWITCH
 * A small first segment charges the collapsed periphery, and the wide one
 * follows two gate stages later to hold VPERI under load.
-xmperi1 vperi gate1 vdd vdd sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd=5.52u ps=9.36u
-xmperi2 vperi gate3 vdd vdd sg13_lv_pmos w=40u l=0.15u ng=20 ad=7.6p as=8.36p pd=48u ps=52u
+xmperi1 vperi gate1 vddp vddp sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd=5.52u ps=9.36u
+xmperi2 vperi gate3 vddp vddp sg13_lv_pmos w=40u l=0.15u ng=20 ad=7.6p as=8.36p pd=48u ps=52u
 
 * ESTIMATED WIRE LOADS
 cvperi vperi vss 300f

@@ -7,7 +7,7 @@ module devnap_sequencer (
     input  logic       SLEEP,
     input  logic [1:0] SETTLE,
     output logic       HDR_EN,
-    output logic       ISO,
+    output logic       ISO_N,
     output logic       READY
 );
 
@@ -60,9 +60,11 @@ module devnap_sequencer (
 
     // OUTPUT DECODE
     // Each output depends on the state bits alone. With one bit moving per
-    // transition these gates cannot glitch, and ISO and READY share state[1].
+    // transition these gates cannot glitch. Every output is low in sleep, so an
+    // unpowered or unreset driver reads as the safe state, and the macro makes
+    // ISO from ISO_N on the always-on supply.
     assign HDR_EN = state[1] | state[0];
-    assign ISO    = ~state[1];
+    assign ISO_N  = state[1];
     assign READY  = state[1] & state[0];
 
 endmodule

@@ -1,0 +1,186 @@
+devnap data-retention voltage, 16 cells storing 0 and 16 storing 1
+
+.include $ROOT/cells/devnap_bitcell.spice
+
+* STEP TIMING
+.param step=10m ramp=200n hold=20u
+.param period={hold + 2*ramp + 2u}
+
+* BIAS
+* Wordlines are held low and bitlines high, as in sleep.
+vwl wl 0 0
+vbl bl 0 {vdd}
+
+* CELL RAIL
+* Each period takes the rail down by one more step, holds it, and returns it to
+* vdd for 1 us before the next period starts, where the data is checked. The
+* level counter only moves while the pulse is low, so the rail stays continuous.
+vpulse pulse 0 pulse(0 1 1u {ramp} {ramp} {hold} {period})
+brail source 0 v = {vdd} - v(pulse) * {step} * (floor(time / {period}) + 1)
+rrail source vcell 2k
+
+* CELLS
+* Cells 0 to 15 are written with 0 (q low) and cells 16 to 31 with 1.
+xc0 bl bl wl vcell 0 devnap_bitcell
+xc1 bl bl wl vcell 0 devnap_bitcell
+xc2 bl bl wl vcell 0 devnap_bitcell
+xc3 bl bl wl vcell 0 devnap_bitcell
+xc4 bl bl wl vcell 0 devnap_bitcell
+xc5 bl bl wl vcell 0 devnap_bitcell
+xc6 bl bl wl vcell 0 devnap_bitcell
+xc7 bl bl wl vcell 0 devnap_bitcell
+xc8 bl bl wl vcell 0 devnap_bitcell
+xc9 bl bl wl vcell 0 devnap_bitcell
+xc10 bl bl wl vcell 0 devnap_bitcell
+xc11 bl bl wl vcell 0 devnap_bitcell
+xc12 bl bl wl vcell 0 devnap_bitcell
+xc13 bl bl wl vcell 0 devnap_bitcell
+xc14 bl bl wl vcell 0 devnap_bitcell
+xc15 bl bl wl vcell 0 devnap_bitcell
+xc16 bl bl wl vcell 0 devnap_bitcell
+xc17 bl bl wl vcell 0 devnap_bitcell
+xc18 bl bl wl vcell 0 devnap_bitcell
+xc19 bl bl wl vcell 0 devnap_bitcell
+xc20 bl bl wl vcell 0 devnap_bitcell
+xc21 bl bl wl vcell 0 devnap_bitcell
+xc22 bl bl wl vcell 0 devnap_bitcell
+xc23 bl bl wl vcell 0 devnap_bitcell
+xc24 bl bl wl vcell 0 devnap_bitcell
+xc25 bl bl wl vcell 0 devnap_bitcell
+xc26 bl bl wl vcell 0 devnap_bitcell
+xc27 bl bl wl vcell 0 devnap_bitcell
+xc28 bl bl wl vcell 0 devnap_bitcell
+xc29 bl bl wl vcell 0 devnap_bitcell
+xc30 bl bl wl vcell 0 devnap_bitcell
+xc31 bl bl wl vcell 0 devnap_bitcell
+
+.ic v(xc0.q)=0 v(xc0.qb)={vdd}
+.ic v(xc1.q)=0 v(xc1.qb)={vdd}
+.ic v(xc2.q)=0 v(xc2.qb)={vdd}
+.ic v(xc3.q)=0 v(xc3.qb)={vdd}
+.ic v(xc4.q)=0 v(xc4.qb)={vdd}
+.ic v(xc5.q)=0 v(xc5.qb)={vdd}
+.ic v(xc6.q)=0 v(xc6.qb)={vdd}
+.ic v(xc7.q)=0 v(xc7.qb)={vdd}
+.ic v(xc8.q)=0 v(xc8.qb)={vdd}
+.ic v(xc9.q)=0 v(xc9.qb)={vdd}
+.ic v(xc10.q)=0 v(xc10.qb)={vdd}
+.ic v(xc11.q)=0 v(xc11.qb)={vdd}
+.ic v(xc12.q)=0 v(xc12.qb)={vdd}
+.ic v(xc13.q)=0 v(xc13.qb)={vdd}
+.ic v(xc14.q)=0 v(xc14.qb)={vdd}
+.ic v(xc15.q)=0 v(xc15.qb)={vdd}
+.ic v(xc16.q)={vdd} v(xc16.qb)=0
+.ic v(xc17.q)={vdd} v(xc17.qb)=0
+.ic v(xc18.q)={vdd} v(xc18.qb)=0
+.ic v(xc19.q)={vdd} v(xc19.qb)=0
+.ic v(xc20.q)={vdd} v(xc20.qb)=0
+.ic v(xc21.q)={vdd} v(xc21.qb)=0
+.ic v(xc22.q)={vdd} v(xc22.qb)=0
+.ic v(xc23.q)={vdd} v(xc23.qb)=0
+.ic v(xc24.q)={vdd} v(xc24.qb)=0
+.ic v(xc25.q)={vdd} v(xc25.qb)=0
+.ic v(xc26.q)={vdd} v(xc26.qb)=0
+.ic v(xc27.q)={vdd} v(xc27.qb)=0
+.ic v(xc28.q)={vdd} v(xc28.qb)=0
+.ic v(xc29.q)={vdd} v(xc29.qb)=0
+.ic v(xc30.q)={vdd} v(xc30.qb)=0
+.ic v(xc31.q)={vdd} v(xc31.qb)=0
+
+.control
+let rail = @vbl[dc]
+let timing = @vpulse[pulse]
+let period = timing[6]
+let step = 0.01
+let levels = floor((rail - 0.02) / step)
+let tstop = levels * period + 0.5u
+save v(vcell)
+save v(xc0.q) v(xc0.qb)
+save v(xc1.q) v(xc1.qb)
+save v(xc2.q) v(xc2.qb)
+save v(xc3.q) v(xc3.qb)
+save v(xc4.q) v(xc4.qb)
+save v(xc5.q) v(xc5.qb)
+save v(xc6.q) v(xc6.qb)
+save v(xc7.q) v(xc7.qb)
+save v(xc8.q) v(xc8.qb)
+save v(xc9.q) v(xc9.qb)
+save v(xc10.q) v(xc10.qb)
+save v(xc11.q) v(xc11.qb)
+save v(xc12.q) v(xc12.qb)
+save v(xc13.q) v(xc13.qb)
+save v(xc14.q) v(xc14.qb)
+save v(xc15.q) v(xc15.qb)
+save v(xc16.q) v(xc16.qb)
+save v(xc17.q) v(xc17.qb)
+save v(xc18.q) v(xc18.qb)
+save v(xc19.q) v(xc19.qb)
+save v(xc20.q) v(xc20.qb)
+save v(xc21.q) v(xc21.qb)
+save v(xc22.q) v(xc22.qb)
+save v(xc23.q) v(xc23.qb)
+save v(xc24.q) v(xc24.qb)
+save v(xc25.q) v(xc25.qb)
+save v(xc26.q) v(xc26.qb)
+save v(xc27.q) v(xc27.qb)
+save v(xc28.q) v(xc28.qb)
+save v(xc29.q) v(xc29.qb)
+save v(xc30.q) v(xc30.qb)
+save v(xc31.q) v(xc31.qb)
+tran $&period $&tstop 0 2u
+
+* DATA CHECK
+* Sample k of the linearized run is the check at full rail after level k. A
+* cell keeps its data down to one step above its first failing level.
+linearize
+let index = vector(length(time))
+let weight = (levels + 1 - index) * (index gt 0)
+let retention = vector(32)
+let cell = 0
+while cell lt 32
+  set number = $&cell
+  let split = v(xc{$number}.q) - v(xc{$number}.qb)
+  if cell lt 16
+    let lost = split gt 0
+  else
+    let lost = split lt 0
+  end
+  let first = levels + 1 - vecmax(lost * weight)
+  let retention[cell] = rail - (first - 1) * step
+  let cell = cell + 1
+end
+
+let kept0 = retention[0,15]
+let kept1 = retention[16,31]
+let q0_v = vecmax(kept0)
+let q1_v = vecmax(kept1)
+let worst0 = 0
+let worst1 = 16
+let cell = 15
+while cell ge 0
+  if kept0[cell] eq q0_v
+    let worst0 = cell
+  end
+  if kept1[cell] eq q1_v
+    let worst1 = cell + 16
+  end
+  let cell = cell - 1
+end
+
+echo drv: 32 cells from $&rail V down in $&levels steps of 10 mV with wordlines at 0 and bitlines at vdd
+echo drv: cells 0 to 15 storing 0 keep data down to (V) $&kept0
+echo drv: cells 16 to 31 storing 1 keep data down to (V) $&kept1
+echo drv: worst cell storing 0 is cell $&worst0 and storing 1 is cell $&worst1
+
+* A check grid off the periods would compare the wrong samples, so no figure is
+* printed then and the run fails.
+let samples = length(time)
+let last = time[samples - 1]
+if samples eq levels + 1 and abs(last - levels * period) lt 1n
+  print q0_v q1_v
+else
+  echo drv: error $&samples checks do not fall on the $&levels periods
+end
+.endc
+
+.end

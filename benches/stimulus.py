@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import sys
+from pathlib import Path
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+CLOCK_EDGE_NS = 0.1       # rise and fall of the clock source
+DATA_EDGE_NS = 0.1        # host flip-flop D inputs
+LAUNCH_AFTER_NS = 2.0     # D moves this long after an edge, so the host flip-flop holds
+RESET_LOW_NS = (2.5, 5.0) # reset edge for the RTL view, which misses a reset held from time 0
+WAKE_EDGES = 3            # the first access after reset: E1 + N_s + 1 with N_s = 2
+CRITICAL_ROW = 15
+WORDS = 32
+BITS = 8
+PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
+        "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "sleep"]
+
+# Sleep in the sequence bench. It must outlast the slowest settling of VCELL,
+# VPERI and the floating bitlines (slow cold corner), and it ends with the
+# 5 us retention window.
+SLEEP_US = 2000.0
+WINDOW_US = 5.0
+# The sleep bench runs at the fast corner only, where the rails settle in microseconds.
+IDLE_SLEEP_US = 200.0
+
+
+def checkerboard(address, inverse=False):
+    # cell (r, c) holds (r + c) mod 2 and bit b sits in columns 2b and 2b + 1
+    row, column = address >> 1, address & 1
+    word = 0xFF if (row + column) % 2 else 0x00
+    return word ^ 0xFF if inverse else word
+
+
+def alias_word(address):
+    # {~ADDR[2:0], ADDR[4:0]}: every address stores its own word
+    return ((~address & 0x7) << 5) | address
+
+
+def read_order():
+    # 0, 1, 3, 2, 4, 5, 7, 6 ... so that every read flips every bit of a checkerboard
+    order = []
+    for base in range(0, WORDS, 4):
+        order += [base, base + 1, base + 3, base + 2]
+    return order
+
+
+class Timeline:
+    """Rising clock edges with the access that each one accepts."""
+
+    def __init__(self):
+        self.edges = []        # (time_ns, inputs at the macro pins before this edge)
+        self.accesses = []
+        self.sleeps = []
+        self.pins = {pin: 0 for pin in PINS}
+        self.tail_ns = PERIOD_NS
+
+    def next_time(self):
+        return self.edges[-1][0] + PERIOD_NS if self.edges else FIRST_EDGE_NS
+
+    def edge(self, op=None, address=0, data=0, phase="", sleep=None):
+        pins = self.pins
+        pins["cs"] = 1 if op else 0
+        pins["we"] = 1 if op == "write" else 0
+        if op:
+            for bit in range(5):
+                pins[f"a{bit}"] = (address >> bit) & 1
+        if op == "write":
+            for bit in range(BITS):
+                pins[f"d{bit}"] = (data >> bit) & 1
+        if sleep is not None:
+            pins["sleep"] = sleep
+        time = self.next_time()
+        self.edges.append((time, dict(pins)))
+        if op:
+            self.accesses.append({"edge_ns": round(time, 3), "op": op, "addr": address,
+                                  "row": address >> 1, "data": data, "phase": phase})
+        return time
+
+    def idle(self, count):
+        for _ in range(count):
+            self.edge()
+
+    def sleep(self, sleep_us, window_us):
+        # SLEEP is sampled high at the first edge and ISO rises at the second,
+        # then the clock stops low until the edge that launches SLEEP low.
+        self.edge(sleep=1)
+        self.edge(sleep=1)
+        stop = self.edges[-1][0]
+        restart = stop + sleep_us * 1000.0
+        # the restart edge launches SLEEP low from the host flip-flop
+        self.edges.append((restart, dict(self.pins)))
+        self.pins["sleep"] = 0
+        fall = restart
+        self.sleeps.append({"stop_ns": round(stop, 3), "fall_ns": round(fall, 3),
+                            "window_start_ns": round(fall - window_us * 1000.0, 3)})
+        # E1 samples SLEEP low, ISO falls at E1 + 2
+        self.edge(sleep=0)
+        self.edge()
+        self.edge()
+
+    def write_all(self, word_of, phase):
+        for address in range(WORDS):
+            self.edge("write", address, word_of(address), phase)
+
+    def read_all(self, word_of, phase, order=None, skip=()):
+        for address in order or read_order():
+            if address not in skip:
+                self.edge("read", address, word_of(address), phase)
+
+
+# BENCH PROGRAMMES
+
+def wake_from_reset(timeline):
+    timeline.idle(WAKE_EDGES)
+
+
+def programme(bench):
+    timeline = Timeline()
+    wake_from_reset(timeline)
+    critical = [2 * CRITICAL_ROW, 2 * CRITICAL_ROW + 1]
+
+    if bench == "march":
+        timeline.write_all(checkerboard, "march")
+        timeline.read_all(checkerboard, "march")
+    elif bench == "alias":
+        timeline.write_all(alias_word, "alias")
+        timeline.read_all(alias_word, "alias")
+    elif bench == "sequence":
+        for inverse in (False, True):
+            def word(address, inverse=inverse):
+                return checkerboard(address, inverse)
+            timeline.write_all(word, "write")
+            timeline.sleep(SLEEP_US, WINDOW_US)
+            # the first two reads: a 0xFF word, then a 0x00 word, of the critical row
+            first = sorted(critical, key=lambda address: -word(address))
+            for address in first:
+                timeline.edge("read", address, word(address), "first")
+            timeline.read_all(word, "retention", skip=critical)
+    elif bench == "sleep":
+        timeline.edge("write", 0, 0xFF, "write")
+        timeline.edge("read", 0, 0xFF, "access")
+        timeline.edge(sleep=1)
+        timeline.edge(sleep=1)
+        # asleep to the end of the run
+        timeline.tail_ns = IDLE_SLEEP_US * 1000.0
+        timeline.sleeps.append({"stop_ns": timeline.edges[-1][0], "fall_ns": None,
+                                "window_start_ns": None})
+        return timeline
+    elif bench == "power":
+        for address in read_order()[:10]:
+            timeline.edge("write", address, checkerboard(address), "power")
+            timeline.edge("read", address, checkerboard(address), "power")
+    elif bench == "access":
+        # the critical row, whose far column is the slowest bit
+        high, low = critical
+        timeline.edge("write", high, 0xFF, "write")
+        timeline.edge("write", low, 0x00, "write")
+        for _ in range(2):
+            timeline.edge("read", high, 0xFF, "access")
+            timeline.edge("read", low, 0x00, "access")
+    else:
+        raise SystemExit(f"unknown bench {bench}")
+
+    timeline.idle(1)
+    return timeline
+
+
+# PWL SOURCES
+
+def clock_pwl(timeline):
+    points = [(0.0, 0)]
+    for time, _ in timeline.edges:
+        points += [(time - CLOCK_EDGE_NS / 2, 0), (time + CLOCK_EDGE_NS / 2, 1),
+                   (time + PERIOD_NS / 2 - CLOCK_EDGE_NS / 2, 1),
+                   (time + PERIOD_NS / 2 + CLOCK_EDGE_NS / 2, 0)]
+    return points
+
+
+def pin_pwl(timeline, pin):
+    # The macro latches close at edge n on what the host flip-flop launched at
+    # edge n - 1, so D must hold that value at edge n - 1.
+    points = [(0.0, 0)]
+    level = 0
+    edges = timeline.edges
+    for index in range(1, len(edges)):
+        value = edges[index][1][pin]
+        if value == level:
+            continue
+        launch = edges[index - 2][0] + LAUNCH_AFTER_NS if index >= 2 else 0.5
+        points += [(launch, level), (launch + DATA_EDGE_NS, value)]
+        level = value
+    return points
+
+
+def format_pwl(name, node, points):
+    text = []
+    for time, level in points:
+        value = "{vdd}" if level else "0"
+        text.append(f"{time:.3f}n {value}")
+    lines = [f"{name} {node} 0 pwl("]
+    for start in range(0, len(text), 8):
+        lines.append("+ " + " ".join(text[start:start + 8]))
+    lines.append("+ )")
+    return "\n".join(lines)
+
+
+def initial_words(bench):
+    # Every run starts from the operating point of the sleeping macro. Its cells
+    # start opposite to the first word written to them, so that the first
+    # writes flip all 256 cells.
+    if bench == "alias":
+        return [alias_word(address) ^ 0xFF for address in range(WORDS)]
+    if bench == "sleep":
+        return [checkerboard(address) for address in range(WORDS)]
+    return [checkerboard(address, inverse=True) for address in range(WORDS)]
+
+
+def initial_conditions(words):
+    lines = []
+    for address, word in enumerate(words):
+        row = address >> 1
+        for bit in range(BITS):
+            column = 2 * bit + (address & 1)
+            cell = f"xdut.xcore.xarray.xcell_{row}_{column}"
+            high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
+            lines.append(f".nodeset v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+    return lines
+
+
+def write_include(bench, timeline, path, generator):
+    end = timeline.edges[-1][0] + timeline.tail_ns
+    lines = [f"* Generated by {generator} {bench}; edit that script, not this file.", ""]
+    lines.append(f".param t_end={end:.3f}n")
+    if timeline.accesses:
+        first = timeline.accesses[0]["edge_ns"]
+        last = timeline.accesses[-1]["edge_ns"] + PERIOD_NS
+        lines.append(f".param t_first_access={first:.3f}n t_last_access={last:.3f}n")
+    for index, sleep in enumerate(timeline.sleeps):
+        lines.append(f".param t_stop{index}={sleep['stop_ns']:.3f}n")
+        if sleep["fall_ns"] is not None:
+            lines.append(f".param t_fall{index}={sleep['fall_ns']:.3f}n")
+            lines.append(f".param t_window{index}={sleep['window_start_ns']:.3f}n")
+    lines.append("")
+    lines.append("* CLOCK SOURCE")
+    lines.append(format_pwl("vclk_source", "clk_source", clock_pwl(timeline)))
+    lines.append("")
+    lines.append("* RESET")
+    low, high = RESET_LOW_NS
+    lines.append(f"vrst_source rst_source 0 pwl(0 0 2n 0 2.1n {{vdd}} {low}n {{vdd}} {low + 0.1}n 0 "
+                 f"{high}n 0 {high + 0.1}n {{vdd}})")
+    lines.append("")
+    lines.append("* HOST FLIP-FLOP INPUTS")
+    for pin in PINS:
+        lines.append(format_pwl(f"v{pin}_next", f"{pin}_next", pin_pwl(timeline, pin)))
+    lines.append("")
+    lines.append("* CELL DATA IN THE OPERATING POINT")
+    lines += initial_conditions(initial_words(bench))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_schedule(bench, timeline, path, generator):
+    schedule = {
+        "generated_by": f"{generator} {bench}",
+        "period_ns": PERIOD_NS,
+        "accesses": timeline.accesses,
+        "sleeps": [sleep for sleep in timeline.sleeps if sleep["fall_ns"] is not None],
+    }
+    path.write_text(json.dumps(schedule, indent=1) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="host stimulus for the devnap macro benches")
+    parser.add_argument("benches", nargs="+")
+    parser.add_argument("--out", default="benches/stimulus")
+    args = parser.parse_args(argv)
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for bench in args.benches:
+        timeline = programme(bench)
+        write_include(bench, timeline, out / f"{bench}.inc", "benches/stimulus.py")
+        write_schedule(bench, timeline, out / f"{bench}.json", "benches/stimulus.py")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

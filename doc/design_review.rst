@@ -1,0 +1,153 @@
+Design review
+=============
+
+The plan of devnap was reviewed by reading, before any circuit design, for ordinary
+operation, for limits, errors and mode changes, and for its budgets. A second reading
+of the plan added the cases marked S1 to S6. Each finding is kept here with its
+severity, the fix in the design and the bench or row that covers it. "Blocks" means
+that a binding row or CI would fail, and "margin" that a figure could pass while the
+macro misses it. A cover that names a part not built yet is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R1
+     - A write wordline that ends at the falling edge overlaps the input latches
+       opening, so a new ADDR[0] or row address reaches a live wordline.
+     - blocks
+     - Self-timed wordline pulse from the rising edge, ending well before the
+       falling edge. Precharge starts at the end of the pulse. Inputs come from
+       kit flip-flops in every bench.
+     - march bench at every corner (``function``), with ``wordline_glitch``
+       holding an unselected wordline at 100 mV or less.
+   * - R2
+     - Reads that leave DOUT unchanged look correct, and a DOUT already at the
+       expected level after wake gives the wake time nothing to time.
+     - blocks
+     - Reads in the order 0, 1, 3, 2, 4, 5, 7, 6 and so on, DOUT held low from
+       sleep entry, first reads a 0xFF word and then a 0x00 word, and a bit with
+       no edge where the data changed counted as an error.
+     - The read-back check of the march and sequence benches (tested in
+       ``tests/test_readback.py``). The planted fault that suppresses sense
+       enable on even addresses is not built yet.
+   * - R3
+     - A reduced array view draws 12% of the array leakage, so the clamp settles
+       higher and slower.
+     - margin
+     - The sequence bench keeps all 256 cells. Only the access bench may use the
+       reduced view, once the array is drawn.
+     - sequence bench prints ``vcell_sleep_v`` at every corner from the full
+       array.
+   * - R4
+     - The d_cosim sequencer draws no current and has ideal timing.
+     - margin
+     - March, sleep, power and access benches simulate the sequencer as kit
+       cells. In the sequence bench each bridge has the flip-flop clock-to-output
+       delay and drives a kit buffer.
+     - sleep bench prints the always-on share from its own sources, and the
+       sequence bench prints ``first_read_cycles`` (the first read at
+       E1 + N_s + 1).
+   * - R5
+     - The model agreement row cannot fail, since wake is mostly clock edges.
+     - margin
+     - The sequence bench prints ``recovery_ns`` and ``vcell_sleep_v`` for the
+       model rows.
+     - Model and its rows not built yet. The planted fault that opens one header
+       segment is not built yet.
+   * - L1
+     - Sampled rows ran at the typical corner alone.
+     - blocks
+     - Every sampled row lists all five corners.
+     - ``signoff run`` report, sampled rows at tt, ss, ff, sf and fs.
+   * - L2
+     - Retention could pass on a rail that has not fallen.
+     - margin
+     - Each sleep bench starts from the operating point of the sleeping macro,
+       and the retention window starts only once the rails are within 10 mV of
+       it (S2).
+     - ``retention_window_settled`` at every corner. The cut-sleep fault is not
+       built yet.
+   * - L3
+     - Sleep current taken before the rail settles reads low.
+     - margin
+     - The sleep bench takes the current after a long sleep and prints the gap
+       and C dV/dt beside it.
+     - ``sleep_current_settled`` at the fast corner.
+   * - L4
+     - Matched amplifiers resolve any split, so a late or weak split passes.
+     - margin
+     - Two mismatch samples on the wake rows, a sense-amplifier offset bench
+       through the column mux, and the smallest first-read split held at 100 mV.
+     - ``sense_offset_sigma`` (30 samples, every corner), ``first_read_split``
+       and ``access_split``. The shortened sense-enable fault is not built yet.
+   * - B1
+     - An unswitched periphery alone leaks 1.5 to 2 uA at the fast corner.
+     - blocks
+     - The periphery sits on VPERI, switched off in sleep. ISO holds wordlines
+       and DOUT low from the always-on supply. The sequencer has four
+       flip-flops.
+     - sleep bench prints ``array_ua``, ``vperi_ua`` and ``always_on_ua`` at the
+       fast corner.
+   * - B2
+     - The clamp level was placed at the wrong corner.
+     - margin
+     - The clamp is sized for fs and 85 C, the corner with the lowest rail and
+       the highest retention voltage.
+     - sequence bench prints the settled rail at every corner, drv bench runs 16
+       samples at fs.
+   * - B3
+     - A 1.4 ms sleep at the default time step would take about 3 x 10^7 points.
+     - blocks
+     - Explicit TMAX in every deck and a clock that stops in sleep.
+     - sequence bench prints ``sleep_points`` at every corner, the slow corner
+       included.
+   * - B4
+     - The CI time was low by about four times.
+     - blocks
+     - March writes and reads the checkerboard only, one sequence bench gives
+       wake and retention, and every bench records its CPU time.
+     - Bench table in the README and the timed CI run.
+   * - S1
+     - The checkerboard depends only on ADDR[1] xor ADDR[0], so a miswired
+       predecoder or crossed data bits pass every read.
+     - blocks
+     - A march pass that writes {~ADDR[2:0], ADDR[4:0]} to every word.
+     - ``address_alias`` at the typical corner.
+   * - S2
+     - The retention window ended when the rail settled instead of starting
+       there.
+     - margin
+     - The 5 us window starts after the settled check and SLEEP is released
+       after it.
+     - ``retention_window_settled`` takes the gap at the start of the window.
+   * - S3
+     - SLEEP was released before VPERI and the bitlines had collapsed.
+     - margin
+     - The sleep lasts until VPERI and every bitline are also close to the
+       sleeping operating point.
+     - ``sleep_rails_settled`` on the largest of the three gaps.
+   * - S4
+     - The output latch on VPERI powers up in either state, so DOUT can rise
+       when ISO falls, with no read made.
+     - margin
+     - ISO clears the output latch to 0 with a pull-down, and DOUT is a NOR of
+       the latch and ISO on VDD.
+     - sequence bench, first read 0xFF needs a rising edge on every bit.
+   * - S5
+     - No bench checks the sense-amplifier offset against the 100 mV split.
+     - margin
+     - As L4.
+     - ``sense_offset_sigma`` and ``first_read_split``.
+   * - S6
+     - The wake figure was never assigned to the extracted netlists.
+     - margin
+     - Once the array and header are drawn, wake, first-read errors and model
+       agreement come from their extracted netlists at every corner, and
+       retention stays on the schematic full array.
+     - Not built yet (layout and extraction of the array and header).
