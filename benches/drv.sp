@@ -3,7 +3,7 @@ devnap data-retention voltage, 16 cells storing 0 and 16 storing 1
 .include $ROOT/cells/devnap_bitcell.spice
 
 * STEP TIMING
-.param step=10m ramp=200n hold=20u
+.param step=10m ramp=200n hold=50u
 .param period={hold + 2*ramp + 2u}
 
 * BIAS
@@ -15,44 +15,77 @@ vbl bl 0 {vdd}
 * Each period takes the rail down by one more step, holds it, and returns it to
 * vdd for 1 us before the next period starts, where the data is checked. The
 * level counter only moves while the pulse is low, so the rail stays continuous.
-vpulse pulse 0 pulse(0 1 1u {ramp} {ramp} {hold} {period})
-brail source 0 v = {vdd} - v(pulse) * {step} * (floor(time / {period}) + 1)
-rrail source vcell 2k
+vpulse pulse 0 pulse(0 {step} 1u {ramp} {ramp} {hold} {period})
+brail source 0 v = {vdd} - v(pulse) * (floor(time / {period}) + 1)
 
 * CELLS
-* Cells 0 to 15 are written with 0 (q low) and cells 16 to 31 with 1.
-xc0 bl bl wl vcell 0 devnap_bitcell
-xc1 bl bl wl vcell 0 devnap_bitcell
-xc2 bl bl wl vcell 0 devnap_bitcell
-xc3 bl bl wl vcell 0 devnap_bitcell
-xc4 bl bl wl vcell 0 devnap_bitcell
-xc5 bl bl wl vcell 0 devnap_bitcell
-xc6 bl bl wl vcell 0 devnap_bitcell
-xc7 bl bl wl vcell 0 devnap_bitcell
-xc8 bl bl wl vcell 0 devnap_bitcell
-xc9 bl bl wl vcell 0 devnap_bitcell
-xc10 bl bl wl vcell 0 devnap_bitcell
-xc11 bl bl wl vcell 0 devnap_bitcell
-xc12 bl bl wl vcell 0 devnap_bitcell
-xc13 bl bl wl vcell 0 devnap_bitcell
-xc14 bl bl wl vcell 0 devnap_bitcell
-xc15 bl bl wl vcell 0 devnap_bitcell
-xc16 bl bl wl vcell 0 devnap_bitcell
-xc17 bl bl wl vcell 0 devnap_bitcell
-xc18 bl bl wl vcell 0 devnap_bitcell
-xc19 bl bl wl vcell 0 devnap_bitcell
-xc20 bl bl wl vcell 0 devnap_bitcell
-xc21 bl bl wl vcell 0 devnap_bitcell
-xc22 bl bl wl vcell 0 devnap_bitcell
-xc23 bl bl wl vcell 0 devnap_bitcell
-xc24 bl bl wl vcell 0 devnap_bitcell
-xc25 bl bl wl vcell 0 devnap_bitcell
-xc26 bl bl wl vcell 0 devnap_bitcell
-xc27 bl bl wl vcell 0 devnap_bitcell
-xc28 bl bl wl vcell 0 devnap_bitcell
-xc29 bl bl wl vcell 0 devnap_bitcell
-xc30 bl bl wl vcell 0 devnap_bitcell
-xc31 bl bl wl vcell 0 devnap_bitcell
+* Cells 0 to 15 are written with 0 (q low) and cells 16 to 31 with 1. Every
+* cell has its own 2 kOhm feed: with all 32 cells on one resistive node the
+* run stopped with a time step too small when the rail rose from near 0.2 V.
+rrail0 source vcell0 2k
+xc0 bl bl wl vcell0 0 devnap_bitcell
+rrail1 source vcell1 2k
+xc1 bl bl wl vcell1 0 devnap_bitcell
+rrail2 source vcell2 2k
+xc2 bl bl wl vcell2 0 devnap_bitcell
+rrail3 source vcell3 2k
+xc3 bl bl wl vcell3 0 devnap_bitcell
+rrail4 source vcell4 2k
+xc4 bl bl wl vcell4 0 devnap_bitcell
+rrail5 source vcell5 2k
+xc5 bl bl wl vcell5 0 devnap_bitcell
+rrail6 source vcell6 2k
+xc6 bl bl wl vcell6 0 devnap_bitcell
+rrail7 source vcell7 2k
+xc7 bl bl wl vcell7 0 devnap_bitcell
+rrail8 source vcell8 2k
+xc8 bl bl wl vcell8 0 devnap_bitcell
+rrail9 source vcell9 2k
+xc9 bl bl wl vcell9 0 devnap_bitcell
+rrail10 source vcell10 2k
+xc10 bl bl wl vcell10 0 devnap_bitcell
+rrail11 source vcell11 2k
+xc11 bl bl wl vcell11 0 devnap_bitcell
+rrail12 source vcell12 2k
+xc12 bl bl wl vcell12 0 devnap_bitcell
+rrail13 source vcell13 2k
+xc13 bl bl wl vcell13 0 devnap_bitcell
+rrail14 source vcell14 2k
+xc14 bl bl wl vcell14 0 devnap_bitcell
+rrail15 source vcell15 2k
+xc15 bl bl wl vcell15 0 devnap_bitcell
+rrail16 source vcell16 2k
+xc16 bl bl wl vcell16 0 devnap_bitcell
+rrail17 source vcell17 2k
+xc17 bl bl wl vcell17 0 devnap_bitcell
+rrail18 source vcell18 2k
+xc18 bl bl wl vcell18 0 devnap_bitcell
+rrail19 source vcell19 2k
+xc19 bl bl wl vcell19 0 devnap_bitcell
+rrail20 source vcell20 2k
+xc20 bl bl wl vcell20 0 devnap_bitcell
+rrail21 source vcell21 2k
+xc21 bl bl wl vcell21 0 devnap_bitcell
+rrail22 source vcell22 2k
+xc22 bl bl wl vcell22 0 devnap_bitcell
+rrail23 source vcell23 2k
+xc23 bl bl wl vcell23 0 devnap_bitcell
+rrail24 source vcell24 2k
+xc24 bl bl wl vcell24 0 devnap_bitcell
+rrail25 source vcell25 2k
+xc25 bl bl wl vcell25 0 devnap_bitcell
+rrail26 source vcell26 2k
+xc26 bl bl wl vcell26 0 devnap_bitcell
+rrail27 source vcell27 2k
+xc27 bl bl wl vcell27 0 devnap_bitcell
+rrail28 source vcell28 2k
+xc28 bl bl wl vcell28 0 devnap_bitcell
+rrail29 source vcell29 2k
+xc29 bl bl wl vcell29 0 devnap_bitcell
+rrail30 source vcell30 2k
+xc30 bl bl wl vcell30 0 devnap_bitcell
+rrail31 source vcell31 2k
+xc31 bl bl wl vcell31 0 devnap_bitcell
 
 .ic v(xc0.q)=0 v(xc0.qb)={vdd}
 .ic v(xc1.q)=0 v(xc1.qb)={vdd}
@@ -91,10 +124,12 @@ xc31 bl bl wl vcell 0 devnap_bitcell
 let rail = @vbl[dc]
 let timing = @vpulse[pulse]
 let period = timing[6]
-let step = 0.01
-let levels = floor((rail - 0.02) / step)
+let step = timing[1]
+* The lowest level is 0.1 V. Runs that went on below it sometimes stopped with a
+* time step too small as the rail rose again, and no cell has kept its data there.
+let levels = floor((rail - 0.1) / step + 1e-6)
 let tstop = levels * period + 0.5u
-save v(vcell)
+let finish = 0
 save v(xc0.q) v(xc0.qb)
 save v(xc1.q) v(xc1.qb)
 save v(xc2.q) v(xc2.qb)
@@ -128,6 +163,7 @@ save v(xc29.q) v(xc29.qb)
 save v(xc30.q) v(xc30.qb)
 save v(xc31.q) v(xc31.qb)
 tran $&period $&tstop 0 2u
+let const.finish = time[length(time) - 1]
 
 * DATA CHECK
 * Sample k of the linearized run is the check at full rail after level k. A
@@ -172,14 +208,14 @@ echo drv: cells 0 to 15 storing 0 keep data down to (V) $&kept0
 echo drv: cells 16 to 31 storing 1 keep data down to (V) $&kept1
 echo drv: worst cell storing 0 is cell $&worst0 and storing 1 is cell $&worst1
 
-* A check grid off the periods would compare the wrong samples, so no figure is
-* printed then and the run fails.
+* A run that stopped early, or checks off the period grid, would compare the
+* wrong samples, so no figure is printed then and the run fails.
 let samples = length(time)
 let last = time[samples - 1]
-if samples eq levels + 1 and abs(last - levels * period) lt 1n
+if finish ge tstop - 1n and samples eq levels + 1 and abs(last - levels * period) lt 1n
   print q0_v q1_v
 else
-  echo drv: error $&samples checks do not fall on the $&levels periods
+  echo drv: error the run ended at $&finish s or its checks are off the period grid
 end
 .endc
 

@@ -23,10 +23,10 @@ cbl1 bl1 0 100f
 cblb1 blb1 0 100f
 
 * CONTROL
-* Column 0 is read, column 1 and the write path stay idle. The mux closes 0.1 ns after
-* sense enable, as the control block closes it a few gates after SAE.
+* Column 0 is read, column 1 and the write path stay idle. The mux closes 0.25 ns after
+* sense enable, while the latch resolves, as the control block closes it four gates after SAE.
 vpre pre_in 0 pwl(0 0 0.5n 0 0.55n {vdd})
-vrsel rsel_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2.1n 0 2.15n {vdd})
+vrsel rsel_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2.25n 0 2.3n {vdd})
 vsae sae_in 0 pwl(0 0 2n 0 2.05n {vdd})
 xbpre pre_n pre_in vperi 0 sg13g2_buf_1
 xbrsel rsel0_n rsel_in vperi 0 sg13g2_buf_1
@@ -46,7 +46,9 @@ xload dout_n dout vdd 0 sg13g2_inv_1
 .save v(vperi) v(sae) v(dout) v(sain) v(sainb) v(xsa.set_n) v(xsa.reset_n)
 
 .control
-* Every tran opens a new plot, so the search state is kept in shell variables.
+* Every tran opens a new plot, so the search state is kept in shell variables. Each run
+* goes on 4 ns past sense enable because a split within microvolts of the offset holds
+* the latch near its midpoint for well over a nanosecond at ss and cold.
 set lo = -0.1
 set hi = 0.1
 
@@ -55,7 +57,7 @@ set hi = 0.1
 * figures with an error line.
 alterparam dv = 0.1
 reset
-tran 10p 3.5n
+tran 20p 6n
 let half = v(vperi)[0]/2
 let last = length(time)-1
 meas tran sae_rise when v(sae)=$&half rise=1
@@ -78,7 +80,7 @@ print resolve_ns split_mv
 
 alterparam dv = -0.1
 reset
-tran 10p 3.5n
+tran 20p 6n
 let half = v(vperi)[0]/2
 let last = length(time)-1
 let latch = v(xsa.set_n)[last] - v(xsa.reset_n)[last]
@@ -98,7 +100,7 @@ repeat 12
   let mid = ($lo + $hi)/2
   alterparam dv = $&mid
   reset
-  tran 10p 3.5n
+  tran 20p 6n
   let mid = ($lo + $hi)/2
   let half = v(vperi)[0]/2
   let last = length(time)-1

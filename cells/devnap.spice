@@ -16,7 +16,7 @@ xheader hdr_en vdd vddc vddp vcell vperi vss devnap_header
 
 xcontrol clk cs we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7 ready
 + la1 la2 la3 la4 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
-+ wlp pre_n rsel0_n rsel1_n wsel0 wsel1 wen sae vperi vss devnap_control
++ wlp pre_n rsel0_n rsel1_n wsel0 wsel1 wen sae iso_n vperi vss devnap_control
 
 xrowdec la1 la2 la3 la4 wlp iso wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + vperi vcell vss devnap_rowdec

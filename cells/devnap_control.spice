@@ -2,7 +2,7 @@
 
 .subckt devnap_control clk cs we a0 a1 a2 a3 a4 d0 d1 d2 d3 d4 d5 d6 d7 ready
 + la1 la2 la3 la4 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
-+ wlp pre_n rsel0_n rsel1_n wsel0 wsel1 wen sae vperi vss
++ wlp pre_n rsel0_n rsel1_n wsel0 wsel1 wen sae iso_n vperi vss
 
 * CLOCK BUFFERS
 * one tree for the sixteen latch gates, one for the pulse logic
@@ -30,7 +30,9 @@ xld6 ld6 d6 clk_l vperi vperi vss sg13g2_dllrq_1
 xld7 ld7 d7 clk_l vperi vperi vss sg13g2_dllrq_1
 
 * ACCESS DECODE
-xact act lcs lready vperi vss sg13g2_and2_1
+* ISO_N comes from the always-on sequencer and holds every access term low while
+* VPERI ramps, so the sense amplifiers wake precharged rather than balanced.
+xact act lcs lready iso_n vperi vss sg13g2_and3_1
 xrd rd lwe act vperi vss sg13g2_nor2b_1
 xwr wr act lwe vperi vss sg13g2_and2_1
 

@@ -4,13 +4,15 @@
 
 * STRONGARM LATCH
 xmtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* input pair, about 1 um2 each for an offset sigma near 6 mV
-xmin inner_set sain tail vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xminb inner_reset sainb tail vss sg13_lv_nmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
-xmlatn set_n reset_n inner_set vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlatnb reset_n set_n inner_reset vss sg13_lv_nmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlatp set_n reset_n vperi vperi sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmlatpb reset_n set_n vperi vperi sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* input pair, 2.5 um2 each for about 2.8 mV of offset sigma, long enough that the 2 nm length mismatch stays under 1%
+xmin inner_set sain tail vss sg13_lv_nmos w=10u l=0.25u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+xminb inner_reset sainb tail vss sg13_lv_nmos w=10u l=0.25u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* latch NMOS, 2 um2 each, since their threshold mismatch reaches the input almost one to one
+xmlatn set_n reset_n inner_set vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmlatnb reset_n set_n inner_reset vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+* latch PMOS, referred to the input at about a quarter
+xmlatp set_n reset_n vperi vperi sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmlatpb reset_n set_n vperi vperi sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * PRECHARGE
 xmpset set_n sae vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
@@ -19,6 +21,9 @@ xmpinner inner_set sae vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=
 xmpinnerb inner_reset sae vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * OUTPUT LATCH
+* set_n and reset_n drive the source-side device of each NAND stack, whose gate
+* capacitance does not depend on the stored bit. On the drain-side device the load
+* followed the last read and shifted the offset by 27 mV toward it.
 * q = nand(set_n, qb)
 xmqp1 q set_n vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 xmqp2 q qb vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
