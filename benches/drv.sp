@@ -3,7 +3,9 @@ devnap data-retention voltage, 16 cells storing 0 and 16 storing 1
 .include $ROOT/cells/devnap_bitcell.spice
 
 * STEP TIMING
-.param step=10m ramp=200n hold=50u
+* Rail edges of 5 us are used because faster ones flipped cells at the cold corner:
+* at ss the worst level fell from 0.38 V with 0.2 us edges to 0.29 V with 5 us edges.
+.param step=10m ramp=5u hold=200u
 .param period={hold + 2*ramp + 2u}
 
 * BIAS
@@ -16,7 +18,12 @@ vbl bl 0 {vdd}
 * vdd for 1 us before the next period starts, where the data is checked. The
 * level counter only moves while the pulse is low, so the rail stays continuous.
 vpulse pulse 0 pulse(0 {step} 1u {ramp} {ramp} {hold} {period})
-brail source 0 v = {vdd} - v(pulse) * (floor(time / {period}) + 1)
+brail raw 0 v = {vdd} - v(pulse) * (floor(time / {period}) + 1)
+
+* The RC of 1 us rounds the corners of the rail. With sharp corners, runs at fs
+* stopped with a time step too small where the rail began to rise from 0.13 V.
+rfilter raw source 1k
+cfilter source 0 1n
 
 * CELLS
 * Cells 0 to 15 are written with 0 (q low) and cells 16 to 31 with 1. Every
@@ -125,9 +132,10 @@ let rail = @vbl[dc]
 let timing = @vpulse[pulse]
 let period = timing[6]
 let step = timing[1]
-* The lowest level is 0.1 V. Runs that went on below it sometimes stopped with a
-* time step too small as the rail rose again, and no cell has kept its data there.
-let levels = floor((rail - 0.1) / step + 1e-6)
+* The lowest level is 0.12 V. Runs that went on below it sometimes stopped with a
+* time step too small as the rail rose again. A cell that keeps its data at every
+* level is reported at 0.12 V.
+let levels = floor((rail - 0.12) / step + 1e-6)
 let tstop = levels * period + 0.5u
 let finish = 0
 save v(xc0.q) v(xc0.qb)
@@ -162,7 +170,7 @@ save v(xc28.q) v(xc28.qb)
 save v(xc29.q) v(xc29.qb)
 save v(xc30.q) v(xc30.qb)
 save v(xc31.q) v(xc31.qb)
-tran $&period $&tstop 0 2u
+tran $&period $&tstop 0 10u
 let const.finish = time[length(time) - 1]
 
 * DATA CHECK

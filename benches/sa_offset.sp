@@ -8,9 +8,9 @@ vvperi vperi 0 {vdd}
 
 * BITLINE SPLIT
 * The sources follow the precharge level until precharge ends, then pull one bitline
-* down by the split through 2 kOhm. The bitline settles to 0.3% of the split by sense
-* enable and still takes the latch's kickback on its own capacitance. dv > 0 lowers
-* BLB, which reads as 1.
+* down by the split through 2 kOhm. The sense inputs reach all but 2% of the split by
+* sense enable (split_mv), and the bitline still takes the latch's kickback on its own
+* capacitance. dv > 0 lowers BLB, which reads as 1.
 vbls bls 0 pwl(0 {vdd} 0.5n {vdd} 0.8n {vdd-max(-dv,0)})
 vblbs blbs 0 pwl(0 {vdd} 0.5n {vdd} 0.8n {vdd-max(dv,0)})
 rbl bls bl0 2k
@@ -24,7 +24,7 @@ cblb1 blb1 0 100f
 
 * CONTROL
 * Column 0 is read, column 1 and the write path stay idle. The mux closes 0.25 ns after
-* sense enable, while the latch resolves, as the control block closes it four gates after SAE.
+* sense enable, while the latch resolves, as the control block closes it a few gates after SAE.
 vpre pre_in 0 pwl(0 0 0.5n 0 0.55n {vdd})
 vrsel rsel_in 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2.25n 0 2.3n {vdd})
 vsae sae_in 0 pwl(0 0 2n 0 2.05n {vdd})

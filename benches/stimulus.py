@@ -209,7 +209,10 @@ def format_pwl(name, node, points):
 def initial_words(bench):
     # Every run starts from the operating point of the sleeping macro. Its cells
     # start opposite to the first word written to them, so that the first
-    # writes flip all 256 cells.
+    # writes flip all 256 cells. Only the low node of a cell is held, at 0 V, so
+    # that the held node carries no current and the high node settles on the
+    # clamped rail. A .nodeset is lost in gmin stepping and leaves every cell
+    # at its metastable point.
     if bench == "alias":
         return [alias_word(address) ^ 0xFF for address in range(WORDS)]
     if bench == "sleep":
@@ -224,8 +227,8 @@ def initial_conditions(words):
         for bit in range(BITS):
             column = 2 * bit + (address & 1)
             cell = f"xdut.xcore.xarray.xcell_{row}_{column}"
-            high, low = ("q", "qb") if (word >> bit) & 1 else ("qb", "q")
-            lines.append(f".nodeset v({cell}.{high})={{vdd}} v({cell}.{low})=0")
+            low = "qb" if (word >> bit) & 1 else "q"
+            lines.append(f".ic v({cell}.{low})=0")
     return lines
 
 

@@ -12,27 +12,27 @@ xclkp clk_p clk vperi vss sg13g2_buf_2
 * INPUT LATCHES
 * Transparent while CLK is low, closed from its rising edge. READY is sampled
 * with the inputs, so an access counts only at an edge where READY was high.
-xlcs lcs cs clk_l vperi vperi vss sg13g2_dllrq_1
-xlwe lwe we clk_l vperi vperi vss sg13g2_dllrq_1
-xlrdy lready ready clk_l vperi vperi vss sg13g2_dllrq_1
-xla0 la0 a0 clk_l vperi vperi vss sg13g2_dllrq_1
-xla1 la1 a1 clk_l vperi vperi vss sg13g2_dllrq_1
-xla2 la2 a2 clk_l vperi vperi vss sg13g2_dllrq_1
-xla3 la3 a3 clk_l vperi vperi vss sg13g2_dllrq_1
-xla4 la4 a4 clk_l vperi vperi vss sg13g2_dllrq_1
-xld0 ld0 d0 clk_l vperi vperi vss sg13g2_dllrq_1
-xld1 ld1 d1 clk_l vperi vperi vss sg13g2_dllrq_1
-xld2 ld2 d2 clk_l vperi vperi vss sg13g2_dllrq_1
-xld3 ld3 d3 clk_l vperi vperi vss sg13g2_dllrq_1
-xld4 ld4 d4 clk_l vperi vperi vss sg13g2_dllrq_1
-xld5 ld5 d5 clk_l vperi vperi vss sg13g2_dllrq_1
-xld6 ld6 d6 clk_l vperi vperi vss sg13g2_dllrq_1
-xld7 ld7 d7 clk_l vperi vperi vss sg13g2_dllrq_1
+* ISO_N holds them reset while VPERI ramps. A wake starts at a rising edge, so
+* without the reset they would power up closed, with no defined state.
+xlcs lcs cs clk_l iso_n vperi vss sg13g2_dllrq_1
+xlwe lwe we clk_l iso_n vperi vss sg13g2_dllrq_1
+xlrdy lready ready clk_l iso_n vperi vss sg13g2_dllrq_1
+xla0 la0 a0 clk_l iso_n vperi vss sg13g2_dllrq_1
+xla1 la1 a1 clk_l iso_n vperi vss sg13g2_dllrq_1
+xla2 la2 a2 clk_l iso_n vperi vss sg13g2_dllrq_1
+xla3 la3 a3 clk_l iso_n vperi vss sg13g2_dllrq_1
+xla4 la4 a4 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld0 ld0 d0 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld1 ld1 d1 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld2 ld2 d2 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld3 ld3 d3 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld4 ld4 d4 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld5 ld5 d5 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld6 ld6 d6 clk_l iso_n vperi vss sg13g2_dllrq_1
+xld7 ld7 d7 clk_l iso_n vperi vss sg13g2_dllrq_1
 
 * ACCESS DECODE
-* ISO_N comes from the always-on sequencer and holds every access term low while
-* VPERI ramps, so the sense amplifiers wake precharged rather than balanced.
-xact act lcs lready iso_n vperi vss sg13g2_and3_1
+xact act lcs lready vperi vss sg13g2_and2_1
 xrd rd lwe act vperi vss sg13g2_nor2b_1
 xwr wr act lwe vperi vss sg13g2_and2_1
 

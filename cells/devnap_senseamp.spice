@@ -4,15 +4,15 @@
 
 * STRONGARM LATCH
 xmtail tail sae vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* input pair, 2.5 um2 each for about 2.8 mV of offset sigma, long enough that the 2 nm length mismatch stays under 1%
-xmin inner_set sain tail vss sg13_lv_nmos w=10u l=0.25u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-xminb inner_reset sainb tail vss sg13_lv_nmos w=10u l=0.25u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
-* latch NMOS, 2 um2 each, since their threshold mismatch reaches the input almost one to one
-xmlatn set_n reset_n inner_set vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xmlatnb reset_n set_n inner_reset vss sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* latch PMOS, referred to the input at about a quarter
-xmlatp set_n reset_n vperi vperi sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xmlatpb reset_n set_n vperi vperi sg13_lv_pmos w=2u l=0.3u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* input pair, 3 um2 each for about 2.7 mV of offset sigma, long enough that the 2 nm length mismatch stays under 1%
+xmin inner_set sain tail vss sg13_lv_nmos w=12u l=0.25u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+xminb inner_reset sainb tail vss sg13_lv_nmos w=12u l=0.25u ng=1 ad=4.08p as=4.08p pd=24.68u ps=24.68u
+* latch NMOS, 3 um2 each, since their threshold mismatch reaches the input one to one (1.2 to 1 at ff)
+xmlatn set_n reset_n inner_set vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+xmlatnb reset_n set_n inner_reset vss sg13_lv_nmos w=6u l=0.5u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u
+* latch PMOS, referred to the input at a quarter to a half
+xmlatp set_n reset_n vperi vperi sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+xmlatpb reset_n set_n vperi vperi sg13_lv_pmos w=3u l=0.3u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
 
 * PRECHARGE
 xmpset set_n sae vperi vperi sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -20,8 +20,24 @@ always-on supply now makes the first gate, and the staggered gates follow it.
 A DC operating point of the whole macro with the clock running did not converge under gmin
 or source stepping, and ngspice would then have gone on from a transient start with
 metastable latches. Every macro bench now starts from the operating point of the macro held
-asleep by reset, with the cells set by .nodeset. That operating point converges, and the
-sequence and sleep benches take the settled rail levels from it.
+asleep by reset. That operating point converges, and the sequence and sleep benches take the
+settled rail levels from it.
+
+## Every cell metastable in the operating point
+
+With the cell data given by .nodeset, gmin stepping dropped the node sets and all 256 cells
+came out of the operating point at q = qb = 0.27 V on a 0.58 V rail. The crowbar current of
+the array held VCELL at 0.93 V after wake, and the run stopped with 'timestep too small' at
+11.7 ns, 1.7 ns after HDR_EN rose, in every variant of tolerance, solver and supply that we
+tried. A run without the array went through. The benches now hold only the low node of each
+cell at 0 V with .ic, which carries no current, so the high node settles on the clamped rail
+and the operating point is the sleeping macro's own.
+
+## Input latches powering up closed
+
+A wake starts at a rising edge, so the transparent-low input latches powered up closed and
+sat at mid-rail while VPERI ramped. ISO_N now holds them reset until the edge that raises
+READY.
 
 ## Time step too small at a loose tolerance
 
@@ -47,3 +63,37 @@ An `op` before the transient ran the Icarus simulation once, and the transient t
 it spent ('This VVP simulation has already run and can not be reused'). The sequence bench
 therefore takes the operating point of the sleeping macro from the transient's own initial
 solution.
+
+## Retention-voltage rail with one shared feed
+
+With all 32 half-cells of the drv bench on one 2 kOhm rail node, every mismatch sample
+stopped with 'timestep too small' as the rail rose again from about 0.2 V. Each cell now has
+its own 2 kOhm feed from a filtered stepped source.
+
+## Retention voltage read on the rail edge
+
+With 0.2 us rail edges, cells flipped on the edge rather than on the low rail, which made the
+retention voltage pessimistic (0.21 V against 0.12 V at typical for the nominal cell). The
+rail now moves with 5 us edges, and the lowest step is 0.12 V, below which fs samples stopped
+with 'timestep too small'.
+
+## Sense offset that followed the last read
+
+The first StrongARM drove the drain-side devices of its NAND output latch from set_n and
+reset_n. Their gate capacitance then depended on the stored bit, so the two outputs carried
+different loads and the nominal offset was 27 mV at typical. The latch outputs now drive the
+source-side devices, which brought it to -1.8 mV, and the previous read moves it by less than
+1 mV.
+
+## Offset sigma of 19 mV
+
+The 1/0.2 um latch NMOS pair refers its mismatch to the input about one to one, so widening
+the input pair alone did not help, and long latch devices moved the problem to the latch
+PMOS. Area on both latch pairs and a 12/0.25 um input pair give 6.2 to 8.3 mV over 30 samples
+at the five corners.
+
+## Offset search at the threshold
+
+With a split within 0.05 mV of the offset, the latch outputs sat at 0.44 V for 1.4 ns and
+DOUT had not settled when the run ended (2 of 30 samples at ss). Each step of the search now
+runs 4 ns past sense enable.
