@@ -127,6 +127,9 @@ xc31 bl bl wl vcell31 0 devnap_bitcell
 .ic v(xc30.q)={vdd} v(xc30.qb)=0
 .ic v(xc31.q)={vdd} v(xc31.qb)=0
 
+* default tolerance, as the rail staircase was validated with it
+.option reltol=1e-3
+
 .control
 let rail = @vbl[dc]
 let timing = @vpulse[pulse]

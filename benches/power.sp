@@ -13,10 +13,12 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 * The run starts from the operating point of the macro held asleep by reset.
 .tran 50p {t_end} 0 2n
 
-* AVERAGE OVER WHOLE CYCLES
+* WHOLE CYCLES
 * from the first access accepted after wake to the end of the last one
-.meas tran i_macro avg i(vvdd) from={t_first_access} to={t_last_access}
+.param t_from={t_first_access} t_to={t_last_access}
+vwindow window 0 pwl(0 0 {t_from} 0 {t_from + 1p} 1 {t_to} 1 {t_to + 1p} 0)
 
+.save v(vdd) i(vvdd) v(window)
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 .save v(xdut.xcore.sae)
 .save v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3)
@@ -54,7 +56,13 @@ wrdata waves.dat clk sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + sainb0 sainb1 sainb2 sainb3 sainb4 sainb5 sainb6 sainb7
 shell cp $ROOT/benches/stimulus/power.json schedule.json
 
-let active_uw = -1e6 * {vdd} * i_macro
+* The window source marks the averaging interval for the control section,
+* which cannot read parameters.
+meas tran t_from when v(window)=0.5 rise=1
+meas tran t_to when v(window)=0.5 fall=1
+meas tran p_macro avg i(vvdd) from=$&t_from to=$&t_to
+let supply = v(vdd)
+let active_uw = -1e6 * supply[0] * p_macro
 let energy_pj = active_uw * 20e-3
 print active_uw energy_pj
 

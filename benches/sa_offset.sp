@@ -42,7 +42,9 @@ xcol bl0 blb0 bl1 blb1 sain sainb pre_n rsel0_n rsel1_n idle idle idle idle vper
 xsa sain sainb sae iso dout vperi vdd 0 devnap_senseamp
 xload dout_n dout vdd 0 sg13g2_inv_1
 
-.option noinit
+* The offset search resolves fractions of a millivolt, so it keeps the default
+* tolerance rather than the macro benches' looser one.
+.option noinit reltol=1e-3
 .save v(vperi) v(sae) v(dout) v(sain) v(sainb) v(xsa.set_n) v(xsa.reset_n)
 
 .control

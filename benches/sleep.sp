@@ -25,21 +25,6 @@ xdut vdd vddc vddp vseq 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a
 
 .tran 50p {t_end} 0 2u
 
-* CURRENTS OVER THE LAST 20 US
-.meas tran i_array avg i(vvddc) from={t_end-20u} to={t_end}
-.meas tran i_peri avg i(vvddp) from={t_end-20u} to={t_end}
-.meas tran i_on avg i(vvdd) from={t_end-20u} to={t_end}
-.meas tran i_seq avg i(vvseq) from={t_end-20u} to={t_end}
-
-* RAIL CAPACITANCE
-* taken from the charge that the header moves when the macro wakes from reset,
-* between HDR_EN rising at the first edge and ISO falling at the third
-.meas tran q_wake integ i(vvddc) from=9n to=45n
-.meas tran vcell_before find v(xdut.xcore.vcell) at=9n
-.meas tran vcell_after find v(xdut.xcore.vcell) at=45n
-.meas tran vcell_end find v(xdut.xcore.vcell) at={t_end}
-.meas tran vcell_20u find v(xdut.xcore.vcell) at={t_end-20u}
-
 .save v(xdut.xcore.vcell) v(xdut.xcore.vperi) i(vvdd) i(vvddc) i(vvddp) i(vvseq)
 .save v(xdut.xcore.bl0) v(xdut.xcore.bl1) v(xdut.xcore.bl2) v(xdut.xcore.bl3)
 .save v(xdut.xcore.bl4) v(xdut.xcore.bl5) v(xdut.xcore.bl6) v(xdut.xcore.bl7)
@@ -55,6 +40,24 @@ set wr_singlescale
 set wr_vecnames
 run
 
+* CURRENTS OVER THE LAST 20 US
+let finish = time[length(time) - 1]
+let window = finish - 20e-6
+meas tran i_array avg i(vvddc) from=$&window to=$&finish
+meas tran i_peri avg i(vvddp) from=$&window to=$&finish
+meas tran i_on avg i(vvdd) from=$&window to=$&finish
+meas tran i_seq avg i(vvseq) from=$&window to=$&finish
+
+* RAIL CAPACITANCE
+* taken from the charge that the header moves when the macro wakes from reset,
+* between HDR_EN rising at the first edge and ISO falling at the third
+meas tran q_wake integ i(vvddc) from=9n to=45n
+meas tran vcell_before find v(xdut.xcore.vcell) at=9n
+meas tran vcell_after find v(xdut.xcore.vcell) at=45n
+let vcell = v(xdut.xcore.vcell)
+let vcell_end = vcell[length(vcell) - 1]
+meas tran vcell_window find v(xdut.xcore.vcell) at=$&window
+
 * SHARES
 let array_ua = -1e6 * i_array
 let vperi_ua = -1e6 * i_peri
@@ -64,11 +67,10 @@ print idd_ua array_ua vperi_ua always_on_ua
 
 * C DV/DT OF VCELL
 let vcell_cap_pf = 1e12 * (-q_wake) / (vcell_after - vcell_before)
-let cdvdt_na = 1e9 * 1e-12 * vcell_cap_pf * (vcell_end - vcell_20u) / 20e-6
+let cdvdt_na = 1e9 * 1e-12 * vcell_cap_pf * (vcell_end - vcell_window) / 20e-6
 print vcell_cap_pf cdvdt_na
 
 * WAVEFORMS FOR THE RAIL CHECK
-let vcell = v(xdut.xcore.vcell)
 let vperi = v(xdut.xcore.vperi)
 let index = 0
 while index < 16
