@@ -2,7 +2,7 @@
 
 * HOST SUPPLY
 * The host logic has its own source, so that the macro's VDD current is the macro's alone.
-vhost vdd_host 0 pwl(0 0 2n {vdd})
+vhost vdd_host 0 {vdd}
 
 * CLOCK AND RESET
 xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_8

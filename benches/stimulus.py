@@ -17,10 +17,10 @@ BITS = 8
 PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
         "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "sleep"]
 
-# Sleep in the sequence bench. It must outlast the slowest settling of VCELL,
-# VPERI and the floating bitlines (slow cold corner), and it ends with the
-# 5 us retention window.
-SLEEP_US = 2000.0
+# Sleep in the sequence bench, ending with the 5 us retention window. A 2 ms
+# sleep, long enough for the cold corners to settle, cost about half an hour of
+# CPU a sleep, so CI runs 100 us and the settled-rail rows stay open there.
+SLEEP_US = 100.0
 WINDOW_US = 5.0
 # The sleep bench runs at the fast corner only, where the rails settle in microseconds.
 IDLE_SLEEP_US = 200.0

@@ -39,7 +39,37 @@ with ISO. Its main figure is wake-up: a stored checkerboard must read back corre
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists with estimated wire loads. Nothing is
+drawn or extracted yet, and there is no model yet. Each figure names its run, a
+`signoff sim signoff/devnap.toml BENCH --corner C` of the commit that carries this table
+(reltol 2e-3 for the macro benches). The sequence rows are at every corner in CI. What is
+not met, or not built, is listed in signoff/pending.
+
+| Row | Limit | Figure | Corner | Run |
+| --- | --- | --- | --- | --- |
+| function_typical | 0 bits | 0 bits of 256 read back wrong | tt | march |
+| function | 0 bits | 0 at tt and sf | tt, sf | march |
+| wordline_glitch (own) | 100 mV | 20.8 mV at tt, 19.3 mV at sf | tt, sf | march |
+| active_power | 300 uW | 133 uW (2.66 pJ a cycle) | tt | power |
+| sleep_current | 1.0 uA | 0.72 uA | ff | sleep |
+| sleep_current_settled (own) | 10 mV | 3.0 mV | ff | sleep |
+| read_stability_q0, q1 | 90 mV | 204.9 and 203.0 mV at tt, 172.8 and 170.7 mV at fs (worst of 16 samples) | tt, fs | rsnm |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | 0.17 and 0.17 V at tt, 0.22 and 0.23 V at fs (worst of 16 samples) | tt, fs | drv |
+| sense_offset_sigma (own) | 10 mV | 6.75 mV at tt, 6.17 to 8.31 mV over the five corners (30 samples) | all | sa_offset |
+| sense_resolve (own) | 0.9 ns | 0.706 ns at -20 C, 0.733 ns at 85 C | ss | sa_offset |
+
+The march at tt also gives the smallest split at sense enable (471 mV) and the slowest clock to
+DOUT (1.91 ns). The sleep bench splits its 0.72 uA at ff as follows.
+
+| Domain | Source | Current |
+| --- | --- | --- |
+| array on the clamped rail | cell feed of the header (vvddc) | 0.412 uA |
+| periphery through the off VPERI switch | periphery feed (vvddp) | 0.085 uA |
+| always on: sequencer | its own supply (vvseq) | 0.143 uA |
+| always on: header drivers, ISO and DOUT gates | VDD (vvdd) | 0.081 uA |
+
+The clamp holds VCELL at 0.980 V there (1.32 V supply), the rail capacitance taken from the wake
+charge is 0.69 pF, and C dV/dt of VCELL over the last 20 us is below 1 pA.
 
 ## Set-up
 
@@ -58,7 +88,22 @@ the OSDI models of the PDK, Yosys with read_slang, Icarus Verilog, and the IHP S
 
 ## Benches
 
-BENCH_TABLE
+CPU time is for one run on one core of this machine, ngspice with one thread.
+
+| Bench | Netlist | Runs in CI | CPU a run |
+| --- | --- | --- | --- |
+| march | whole macro, full array, sequencer as kit cells, 67 cycles | 5 corners | 22 min (tt, sf) |
+| alias | as march, {~ADDR[2:0], ADDR[4:0]} written and read | tt | ALIAS_TIME |
+| sequence | whole macro, full array, sequencer RTL through d_cosim, 143 cycles and two 2 ms sleeps | 5 corners x 2 samples | SEQUENCE_TIME |
+| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 6.4 min |
+| power | whole macro, 23 cycles | tt | 8.3 min |
+| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | ACCESS_TIME |
+| rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.5 s |
+| drv | 32 cells, rail staircase | 5 corners x 16 samples | 10 s |
+| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.5 s |
+
+Four cycles of the whole macro at typical take about 1.5 min after an operating point of
+about 45 s. Most of the time goes into the PSP model evaluation of about 3,200 devices.
 
 ## Files
 

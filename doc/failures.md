@@ -44,10 +44,12 @@ READY.
 reltol = 2e-3 with trtol = 10 stopped with 'timestep too small' on the clock net within the
 first cycle. The benches keep ngspice's default truncation tolerance.
 
-## Reset ramp into a kit buffer
+## Supply and reset ramps into kit cells
 
 A reset source that rose over 2 ns from time 0 stopped the run near 1 ns with 'timestep too
-small'. The reset source now has 0.1 ns edges.
+small'. The reset source now has 0.1 ns edges. The host logic's supply kept a 2 ns ramp from
+0 V for longer, which went through at tt and sf but stopped the access bench at ss and 85 C
+at 1 ns in the same way, so the host supply is now at VDD from the operating point on.
 
 ## The RTL sequencer missed its reset
 
