@@ -129,9 +129,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
    * - S3
      - SLEEP was released before VPERI and the bitlines had collapsed.
      - margin
-     - The sleep lasts until VPERI and every bitline are also close to the
-       sleeping operating point.
-     - ``sleep_rails_settled`` on the largest of the three gaps.
+     - The gap to the sleeping operating point is taken on VPERI and on every
+       bitline as well as on VCELL.
+     - ``sleep_rails_settled`` on the largest of the three gaps. The sleep is
+       100 us in CI, too short at the cold corners, so the row is open there.
    * - S4
      - The output latch on VPERI powers up in either state, so DOUT can rise
        when ISO falls, with no read made.

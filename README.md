@@ -48,15 +48,23 @@ not met, or not built, is listed in signoff/pending.
 | Row | Limit | Figure | Corner | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 read back wrong | tt | march |
-| function | 0 bits | 0 at tt and sf | tt, sf | march |
-| wordline_glitch (own) | 100 mV | 20.8 mV at tt, 19.3 mV at sf | tt, sf | march |
+| function | 0 bits | 0 at tt and sf; ss, fs and ff not measured (ngspice stops, see below) | all | march |
+| wordline_glitch (own) | 100 mV | 20.8 mV at tt, 19.3 mV at sf | all | march |
+| address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias |
+| read_access | 5 ns | 2.96 ns at 85 C; -20 C not measured | ss | access |
+| access_split (own) | 100 mV | 394 mV at 85 C | ss | access |
 | active_power | 300 uW | 133 uW (2.66 pJ a cycle) | tt | power |
 | sleep_current | 1.0 uA | 0.72 uA | ff | sleep |
 | sleep_current_settled (own) | 10 mV | 3.0 mV | ff | sleep |
-| read_stability_q0, q1 | 90 mV | 204.9 and 203.0 mV at tt, 172.8 and 170.7 mV at fs (worst of 16 samples) | tt, fs | rsnm |
+| read_stability_q0, q1 | 90 mV | worst of 16 samples: 204.9 and 203.0 mV at tt, 225.5 and 224.7 mV at ss, 178.6 and 176.4 mV at ff, 230.9 and 229.6 mV at sf, 172.8 and 170.7 mV at fs | all | rsnm |
 | retention_voltage_q0, q1 (stretch) | 0.5 V | 0.17 and 0.17 V at tt, 0.22 and 0.23 V at fs (worst of 16 samples) | tt, fs | drv |
 | sense_offset_sigma (own) | 10 mV | 6.75 mV at tt, 6.17 to 8.31 mV over the five corners (30 samples) | all | sa_offset |
 | sense_resolve (own) | 0.9 ns | 0.706 ns at -20 C, 0.733 ns at 85 C | ss | sa_offset |
+
+The sequence rows (wake, wake_read, retention and their own rows) are measured in CI and
+are open in signoff/pending. At ss, fs and ff the march, and at ss and -20 C the access bench,
+stop with 'timestep too small' in ngspice at the macro benches' reltol of 2e-3. The stops are
+kept as open rows, with their times, and are described in the notes on design failures.
 
 The march at tt also gives the smallest split at sense enable (471 mV) and the slowest clock to
 DOUT (1.91 ns). The sleep bench splits its 0.72 uA at ff as follows.

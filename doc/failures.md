@@ -99,3 +99,20 @@ at the five corners.
 With a split within 0.05 mV of the offset, the latch outputs sat at 0.44 V for 1.4 ns and
 DOUT had not settled when the run ended (2 of 30 samples at ss). Each step of the search now
 runs 4 ns past sense enable.
+
+## Whole-macro runs that stop at some corners
+
+At the macro benches' reltol of 2e-3, ngspice stops with 'timestep too small' in the march at
+ss (12.6 ns, in the wake), fs (212.6 ns) and ff (571.6 ns), and in the access bench at ss and
+-20 C (12.6 ns). The step is cut to 2.5e-21 s, so the Newton iteration fails at any step and
+the node that ngspice names (the host clock buffer) is only the first in its list. Tighter
+tolerances move the stop rather than remove it, and reltol 1e-3 costs about 1.5 times the CPU,
+which the sequence bench cannot afford in CI. The cause is not found yet, and the corners stay
+open in the pending list.
+
+## Sleeps too long for CI
+
+A 2 ms sleep, long enough for VCELL, VPERI and the bitlines to settle at the cold corners,
+cost about half an hour of CPU a sleep in the sequence bench: the floating periphery keeps the
+steps far below TMAX. The sequence bench now sleeps 100 us, and the settled-rail rows stay open
+at the cold corners.
