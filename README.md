@@ -48,8 +48,8 @@ not met, or not built, is listed in signoff/pending.
 | Row | Limit | Figure | Corner | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 read back wrong | tt | march |
-| function | 0 bits | 0 at tt and sf; ss, fs and ff not measured (ngspice stops, see below) | all | march |
-| wordline_glitch (own) | 100 mV | 20.8 mV at tt, 19.3 mV at sf | all | march |
+| function | 0 bits | 0 at tt; ss, fs, ff and sf not measured (ngspice stops, see below) | all | march |
+| wordline_glitch (own) | 100 mV | 20.8 mV at tt | all | march |
 | address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias |
 | read_access | 5 ns | 2.96 ns at 85 C; -20 C not measured | ss | access |
 | access_split (own) | 100 mV | 394 mV at 85 C | ss | access |
@@ -62,7 +62,7 @@ not met, or not built, is listed in signoff/pending.
 | sense_resolve (own) | 0.9 ns | 0.706 ns at -20 C, 0.733 ns at 85 C | ss | sa_offset |
 
 The sequence rows (wake, wake_read, retention and their own rows) are measured in CI and
-are open in signoff/pending. At ss, fs and ff the march, and at ss and -20 C the access bench,
+are open in signoff/pending. At ss, fs, ff and sf the march, and at ss and -20 C the access bench,
 stop with 'timestep too small' in ngspice at the macro benches' reltol of 2e-3. The stops are
 kept as open rows, with their times, and are described in the notes on design failures.
 
@@ -100,7 +100,7 @@ CPU time is for one run on one core of this machine, ngspice with one thread.
 
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
-| march | whole macro, full array, sequencer as kit cells, 67 cycles | 5 corners | 22 min (tt, sf) |
+| march | whole macro, full array, sequencer as kit cells, 67 cycles | 5 corners | 22 to 24 min (tt) |
 | alias | as march, {~ADDR[2:0], ADDR[4:0]} written and read | tt | ALIAS_TIME |
 | sequence | whole macro, full array, sequencer RTL through d_cosim, 143 cycles and two 2 ms sleeps | 5 corners x 2 samples | SEQUENCE_TIME |
 | sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 6.4 min |

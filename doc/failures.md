@@ -103,8 +103,9 @@ runs 4 ns past sense enable.
 ## Whole-macro runs that stop at some corners
 
 At the macro benches' reltol of 2e-3, ngspice stops with 'timestep too small' in the march at
-ss (12.6 ns, in the wake), fs (212.6 ns) and ff (571.6 ns), and in the access bench at ss and
--20 C (12.6 ns). The step is cut to 2.5e-21 s, so the Newton iteration fails at any step and
+ss (12.6 ns, in the wake), fs (212.6 ns), ff (571.6 ns) and sf (1251.4 ns), and in the access
+bench at ss and -20 C (12.6 ns). The march at sf had gone through before the host supply was
+held at VDD from the start, so a small change to the bench moves the stops. The step is cut to 2.5e-21 s, so the Newton iteration fails at any step and
 the node that ngspice names (the host clock buffer) is only the first in its list. Tighter
 tolerances move the stop rather than remove it, and reltol 1e-3 costs about 1.5 times the CPU,
 which the sequence bench cannot afford in CI. The cause is not found yet, and the corners stay
