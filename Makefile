@@ -33,9 +33,14 @@ array:
 	$(PYTHON) cells/devnap_array.py
 
 # BENCHES
-# One bench at one corner, for example: make sequence CORNER=ss
-$(BENCHES): sequencer
+# One bench at one corner, for example: make march CORNER=ss
+$(filter-out sequence,$(BENCHES)): sequencer
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The sequence bench takes over an hour a run, so it has a configuration of
+# its own outside CI.
+sequence: sequencer
+	signoff sim benches/sequence.toml sequence --corner $(CORNER)
 
 # TESTS
 test:

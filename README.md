@@ -61,8 +61,11 @@ not met, or not built, is listed in signoff/pending.
 | sense_offset_sigma (own) | 10 mV | 6.75 mV at tt, 6.17 to 8.31 mV over the five corners (30 samples) | all | sa_offset |
 | sense_resolve (own) | 0.9 ns | 0.706 ns at -20 C, 0.733 ns at 85 C | ss | sa_offset |
 
-The sequence rows (wake, wake_read, retention and their own rows) are measured in CI and
-are open in signoff/pending. At ss, fs, ff and sf the march, and at ss and -20 C the access bench,
+The sequence bench, which gives the wake, wake_read and retention rows, is not run in CI.
+One run is 143 cycles and two sleeps of the whole macro, over an hour of CPU, and the rows
+need ten runs, so it has a configuration of its own (benches/sequence.toml, with our rows on
+the settled rails and the first-read split) and runs as `make sequence CORNER=...`. No run of
+it has completed yet, and its rows are open in signoff/pending. At ss, fs, ff and sf the march, and at ss and -20 C the access bench,
 stop with 'timestep too small' in ngspice at the macro benches' reltol of 2e-3. The stops are
 kept as open rows, with their times, and are described in the notes on design failures.
 
@@ -88,7 +91,7 @@ the OSDI models of the PDK, Yosys with read_slang, Icarus Verilog, and the IHP S
 
 | Command | What it does |
 | --- | --- |
-| `make sequence` | the main job: synthesises the sequencer and runs the sequence bench at the typical corner |
+| `make sequence` | the main job: synthesises the sequencer and runs the sequence bench at the typical corner, two mismatch samples (over an hour of CPU each) |
 | `make test` | the Python tests of the measurement scripts and the netlister |
 
 `make BENCH CORNER=ss` runs any other bench at one corner. `.ci/run` builds everything, runs
@@ -101,17 +104,17 @@ CPU time is for one run on one core of this machine, ngspice with one thread.
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
 | march | whole macro, full array, sequencer as kit cells, 67 cycles | 5 corners | 22 to 24 min (tt) |
-| alias | as march, {~ADDR[2:0], ADDR[4:0]} written and read | tt | ALIAS_TIME |
-| sequence | whole macro, full array, sequencer RTL through d_cosim, 143 cycles and two 2 ms sleeps | 5 corners x 2 samples | SEQUENCE_TIME |
+| alias | as march, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24 min |
+| sequence | whole macro, full array, sequencer RTL through d_cosim, 143 cycles and two 100 us sleeps | none (make sequence) | over 65 min at tt, ss and ff; no run has completed |
 | sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 6.4 min |
 | power | whole macro, 23 cycles | tt | 8.3 min |
-| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | ACCESS_TIME |
+| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | about 7 min |
 | rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.5 s |
 | drv | 32 cells, rail staircase | 5 corners x 16 samples | 10 s |
 | sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.5 s |
 
-Four cycles of the whole macro at typical take about 1.5 min after an operating point of
-about 45 s. Most of the time goes into the PSP model evaluation of about 3,200 devices.
+The first timing run, 7.5 cycles of the whole macro at typical, took 114 s of transient
+after an operating point of about 50 s (reltol 2e-3). Most of the time goes into the PSP model evaluation of about 3,200 devices.
 
 ## Files
 
