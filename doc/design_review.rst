@@ -112,7 +112,8 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - blocks
      - March writes and reads the checkerboard only, one sequence bench gives
        wake and retention, and every bench records its CPU time.
-     - Bench table in the README and the timed CI run.
+     - Bench table in the README and the timed CI run. The sequence bench did not
+       fit and runs outside CI, so this finding still holds for it.
    * - S1
      - The checkerboard depends only on ADDR[1] xor ADDR[0], so a miswired
        predecoder or crossed data bits pass every read.

@@ -117,3 +117,11 @@ A 2 ms sleep, long enough for VCELL, VPERI and the bitlines to settle at the col
 cost about half an hour of CPU a sleep in the sequence bench: the floating periphery keeps the
 steps far below TMAX. The sequence bench now sleeps 100 us, and the settled-rail rows stay open
 at the cold corners.
+
+## The sequence bench does not fit CI
+
+A first CI run of every row took the ten sequence runs side by side with everything else.
+After 65 minutes of CPU none of the runs at tt, ss or ff had finished, so ten runs on eight
+cores would have needed well over the two hours that CI has. The sequence bench now has a
+configuration of its own outside CI (benches/sequence.toml), its rows are open, and the
+cost of a cycle of the whole macro is the first thing to bring down.
