@@ -94,7 +94,8 @@ the OSDI models of the PDK, Yosys with read_slang, Icarus Verilog, and the IHP S
 | `make sequence` | the main job: synthesises the sequencer and runs the sequence bench at the typical corner, two mismatch samples (over an hour of CPU each) |
 | `make test` | the Python tests of the measurement scripts and the netlister |
 
-`make BENCH CORNER=ss` runs any other bench at one corner. `.ci/run` builds everything, runs
+`make BENCH CORNER=ss` runs any other bench at one corner. A whole CI run without the sequence
+bench took 32 minutes on eight cores (157 CPU minutes) and ended in SIGNOFF OPEN. `.ci/run` builds everything, runs
 `signoff run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
 ## Benches
