@@ -14,7 +14,7 @@ ROWS = 16
 WORDS = 32
 SAMPLE_LEAD_NS = 0.5        # DOUT is sampled this long before the next rising edge
 CLOCK_WINDOW_NS = 2.0       # clk crossing must lie this close to the nominal edge
-SLEEP_WINDOW_NS = 2.0       # SLEEP crossing may lead its nominal time by this much
+SLEEP_WINDOW_NS = 2.0       # SLEEP may cross this much before its nominal time
 MAX_LISTED_ERRORS = 16
 
 MODES = ("march", "alias", "sequence", "access", "power")
