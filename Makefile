@@ -6,7 +6,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 BENCHES := march alias sequence sleep power access rsnm drv sa_offset
 STIMULUS := march alias sequence sleep power access
 
-.PHONY: all sequencer stimulus array test ci $(BENCHES)
+.PHONY: all sequencer stimulus array layout rules crossings test ci seq_bench seq_reset seq_flow $(BENCHES)
 
 all: sequencer
 
@@ -32,15 +32,48 @@ stimulus:
 array:
 	$(PYTHON) cells/devnap_array.py
 
+# LAYOUT
+# The array and header GDS go to build/layout; the rule script measures LU.b and
+# the wide-metal spacing on both.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/devnap_layout.py
+
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/devnap_array.gds
+	$(PYTHON) layout/rules.py build/layout/devnap_header.gds
+
 # BENCHES
 # One bench at one corner, for example: make march CORNER=ss
-$(filter-out sequence,$(BENCHES)): sequencer
+$(BENCHES): sequencer
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-# The sequence bench takes over an hour a run, so it has a configuration of
-# its own outside CI.
-sequence: sequencer
-	signoff sim benches/sequence.toml sequence --corner $(CORNER)
+# SEQUENCER CHECKS
+seq_bench:
+	rtl/devnap_sequencer_tb.sh
+
+seq_reset:
+	rtl/devnap_sequencer_reset_tb.sh
+
+seq_flow:
+	$(PYTHON) flow/run.py
+
+# CROSSINGS
+# Each block's shortest bench beyond the five corners, once, outside CI: slow and
+# hot, fast and hot at low supply, and fast and cold. The logs go to build/crossings.
+CROSSINGS := ss:temp=85 ff:vdd=1.08 ff:temp=-20
+crossings: sequencer layout
+	mkdir -p build/crossings
+	for crossing in $(CROSSINGS); do \
+	    corner=$${crossing%%:*}; at=$${crossing#*:}; tag=$$corner.$$(echo $$at | tr = _); \
+	    for bench in rsnm drv sa_offset; do \
+	        signoff sim $(CONFIG) $$bench -j 2 --corner $$corner --at $$at \
+	            --out build/crossings/$$bench.$$tag > build/crossings/$$bench.$$tag.log 2>&1 || exit 1; \
+	    done; \
+	    signoff sim signoff/devnap_array.toml array_block -j 2 --corner $$corner --at $$at \
+	        --out build/crossings/array_block.$$tag > build/crossings/array_block.$$tag.log 2>&1 || exit 1; \
+	    signoff sim signoff/devnap_header.toml header_block -j 2 --corner $$corner --at $$at \
+	        --out build/crossings/header_block.$$tag > build/crossings/header_block.$$tag.log 2>&1 || exit 1; \
+	done
 
 # TESTS
 test:

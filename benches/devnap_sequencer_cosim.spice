@@ -1,16 +1,14 @@
-.subckt devnap_sequencer_cosim CLK RST_N SLEEP SETTLE1 SETTLE0 HDR_EN ISO_N READY VDD VSS
-
-* INPUT BRIDGES
-* One threshold at VDD/2, so no input ever reads as unknown.
-AIN [CLK RST_N SLEEP SETTLE1 SETTLE0] [clk_d rst_n_d sleep_d settle1_d settle0_d] half_vdd
-.model half_vdd adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* devnap sequencer RTL through d_cosim, for the sequence bench
+* Its inputs come from the bench's digital source, so no analog-to-digital bridge
+* sits on the clock. HDR_EN, ISO_N and READY leave through DAC bridges and kit buffers.
+.subckt devnap_sequencer_cosim clk_d rst_n_d sleep_d settle1_d settle0_d HDR_EN ISO_N READY VDD VSS
 
 * SEQUENCER RTL
-* Ports in RTL order, inputs then outputs, SETTLE MSB first.
-* delay puts the bridge midpoint 166 ps after the clock crossing, the mean
-* CLK->Q of sg13g2_dfrbpq_1 at typical (1 ps input bridge + 140 ps + half of t_rise).
+* Ports in RTL order, inputs then outputs, SETTLE MSB first. The digital clock
+* leads the macro's CLK pin by half the source's edge and the host clock buffer,
+* about 0.1 ns, so the delay is that plus the mean CLK->Q of sg13g2_dfrbpq_1 at typical.
 ASEQ [clk_d rst_n_d sleep_d settle1_d settle0_d] [hdr_en_d iso_n_d ready_d] sequencer
-.model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/devnap_sequencer.vvp"] delay=140p)
+.model sequencer d_cosim(simulation="ivlng" sim_args=["$ROOT/build/devnap_sequencer.vvp"] delay=240p)
 
 * OUTPUT BRIDGES
 AOUT [hdr_en_d iso_n_d ready_d] [hdr_en_q iso_n_q ready_q] flop_output

@@ -8,24 +8,27 @@ vhost vdd_host 0 {vdd}
 xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_8
 xreset_buffer rst_n rst_source vdd_host 0 sg13g2_buf_2
 
-* INPUT FLIP-FLOPS
-* Clocked by the bench clock, so every input moves just after a rising edge.
-xff_cs cs clk cs_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_we we clk we_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_a0 a0 clk a0_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_a1 a1 clk a1_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_a2 a2 clk a2_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_a3 a3 clk a3_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_a4 a4 clk a4_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d0 d0 clk d0_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d1 d1 clk d1_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d2 d2 clk d2_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d3 d3 clk d3_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d4 d4 clk d4_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d5 d5 clk d5_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d6 d6 clk d6_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_d7 d7 clk d7_next rst_n vdd_host 0 sg13g2_dfrbpq_1
-xff_sleep sleep clk sleep_next rst_n vdd_host 0 sg13g2_dfrbpq_1
+* INPUT DRIVERS
+* Each source moves 0.1 ns after a rising edge of the bench clock, the fast-corner
+* clock-to-output delay of sg13g2_dfrbpq_1, so hold at the macro pins is tested as
+* hard as a host flip-flop would test it. The kit buffer gives the real edge and
+* output impedance.
+xdrv_cs cs cs_source vdd_host 0 sg13g2_buf_1
+xdrv_we we we_source vdd_host 0 sg13g2_buf_1
+xdrv_a0 a0 a0_source vdd_host 0 sg13g2_buf_1
+xdrv_a1 a1 a1_source vdd_host 0 sg13g2_buf_1
+xdrv_a2 a2 a2_source vdd_host 0 sg13g2_buf_1
+xdrv_a3 a3 a3_source vdd_host 0 sg13g2_buf_1
+xdrv_a4 a4 a4_source vdd_host 0 sg13g2_buf_1
+xdrv_d0 d0 d0_source vdd_host 0 sg13g2_buf_1
+xdrv_d1 d1 d1_source vdd_host 0 sg13g2_buf_1
+xdrv_d2 d2 d2_source vdd_host 0 sg13g2_buf_1
+xdrv_d3 d3 d3_source vdd_host 0 sg13g2_buf_1
+xdrv_d4 d4 d4_source vdd_host 0 sg13g2_buf_1
+xdrv_d5 d5 d5_source vdd_host 0 sg13g2_buf_1
+xdrv_d6 d6 d6_source vdd_host 0 sg13g2_buf_1
+xdrv_d7 d7 d7_source vdd_host 0 sg13g2_buf_1
+xdrv_sleep sleep sleep_source vdd_host 0 sg13g2_buf_1
 
 * SETTLE = 1, so N_s = 2
 xsettle1 settle1 vdd_host 0 sg13g2_tielo

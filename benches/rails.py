@@ -7,90 +7,125 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from readback import InputError, read_waves  # noqa: E402
+
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
+ROWS = 16
+COLUMNS = 16
 RECOVERED = 0.95
-
-
-class BadInput(Exception):
-    pass
+WAKE_CYCLES = 4            # E0 to the first read, where the inrush is taken
+RELEASE_SHARE = 0.1        # pd below and VPERI above this share of VDD
+PATTERNS = ("checkerboard", "inverse")
 
 
 # INPUTS
 
-def read_waves(path, needed):
+def read_schedule(path, need_checks):
+    try:
+        schedule = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except ValueError as error:
+        raise InputError(f"{path} is not JSON: {error}")
+    try:
+        period = float(schedule["period_ns"])
+        sleeps = [(float(sleep["stop_ns"]), float(sleep["fall_ns"]), float(sleep["window_start_ns"]))
+                  for sleep in schedule["sleeps"]]
+        checks = [(float(check["time_ns"]), check["pattern"]) for check in schedule.get("checks", [])]
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path} is not a schedule with sleeps: {error}")
+    if need_checks and not checks:
+        raise InputError(f"{path} has no cell checks")
+    for _, pattern in checks:
+        if pattern not in PATTERNS:
+            raise InputError(f"{path} has a check of unknown pattern '{pattern}'")
+    return period, sleeps, checks
+
+
+def read_cells(path, checks):
+    """q - qb of every cell at each check, as an array [check, row, column]."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
-        raise BadInput(f"cannot read {path}: {error.strerror}")
-    if len(lines) < 2:
-        raise BadInput(f"{path} holds no samples")
-    names = [name[2:-1] if name.startswith("v(") and name.endswith(")") else name
-             for name in lines[0].split()]
-    if not names or names[0] != "time":
-        raise BadInput(f"{path} does not start with a time column")
-    missing = [name for name in needed if name not in names]
-    if missing:
-        raise BadInput(f"{path} lacks the columns {', '.join(missing)}")
-    rows = []
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    held = np.full((len(checks), ROWS, COLUMNS), np.nan)
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(names):
-            raise BadInput(f"{path} line {number} has {len(fields)} fields, not {len(names)}")
+        if not fields:
+            continue
         try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BadInput(f"{path} line {number} is not numeric")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise BadInput(f"{path} has time running backwards")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def read_sleeps(path):
-    try:
-        schedule = json.loads(Path(path).read_text())
-        sleeps = schedule["sleeps"]
-        return [(sleep["stop_ns"] * 1e-9, sleep["fall_ns"] * 1e-9, sleep["window_start_ns"] * 1e-9)
-                for sleep in sleeps]
-    except OSError as error:
-        raise BadInput(f"cannot read {path}: {error.strerror}")
-    except (ValueError, KeyError, TypeError) as error:
-        raise BadInput(f"{path} is not a schedule with sleeps: {error}")
+            check, row, column = (int(float(field)) for field in fields[:3])
+            value = float(fields[3])
+        except (ValueError, IndexError):
+            raise InputError(f"{path} line {number} is not 'check row column volts'")
+        if not (0 <= check < len(checks) and 0 <= row < ROWS and 0 <= column < COLUMNS):
+            raise InputError(f"{path} line {number} names a check or cell out of range")
+        # a measure that failed is left at 99 V by the deck
+        if not abs(value) < 5.0:
+            raise InputError(f"{path} line {number} holds {value} V, so its measure failed")
+        held[check, row, column] = value
+    if np.isnan(held).any():
+        check, row, column = np.argwhere(np.isnan(held))[0]
+        raise InputError(f"{path} lacks check {check} of cell {row}, {column}")
+    return held
 
 
 # MEASUREMENTS
 
+def stored_bit(row, column, pattern):
+    # cell (r, c) holds (r + c) mod 2 in the checkerboard
+    bit = (row + column) % 2
+    return bit ^ 1 if pattern == "inverse" else bit
+
+
+def retention(held, checks):
+    """Cells whose q - qb has the wrong sign, and the smallest held difference in volts."""
+    errors, margin, worst = 0, np.inf, ""
+    for index, (time, pattern) in enumerate(checks):
+        for row in range(ROWS):
+            for column in range(COLUMNS):
+                sign = 1.0 if stored_bit(row, column, pattern) else -1.0
+                value = sign * held[index, row, column]
+                if value <= 0:
+                    errors += 1
+                if value < margin:
+                    margin = value
+                    worst = f"smallest stored difference: cell {row}, {column} at {time:.1f} ns"
+    return errors, margin, worst
+
+
 def value_at(waves, name, time):
-    times = waves["time"]
-    if time < times[0] or time > times[-1]:
-        raise BadInput(f"{name} has no sample at {time * 1e9:.1f} ns")
-    return float(np.interp(time, times, waves[name]))
+    if time < waves.time[0] or time > waves.time[-1]:
+        raise InputError(f"{name} has no sample at {time:.1f} ns")
+    return float(np.interp(time, waves.time, waves.columns[name]))
 
 
-def first_crossing(waves, name, level, after, rising=True):
-    times, values = waves["time"], waves[name]
-    above = values >= level if rising else values <= level
-    for index in range(1, len(times)):
-        if times[index] <= after or not above[index] or above[index - 1]:
-            continue
-        start, end = values[index - 1], values[index]
-        share = (level - start) / (end - start) if end != start else 0.0
-        return times[index - 1] + share * (times[index] - times[index - 1])
-    return None
+def first_crossing(waves, name, level, after):
+    """First time after 'after' at which name rises through level, in ns."""
+    times, values = waves.time, waves.columns[name]
+    above = values >= level
+    index = np.nonzero(above[1:] & ~above[:-1] & (times[1:] > after))[0]
+    if not index.size:
+        return None
+    start = index[0]
+    share = (level - values[start]) / (values[start + 1] - values[start])
+    return float(times[start] + share * (times[start + 1] - times[start]))
 
 
 def gaps(waves, time):
     # the first sample is the operating point of the sleeping macro
-    vcell = abs(value_at(waves, "vcell", time) - waves["vcell"][0])
-    vperi = abs(value_at(waves, "vperi", time) - waves["vperi"][0])
-    bitline = max(abs(value_at(waves, name, time) - waves[name][0]) for name in BITLINES)
+    columns = waves.columns
+    vcell = abs(value_at(waves, "vcell", time) - columns["vcell"][0])
+    vperi = abs(value_at(waves, "vperi", time) - columns["vperi"][0])
+    bitline = max(abs(value_at(waves, name, time) - columns[name][0]) for name in BITLINES)
     return vcell, vperi, bitline
 
 
 def print_gaps(samples, sleep_levels, waves):
     vcell, vperi, bitline = (max(sample[part] for sample in samples) for part in range(3))
-    print(f"vcell_op_v = {waves['vcell'][0]:.4f}")
-    print(f"vperi_op_v = {waves['vperi'][0]:.4f}")
+    print(f"vcell_op_v = {waves.columns['vcell'][0]:.4f}")
+    print(f"vperi_op_v = {waves.columns['vperi'][0]:.4f}")
     print(f"vcell_sleep_v = {min(sleep_levels):.4f}")
     print(f"vcell_gap_mv = {vcell * 1e3:.2f}")
     print(f"vperi_gap_mv = {vperi * 1e3:.2f}")
@@ -98,50 +133,87 @@ def print_gaps(samples, sleep_levels, waves):
     print(f"rail_gap_mv = {max(vcell, vperi, bitline) * 1e3:.2f}")
 
 
-def sequence(waves, sleeps, vdd):
-    samples, levels, recoveries, points = [], [], [], []
+def first_falling(waves, name, level, after):
+    """First time after 'after' at which name falls through level, in ns."""
+    times, values = waves.time, waves.columns[name]
+    below = values <= level
+    index = np.nonzero(below[1:] & ~below[:-1] & (times[1:] > after))[0]
+    if not index.size:
+        return None
+    start = index[0]
+    share = (level - values[start]) / (values[start + 1] - values[start])
+    return float(times[start] + share * (times[start + 1] - times[start]))
+
+
+def pull_down_lead(waves, fall, level):
+    """How long before VPERI rises through level the pull-down enable has fallen through it."""
+    released = first_falling(waves, "pd", level, fall)
+    if released is None:
+        raise InputError(f"pd never falls after the sleep that ends at {fall:.0f} ns")
+    powered = first_crossing(waves, "vperi", level, fall)
+    if powered is None:
+        raise InputError(f"VPERI never rises after the sleep that ends at {fall:.0f} ns")
+    return powered - released
+
+
+def sequence(waves, period, sleeps, vdd):
+    samples, levels, recoveries, points, inrush, leads = [], [], [], [], [], []
     for stop, fall, window in sleeps:
         samples.append(gaps(waves, window))
         levels.append(value_at(waves, "vcell", window))
-        times = waves["time"]
-        points.append(int(np.count_nonzero((times > stop) & (times < fall))))
+        points.append(int(np.count_nonzero((waves.time > stop) & (waves.time < fall))))
         enable = first_crossing(waves, "hdr_en", vdd / 2, fall)
         if enable is None:
-            raise BadInput(f"HDR_EN never rises after the sleep that ends at {fall * 1e9:.0f} ns")
+            raise InputError(f"HDR_EN never rises after the sleep that ends at {fall:.0f} ns")
         recovered = first_crossing(waves, "vcell", RECOVERED * vdd, enable)
         if recovered is None:
-            raise BadInput(f"VCELL never reaches {RECOVERED:.0%} of VDD after {enable * 1e9:.0f} ns")
+            raise InputError(f"VCELL never reaches {RECOVERED:.0%} of VDD after {enable:.0f} ns")
         recoveries.append(recovered - enable)
+        end = fall + WAKE_CYCLES * period
+        if end > waves.time[-1]:
+            raise InputError(f"the waveform ends before the wake after {fall:.0f} ns does")
+        wake = (waves.time >= fall) & (waves.time <= end)
+        inrush.append(float(np.max(waves.columns["idd"][wake])))
+        leads.append(pull_down_lead(waves, fall, RELEASE_SHARE * vdd))
     print_gaps(samples, levels, waves)
-    print(f"recovery_ns = {max(recoveries) * 1e9:.3f}")
+    print(f"recovery_ns = {max(recoveries):.3f}")
+    print(f"inrush_ma = {max(inrush) * 1e3:.3f}")
+    print(f"pd_lead_ns = {min(leads):.4f}")
     print(f"sleep_points = {max(points)}")
 
 
 def sleep(waves):
-    end = waves["time"][-1]
-    print_gaps([gaps(waves, end)], [waves["vcell"][-1]], waves)
+    end = waves.time[-1]
+    print_gaps([gaps(waves, end)], [waves.columns["vcell"][-1]], waves)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="rail levels of the devnap sleep benches")
+    parser = argparse.ArgumentParser(description="rail levels and cell retention of the devnap sleep benches")
     parser.add_argument("mode", choices=["sequence", "sleep"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     args = parser.parse_args(argv)
     try:
         if args.dir is None or args.vdd is None:
-            raise BadInput("the run folder and VDD are needed (SIGNOFF_DIR, SIGNOFF_VDD)")
+            raise InputError("the run folder and VDD are needed (SIGNOFF_DIR, SIGNOFF_VDD)")
         folder = Path(args.dir)
-        needed = ["vcell", "vperi"] + BITLINES + (["hdr_en"] if args.mode == "sequence" else [])
+        needed = ["time", "vcell", "vperi"] + BITLINES
+        if args.mode == "sequence":
+            needed += ["hdr_en", "pd", "idd"]
         waves = read_waves(folder / "waves.dat", needed)
         if args.mode == "sequence":
-            sleeps = read_sleeps(folder / "schedule.json")
+            period, sleeps, checks = read_schedule(folder / "schedule.json", need_checks=True)
             if not sleeps:
-                raise BadInput("the schedule has no sleep")
-            sequence(waves, sleeps, float(args.vdd))
+                raise InputError("the schedule has no sleep")
+            held = read_cells(folder / "cells.dat", checks)
+            sequence(waves, period, sleeps, float(args.vdd))
+            errors, margin, worst = retention(held, checks)
+            print(worst)
+            print(f"retention_errors = {errors}")
+            print(f"retention_margin_mv = {margin * 1e3:.1f}")
         else:
             sleep(waves)
-    except BadInput as error:
+    except InputError as error:
         print(f"rails: {error}", file=sys.stderr)
         return 1
     return 0

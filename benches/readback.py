@@ -435,6 +435,49 @@ def wake_times(waves, schedule, results, level):
     return worst_wake, worst_offset, lines
 
 
+# READ DIP
+
+def read_dips(path, reads):
+    """(q at the edge, lowest q, qb at the edge, lowest qb) for each read and bit."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    found = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            read, bit = int(float(fields[0])), int(float(fields[1]))
+            values = tuple(float(field) for field in fields[2:6])
+        except (ValueError, IndexError):
+            raise InputError(f"{path} line {number} is not 'read bit q_edge q_min qb_edge qb_min'")
+        if len(values) != 4 or not (0 <= read < len(reads) and 0 <= bit < BITS):
+            raise InputError(f"{path} line {number} names a read or bit out of range")
+        # a measure that failed is left at 99 V by the deck
+        if not all(abs(value) < 5.0 for value in values):
+            raise InputError(f"{path} line {number} holds a failed measure")
+        found[read, bit] = values
+    missing = [(read, bit) for read in range(len(reads)) for bit in range(BITS) if (read, bit) not in found]
+    if missing:
+        raise InputError(f"{path} lacks read {missing[0][0]} bit {missing[0][1]}")
+    return found
+
+
+def read_dip(dips, reads):
+    """Largest fall in mV of a selected cell's high storage node during its read."""
+    worst, where = -math.inf, ""
+    for index, read in enumerate(reads):
+        for bit in range(BITS):
+            q_edge, q_min, qb_edge, qb_min = dips[index, bit]
+            high, low = (q_edge, q_min) if (read["data"] >> bit) & 1 else (qb_edge, qb_min)
+            if high - low > worst:
+                worst = high - low
+                where = f"largest read dip: bit {bit}, {describe(read)}"
+    return worst * 1e3, where
+
+
 # REPORT
 
 def measure(mode, waves, schedule, level):
@@ -446,10 +489,13 @@ def measure(mode, waves, schedule, level):
     lines += error_lines(results)
 
     if mode == "sequence":
+        # Retention proper comes from the storage nodes (rails.py); words read back
+        # after the first reads are counted apart.
         first = [result for result in results if result.access["phase"] == "first"]
-        kept = [result for result in results if result.access["phase"] in ("first", "retention")]
+        later = [result for result in results if result.access["phase"] == "retention"]
         figures.append(("first_read_errors", count_errors(first)))
-        figures.append(("retention_errors", count_errors(kept)))
+        if later:
+            figures.append(("retention_read_errors", count_errors(first + later)))
         figures.append(("reads", len(results)))
     else:
         figures.append(("errors", count_errors(results)))
@@ -528,6 +574,14 @@ def main(argv=None):
         return 1
 
     figures, lines, failures = measure(arguments.mode, waves, schedule, vdd / 2)
+    if arguments.mode == "march":
+        try:
+            dip, where = read_dip(read_dips(folder / "dips.dat", schedule.reads), schedule.reads)
+            figures.append(("read_dip_mv", dip))
+            figures.append(("read_dip_pct", dip / (10 * vdd)))
+            lines.append(where)
+        except InputError as error:
+            failures.append(f"read_dip_mv: {error}")
     for line in lines:
         print(line)
     for name, value in figures:

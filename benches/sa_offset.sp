@@ -16,11 +16,12 @@ vblbs blbs 0 pwl(0 {vdd} 0.5n {vdd} 0.8n {vdd-max(dv,0)})
 rbl bls bl0 2k
 rblb blbs blb0 2k
 
-* ESTIMATED BITLINE LOAD
-cbl0 bl0 0 100f
-cblb0 blb0 0 100f
-cbl1 bl1 0 100f
-cblb1 blb1 0 100f
+* BITLINE LOAD
+* 14.9 fF of drawn bitline from the array's extraction and 16 access-device drains
+cbl0 bl0 0 18f
+cblb0 blb0 0 18f
+cbl1 bl1 0 18f
+cblb1 blb1 0 18f
 
 * CONTROL
 * Column 0 is read, column 1 and the write path stay idle. The mux closes 0.25 ns after
@@ -38,7 +39,7 @@ vidle idle 0 0
 viso iso 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)
 
 * COLUMN AND SENSE AMPLIFIER
-xcol bl0 blb0 bl1 blb1 sain sainb pre_n rsel0_n rsel1_n idle idle idle idle vperi 0 devnap_column
+xcol bl0 blb0 bl1 blb1 sain sainb pre_n rsel0_n rsel1_n idle idle idle idle idle vperi 0 devnap_column
 xsa sain sainb sae iso dout vperi vdd 0 devnap_senseamp
 xload dout_n dout vdd 0 sg13g2_inv_1
 

@@ -7,8 +7,8 @@ from pathlib import Path
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 10.0
 CLOCK_EDGE_NS = 0.1       # rise and fall of the clock source
-DATA_EDGE_NS = 0.1        # host flip-flop D inputs
-LAUNCH_AFTER_NS = 2.0     # D moves this long after an edge, so the host flip-flop holds
+DATA_EDGE_NS = 0.1        # input sources
+LAUNCH_AFTER_NS = 0.1     # fast-corner clock-to-output delay of sg13g2_dfrbpq_1
 RESET_LOW_NS = (2.5, 5.0) # reset edge for the RTL view, which misses a reset held from time 0
 WAKE_EDGES = 3            # the first access after reset: E1 + N_s + 1 with N_s = 2
 CRITICAL_ROW = 15
@@ -17,11 +17,14 @@ BITS = 8
 PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
         "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "sleep"]
 
-# Sleep in the sequence bench, ending with the 5 us retention window. A 2 ms
-# sleep, long enough for the cold corners to settle, cost about half an hour of
-# CPU a sleep, so CI runs 100 us and the settled-rail rows stay open there.
-SLEEP_US = 100.0
+# The sequence bench starts asleep from the operating point, so its first sleep is
+# the 5 us retention window alone. The second one must let VCELL fall back to the
+# clamp level, which takes milliseconds at the cold corners; VPERI and the
+# bitlines are held at 0 V by then, so the steps grow to TMAX.
+SETTLE_SLEEP_US = 2000.0
 WINDOW_US = 5.0
+DIGITAL_PINS = ["clk", "rst_n", "sleep", "settle1", "settle0"]
+SETTLE = 1                # N_s = 2
 # The sleep bench runs at the fast corner only, where the rails settle in microseconds.
 IDLE_SLEEP_US = 200.0
 
@@ -53,6 +56,7 @@ class Timeline:
         self.edges = []        # (time_ns, inputs at the macro pins before this edge)
         self.accesses = []
         self.sleeps = []
+        self.checks = []
         self.pins = {pin: 0 for pin in PINS}
         self.tail_ns = PERIOD_NS
 
@@ -89,7 +93,7 @@ class Timeline:
         self.edge(sleep=1)
         stop = self.edges[-1][0]
         restart = stop + sleep_us * 1000.0
-        # the restart edge launches SLEEP low from the host flip-flop
+        # the restart edge E0 launches SLEEP low just after it
         self.edges.append((restart, dict(self.pins)))
         self.pins["sleep"] = 0
         fall = restart
@@ -99,6 +103,23 @@ class Timeline:
         self.edge(sleep=0)
         self.edge()
         self.edge()
+
+    def wake_from_window(self, window_us):
+        # asleep from the operating point, clock stopped, until the restart edge E0
+        self.pins["sleep"] = 1
+        restart = FIRST_EDGE_NS + window_us * 1000.0
+        self.edges.append((restart, dict(self.pins)))
+        self.pins["sleep"] = 0
+        self.sleeps.append({"stop_ns": 0.0, "fall_ns": round(restart, 3),
+                            "window_start_ns": round(restart - window_us * 1000.0, 3)})
+        self.edge(sleep=0)
+        self.edge()
+        self.edge()
+
+    def check(self, pattern, time=None):
+        # storage nodes of all 256 cells are compared with pattern at this time
+        time = self.edges[-1][0] + PERIOD_NS if time is None else time
+        self.checks.append({"time_ns": round(time, 3), "pattern": pattern})
 
     def write_all(self, word_of, phase):
         for address in range(WORDS):
@@ -116,6 +137,32 @@ def wake_from_reset(timeline):
     timeline.idle(WAKE_EDGES)
 
 
+def first_reads(timeline, word):
+    # a 0xFF word, then a 0x00 word, of the critical row
+    critical = [2 * CRITICAL_ROW, 2 * CRITICAL_ROW + 1]
+    for address in sorted(critical, key=lambda address: -word(address)):
+        timeline.edge("read", address, word(address), "first")
+
+
+def sequence_programme():
+    timeline = Timeline()
+
+    def inverse(address):
+        return checkerboard(address, inverse=True)
+
+    timeline.wake_from_window(WINDOW_US)
+    timeline.check("checkerboard", timeline.sleeps[-1]["fall_ns"])
+    first_reads(timeline, checkerboard)
+    timeline.check("checkerboard")
+    timeline.write_all(inverse, "write")
+    timeline.sleep(SETTLE_SLEEP_US, WINDOW_US)
+    timeline.check("inverse", timeline.sleeps[-1]["fall_ns"])
+    first_reads(timeline, inverse)
+    timeline.check("inverse")
+    timeline.idle(1)
+    return timeline
+
+
 def programme(bench):
     timeline = Timeline()
     wake_from_reset(timeline)
@@ -128,16 +175,7 @@ def programme(bench):
         timeline.write_all(alias_word, "alias")
         timeline.read_all(alias_word, "alias")
     elif bench == "sequence":
-        for inverse in (False, True):
-            def word(address, inverse=inverse):
-                return checkerboard(address, inverse)
-            timeline.write_all(word, "write")
-            timeline.sleep(SLEEP_US, WINDOW_US)
-            # the first two reads: a 0xFF word, then a 0x00 word, of the critical row
-            first = sorted(critical, key=lambda address: -word(address))
-            for address in first:
-                timeline.edge("read", address, word(address), "first")
-            timeline.read_all(word, "retention", skip=critical)
+        return sequence_programme()
     elif bench == "sleep":
         timeline.edge("write", 0, 0xFF, "write")
         timeline.edge("read", 0, 0xFF, "access")
@@ -179,16 +217,15 @@ def clock_pwl(timeline):
 
 
 def pin_pwl(timeline, pin):
-    # The macro latches close at edge n on what the host flip-flop launched at
-    # edge n - 1, so D must hold that value at edge n - 1.
-    points = [(0.0, 0)]
-    level = 0
+    # The macro latches close at edge n on what the host launched just after edge n - 1.
     edges = timeline.edges
+    level = edges[0][1][pin]
+    points = [(0.0, level)]
     for index in range(1, len(edges)):
         value = edges[index][1][pin]
         if value == level:
             continue
-        launch = edges[index - 2][0] + LAUNCH_AFTER_NS if index >= 2 else 0.5
+        launch = edges[index - 1][0] + LAUNCH_AFTER_NS
         points += [(launch, level), (launch + DATA_EDGE_NS, value)]
         level = value
     return points
@@ -207,15 +244,16 @@ def format_pwl(name, node, points):
 
 
 def initial_words(bench):
-    # Every run starts from the operating point of the sleeping macro. Its cells
-    # start opposite to the first word written to them, so that the first
-    # writes flip all 256 cells. Only the low node of a cell is held, at 0 V, so
-    # that the held node carries no current and the high node settles on the
-    # clamped rail. A .nodeset is lost in gmin stepping and leaves every cell
+    # Every run starts from the operating point of the sleeping macro. In the march
+    # and alias benches its cells start opposite to the first word written to them,
+    # so that the first writes flip all 256 cells; the sequence and sleep benches
+    # start on the checkerboard that they keep. Only the low node of a cell is held,
+    # at 0 V, so that the held node carries no current and the high node settles on
+    # the clamped rail. A .nodeset is lost in gmin stepping and leaves every cell
     # at its metastable point.
     if bench == "alias":
         return [alias_word(address) ^ 0xFF for address in range(WORDS)]
-    if bench == "sleep":
+    if bench in ("sleep", "sequence"):
         return [checkerboard(address) for address in range(WORDS)]
     return [checkerboard(address, inverse=True) for address in range(WORDS)]
 
@@ -226,10 +264,54 @@ def initial_conditions(words):
         row = address >> 1
         for bit in range(BITS):
             column = 2 * bit + (address & 1)
+            # the extracted array is flat, so a cell's nodes are xcell_ROW_COLUMN_q and _qb
             cell = f"xdut.xcore.xarray.xcell_{row}_{column}"
             low = "qb" if (word >> bit) & 1 else "q"
-            lines.append(f".ic v({cell}.{low})=0")
+            lines.append(f".ic v({cell}_{low})=0")
     return lines
+
+
+# DIGITAL SOURCES
+# The sequence bench feeds the co-simulated sequencer from a d_source whose events
+# are the starts of the same edges that the PWL sources draw for the macro pins, so
+# that no analog-to-digital bridge sits on the clock.
+
+def digital_events(timeline):
+    events = {pin: [] for pin in DIGITAL_PINS}
+    for time, _ in timeline.edges:
+        events["clk"] += [(time - CLOCK_EDGE_NS / 2, 1), (time + PERIOD_NS / 2 - CLOCK_EDGE_NS / 2, 0)]
+    low, high = RESET_LOW_NS
+    events["rst_n"] = [(low, 0), (high, 1)]
+    points = pin_pwl(timeline, "sleep")
+    events["sleep"] = [(time, value) for (time, level), (_, value) in zip(points[1::2], points[2::2])]
+    return events
+
+
+def initial_levels(timeline):
+    levels = {"clk": 0, "rst_n": 1, "sleep": timeline.edges[0][1]["sleep"],
+              "settle1": (SETTLE >> 1) & 1, "settle0": SETTLE & 1}
+    return levels
+
+
+def format_digital(timeline, generator, bench):
+    levels = initial_levels(timeline)
+    changes = {}
+    for pin, events in digital_events(timeline).items():
+        for time, value in events:
+            changes.setdefault(round(time, 4), []).append((pin, value))
+    lines = [f"* Generated by {generator} {bench}; edit that script, not this file.",
+             "* time " + " ".join(DIGITAL_PINS)]
+
+    def row(time):
+        states = " ".join(f"{levels[pin]}s" for pin in DIGITAL_PINS)
+        return f"{time * 1e-9:.12e} {states}"
+
+    lines.append(row(0.0))
+    for time in sorted(changes):
+        for pin, value in changes[time]:
+            levels[pin] = value
+        lines.append(row(time))
+    return "\n".join(lines) + "\n"
 
 
 def write_include(bench, timeline, path, generator):
@@ -245,6 +327,20 @@ def write_include(bench, timeline, path, generator):
         if sleep["fall_ns"] is not None:
             lines.append(f".param t_fall{index}={sleep['fall_ns']:.3f}n")
             lines.append(f".param t_window{index}={sleep['window_start_ns']:.3f}n")
+    if timeline.checks:
+        lines.append("")
+        lines.append("* CELL CHECK TIMES")
+        for index, check in enumerate(timeline.checks):
+            lines.append(f".csparam t_check{index}={check['time_ns'] * 1e-9:.6e}")
+        lines.append(f".csparam checks={len(timeline.checks)}")
+    if bench == "march":
+        reads = [access for access in timeline.accesses if access["op"] == "read"]
+        lines.append("")
+        lines.append("* READS, FOR THE STORAGE-NODE DIP")
+        lines.append(f".csparam reads={len(reads)} period={PERIOD_NS * 1e-9:.6e}")
+        for index, read in enumerate(reads):
+            lines.append(f".csparam t_read{index}={read['edge_ns'] * 1e-9:.6e} "
+                         f"read_row{index}={read['row']} read_column{index}={read['addr'] & 1}")
     lines.append("")
     lines.append("* CLOCK SOURCE")
     lines.append(format_pwl("vclk_source", "clk_source", clock_pwl(timeline)))
@@ -254,9 +350,9 @@ def write_include(bench, timeline, path, generator):
     lines.append(f"vrst_source rst_source 0 pwl(0 0 2n 0 2.1n {{vdd}} {low}n {{vdd}} {low + 0.1}n 0 "
                  f"{high}n 0 {high + 0.1}n {{vdd}})")
     lines.append("")
-    lines.append("* HOST FLIP-FLOP INPUTS")
+    lines.append("* INPUT SOURCES")
     for pin in PINS:
-        lines.append(format_pwl(f"v{pin}_next", f"{pin}_next", pin_pwl(timeline, pin)))
+        lines.append(format_pwl(f"v{pin}_source", f"{pin}_source", pin_pwl(timeline, pin)))
     lines.append("")
     lines.append("* CELL DATA IN THE OPERATING POINT")
     lines += initial_conditions(initial_words(bench))
@@ -270,6 +366,8 @@ def write_schedule(bench, timeline, path, generator):
         "accesses": timeline.accesses,
         "sleeps": [sleep for sleep in timeline.sleeps if sleep["fall_ns"] is not None],
     }
+    if timeline.checks:
+        schedule["checks"] = timeline.checks
     path.write_text(json.dumps(schedule, indent=1) + "\n")
 
 
@@ -284,6 +382,8 @@ def main(argv=None):
         timeline = programme(bench)
         write_include(bench, timeline, out / f"{bench}.inc", "benches/stimulus.py")
         write_schedule(bench, timeline, out / f"{bench}.json", "benches/stimulus.py")
+        if bench == "sequence":
+            (out / f"{bench}.src").write_text(format_digital(timeline, "benches/stimulus.py", bench))
     return 0
 
 

@@ -4,9 +4,6 @@ from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-BITLINE_WIRE_FF = 6    # Metal2 over 16 cells of about 2.4 um, plus the run to the column circuits
-WORDLINE_WIRE_FF = 8   # poly strap and Metal1 over 16 cells of about 3.2 um
-VCELL_WIRE_FF = 60     # rail mesh over the array
 
 
 def netlist():
@@ -23,14 +20,6 @@ def netlist():
         lines.append(f"* ROW {row}")
         for column in range(COLUMNS):
             lines.append(f"xcell_{row}_{column} bl{column} blb{column} wl{row} vcell vss devnap_bitcell")
-    lines.append("")
-    lines.append("* ESTIMATED WIRE LOADS")
-    for column in range(COLUMNS):
-        lines.append(f"cbl{column} bl{column} vss {BITLINE_WIRE_FF}f")
-        lines.append(f"cblb{column} blb{column} vss {BITLINE_WIRE_FF}f")
-    for row in range(ROWS):
-        lines.append(f"cwl{row} wl{row} vss {WORDLINE_WIRE_FF}f")
-    lines.append(f"cvcell vcell vss {VCELL_WIRE_FF}f")
     lines.append(".ends devnap_array")
     return "\n".join(lines) + "\n"
 

@@ -1,6 +1,6 @@
 * devnap column, one output bit
 
-.subckt devnap_column bl0 blb0 bl1 blb1 sain sainb pre_n rsel0_n rsel1_n wsel0 wsel1 wen din vperi vss
+.subckt devnap_column bl0 blb0 bl1 blb1 sain sainb pre_n rsel0_n rsel1_n wsel0 wsel1 wen din pd vperi vss
 
 * BITLINE PRECHARGE AND EQUALISE
 * 0.5 um restores a bitline written to 0 within 0.2 ns at ss, cold and 1.08 V
@@ -44,6 +44,14 @@ xmwdatab wblb_stack din vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.
 * would take about 0.2 V off the bitline that must stay high when the next write opens the mux.
 xmwpre wbl pre_n vperi vperi sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmwpreb wblb pre_n vperi vperi sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* SLEEP PULL-DOWNS
+* pd comes from the always-on header driver. It holds every bitline at 0 V in
+* sleep, the worst case for a stored 1, and lets go before VPERI returns.
+xmpdbl0 bl0 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpdblb0 blb0 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpdbl1 bl1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmpdblb1 blb1 pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * ESTIMATED WIRE
 cwbl wbl vss 3f

@@ -2,13 +2,23 @@
 
 * The cell feed (vddc) and the periphery feed (vddp) are the macro's VDD. They
 * are ports of their own so that a bench can take each domain's current apart.
-.subckt devnap_header hdr_en vdd vddc vddp vcell vperi vss
+.subckt devnap_header hdr_en vdd vddc vddp vcell vperi pd vss
+
+* PULL-DOWN ENABLE
+* pd is high while HDR_EN is low. It drives the VPERI pull-down here and the 32
+* bitline pull-downs in the columns, about 40 fF with the wire.
+xmpdp pd hdr_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmpdn pd hdr_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * SEGMENT GATE DRIVE
 * Always-on inverter chain. Each segment gate is active low and turns on one
-* inverter pair after the one before, to spread the inrush into VCELL.
-xmdp0 gate1 hdr_en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xmdn0 gate1 hdr_en vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* inverter pair after the one before, to spread the inrush into VCELL. The first
+* gate follows pd through two more inverters, so on a wake the pull-downs let go
+* before the first segment and the VPERI switch turn on.
+xmdp0 gate1_b pd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+xmdn0 gate1_b pd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmdp1 gate1 gate1_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xmdn1 gate1 gate1_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 * long-L pairs set the stagger, about 0.5 ns a step at typical
 xmdp2 mid2 gate1 vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xmdn2 mid2 gate1 vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -42,6 +52,9 @@ xmclamp vddc vcell vcell vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p 
 xmperi1 vperi gate1 vddp vddp sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd=5.52u ps=9.36u
 xmperi2 vperi gate3 vddp vddp sg13_lv_pmos w=40u l=0.15u ng=20 ad=7.6p as=8.36p pd=48u ps=52u
 
-* ESTIMATED WIRE LOADS
-cvperi vperi vss 300f
+* SLEEP PULL-DOWNS
+* Left floating, VPERI took milliseconds to collapse at the cold corners, so the
+* retention window would open on a state that depended on the sleep's length.
+* 10 pC of periphery comes down within about a microsecond at every corner.
+xmpdperi vperi pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends devnap_header

@@ -3,7 +3,8 @@ Design review
 
 The plan of devnap was reviewed by reading, before any circuit design, for ordinary
 operation, for limits, errors and mode changes, and for its budgets. A second reading
-of the plan added the cases marked S1 to S6. Each finding is kept here with its
+of the plan added the cases marked S1 to S6, and a reading of the plan as revised after
+the first circuit added R6 to R12. Each finding is kept here with its
 severity, the fix in the design and the bench or row that covers it. "Blocks" means
 that a binding row or CI would fail, and "margin" that a figure could pass while the
 macro misses it. A cover that names a part not built yet is on the pending list.
@@ -22,8 +23,9 @@ macro misses it. A cover that names a part not built yet is on the pending list.
        opening, so a new ADDR[0] or row address reaches a live wordline.
      - blocks
      - Self-timed wordline pulse from the rising edge, ending well before the
-       falling edge. Precharge starts at the end of the pulse. Inputs come from
-       kit flip-flops in every bench.
+       falling edge. Precharge starts at the end of the pulse. Every bench drives
+       the inputs through kit buffers from sources that move 0.1 ns after each
+       rising edge, the fast-corner clock-to-output delay of a kit flip-flop.
      - march bench at every corner (``function``), with ``wordline_glitch``
        holding an unselected wordline at 100 mV or less.
    * - R2
@@ -112,8 +114,7 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - blocks
      - March writes and reads the checkerboard only, one sequence bench gives
        wake and retention, and every bench records its CPU time.
-     - Bench table in the README and the timed CI run. The sequence bench did not
-       fit and runs outside CI, so this finding still holds for it.
+     - Bench table in the README and the timed CI run (R6).
    * - S1
      - The checkerboard depends only on ADDR[1] xor ADDR[0], so a miswired
        predecoder or crossed data bits pass every read.
@@ -132,8 +133,8 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - margin
      - The gap to the sleeping operating point is taken on VPERI and on every
        bitline as well as on VCELL.
-     - ``sleep_rails_settled`` on the largest of the three gaps. The sleep is
-       100 us in CI, too short at the cold corners, so the row is open there.
+     - ``sleep_rails_settled`` on the largest of the three gaps, with VPERI and
+       the bitlines pulled to 0 V in sleep (R10).
    * - S4
      - The output latch on VPERI powers up in either state, so DOUT can rise
        when ISO falls, with no read made.
@@ -149,7 +150,58 @@ macro misses it. A cover that names a part not built yet is on the pending list.
    * - S6
      - The wake figure was never assigned to the extracted netlists.
      - margin
-     - Once the array and header are drawn, wake, first-read errors and model
-       agreement come from their extracted netlists at every corner, and
-       retention stays on the schematic full array.
-     - Not built yet (layout and extraction of the array and header).
+     - The array and header are drawn, and every macro bench simulates their
+       extracted netlists (C only), so wake, first-read errors and retention
+       come from the extracted full array.
+     - ``signoff/devnap_array.toml`` and ``signoff/devnap_header.toml`` (DRC,
+       LVS, extraction), and the layout keys in ``signoff/devnap.toml``.
+   * - R6
+     - The CPU budget did not close: five marches and ten sequence runs alone
+       were over the plan's table.
+     - blocks
+     - The sequence starts from the sleeping operating point holding the
+       checkerboard and writes only the inverse (47 cycles). Inputs come through
+       kit buffers, and the co-simulated sequencer from digital sources.
+     - The README's bench table with each bench's measured CPU time, and the
+       summed CPU time of the CI run. A 2-core machine cannot run CI within its
+       limit, which the README states.
+   * - R7
+     - DOUT could show the output latch's power-up state after a sleep with VPERI
+       at 0 V.
+     - blocks
+     - ISO clears the latch, and DOUT is a NOR of the latch and ISO on VDD.
+     - ``wake_read`` at every corner and sample, where the first 0xFF read must
+       raise every bit.
+   * - R8
+     - The always-on share looked over its line from Liberty leakage.
+     - margin
+     - None needed; the sleep bench measures it.
+     - ``always_on_ua`` of the sleep bench at the fast corner.
+   * - R9
+     - The rule for simulator options could not admit one where it is needed.
+     - blocks
+     - An option is compared with a run of the same bench at the same corner
+       that converges with a tighter reltol or a smaller TMAX, within 1% or
+       1 mV for the gaps.
+     - The notes on design failures give each comparison (rshunt, xtrtol).
+   * - R10
+     - With VPERI and the bitlines floating, the sleeping state was never
+       reached.
+     - blocks
+     - Always-on NMOS devices pull VPERI and every bitline to VSS in sleep,
+       released on a wake before the first header segment and the VPERI switch.
+     - ``sleep_rails_settled`` at every corner and sample, and
+       ``pull_down_release`` (the pull-down enable falls before VPERI rises).
+   * - R11
+     - The co-simulated sequencer tripled the sequence's cost.
+     - blocks
+     - A digital source drives the sequencer and, through DAC bridges, the
+       macro pins. XSPICE's cut of trtol to 1 is set back to 7.
+     - The sequence bench's CPU time a run in the README.
+   * - R12
+     - The sense amplifier's kickback reaches the open bitline and could pull a
+       selected cell's high node down.
+     - margin
+     - Watch the selected cells through every read of the march.
+     - ``read_dip`` at every corner, the largest fall of a selected cell's high
+       storage node, at most a quarter of VDD.

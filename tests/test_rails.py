@@ -8,25 +8,47 @@ import pytest
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "rails.py"
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
 VDD = 1.2
+NAMES = ["time", "hdr_en", "vcell", "vperi", "pd", "idd"] + BITLINES
 
 
 def write_waves(folder, rows, names=None):
-    names = names or ["time", "hdr_en", "vcell", "vperi"] + BITLINES
+    names = names or NAMES
     lines = [" ".join(names)]
-    for row in rows:
-        lines.append(" ".join(f"{value:.9e}" for value in row))
+    for values in rows:
+        lines.append(" ".join(f"{value:.9e}" for value in values))
     (folder / "waves.dat").write_text("\n".join(lines) + "\n")
 
 
-def row(time, hdr_en, vcell, vperi, bitline=0.1, first_bitline=None):
+def row(time, hdr_en, vcell, vperi, bitline=0.1, first_bitline=None, pd=None, idd=1e-4):
     bitlines = [bitline] * 32
     if first_bitline is not None:
         bitlines[0] = first_bitline
-    return [time, hdr_en, vcell, vperi] + bitlines
+    if pd is None:
+        pd = 0.0 if hdr_en > VDD / 2 else VDD
+    return [time, hdr_en, vcell, vperi, pd, idd] + bitlines
 
 
-def write_schedule(folder, sleeps):
-    (folder / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "accesses": [], "sleeps": sleeps}))
+def write_cells(folder, checks, flipped=(), weak=None):
+    # flipped: (check, row, column) stored the wrong way; weak: (check, row, column, volts)
+    lines = ["check row column q_minus_qb"]
+    for check, pattern in enumerate(checks):
+        for r in range(16):
+            for c in range(16):
+                bit = (r + c) % 2 ^ (pattern == "inverse")
+                value = 0.6 if bit else -0.6
+                if (check, r, c) in flipped:
+                    value = -value
+                if weak and weak[:3] == (check, r, c):
+                    value = weak[3] if bit else -weak[3]
+                lines.append(f"{check} {r} {c} {value}")
+    (folder / "cells.dat").write_text("\n".join(lines) + "\n")
+
+
+def write_schedule(folder, sleeps, checks=("checkerboard", "inverse")):
+    records = [{"time_ns": 10.0 * (index + 1), "pattern": pattern} for index, pattern in enumerate(checks)]
+    (folder / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "accesses": [], "sleeps": sleeps,
+                                                      "checks": records}))
+    write_cells(folder, checks)
 
 
 def run(folder, mode="sequence"):
@@ -35,7 +57,8 @@ def run(folder, mode="sequence"):
     figures = {}
     for line in done.stdout.splitlines():
         name, _, value = line.partition(" = ")
-        figures[name] = float(value)
+        if value:
+            figures[name] = float(value)
     return done.returncode, figures
 
 
@@ -49,6 +72,7 @@ def one_sleep(folder, window_vcell=0.705, bitline_at_window=0.1, recovery_end=30
         row(2.02e-6, 0.0, 0.701, 0.051),
         row(2.03e-6, 1.2, 0.701, 0.051),
         row(2.02e-6 + recovery_end, 1.2, 1.2, 1.2),
+        row(2.2e-6, 1.2, 1.2, 1.2),
     ]
     write_waves(folder, rows)
     write_schedule(folder, [{"stop_ns": 100.0, "fall_ns": 2010.0, "window_start_ns": 1000.0}])
@@ -79,7 +103,7 @@ def test_gap_below_the_operating_point_counts(tmp_path):
 
 def test_one_bitline_sets_the_gap(tmp_path):
     rows = [row(0.0, 0.0, 0.7, 0.05), row(1e-6, 0.0, 0.7, 0.05, 0.1, first_bitline=0.13),
-            row(2e-6, 0.0, 0.7, 0.05), row(2.01e-6, 1.2, 1.2, 1.2)]
+            row(2e-6, 0.0, 0.7, 0.05), row(2.01e-6, 1.2, 1.2, 1.2), row(2.2e-6, 1.2, 1.2, 1.2)]
     write_waves(tmp_path, rows)
     write_schedule(tmp_path, [{"stop_ns": 100.0, "fall_ns": 1990.0, "window_start_ns": 1000.0}])
     code, figures = run(tmp_path)
@@ -101,6 +125,7 @@ def test_worst_of_two_sleeps(tmp_path, order):
         row(4e-6, 0.0, 0.700 + second / 1e3, 0.05),
         row(5e-6, 0.0, 0.7, 0.05),
         row(5.01e-6, 1.2, 1.2, 1.2),
+        row(5.2e-6, 1.2, 1.2, 1.2),
     ]
     write_waves(tmp_path, rows)
     write_schedule(tmp_path, [{"stop_ns": 100.0, "fall_ns": 1990.0, "window_start_ns": 1000.0},
@@ -122,7 +147,7 @@ def test_sleep_mode_takes_the_last_sample(tmp_path):
 def test_no_recovery_fails(tmp_path):
     one_sleep(tmp_path, recovery_end=30e-9)
     text = (tmp_path / "waves.dat").read_text().splitlines()
-    (tmp_path / "waves.dat").write_text("\n".join(text[:-1]) + "\n")
+    (tmp_path / "waves.dat").write_text("\n".join(text[:-2]) + "\n")
     code, figures = run(tmp_path)
     assert code == 1 and figures == {}
 
@@ -149,3 +174,102 @@ def test_garbled_input_fails(tmp_path, damage):
     waves.write_text("\n".join(lines) + "\n")
     code, figures = run(tmp_path)
     assert code == 1 and figures == {}
+
+
+# RETENTION, INRUSH AND PULL-DOWN OVERLAP
+
+def test_clean_cells(tmp_path):
+    one_sleep(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["retention_errors"] == 0
+    assert figures["retention_margin_mv"] == pytest.approx(600.0)
+
+
+def test_flipped_cells_count_once_each(tmp_path):
+    one_sleep(tmp_path)
+    write_cells(tmp_path, ("checkerboard", "inverse"), flipped={(0, 3, 4), (1, 15, 15)})
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["retention_errors"] == 2
+    assert figures["retention_margin_mv"] == pytest.approx(-600.0)
+
+
+@pytest.mark.parametrize("check", [0, 1])
+def test_weakest_cell_in_either_check(tmp_path, check):
+    one_sleep(tmp_path)
+    write_cells(tmp_path, ("checkerboard", "inverse"), weak=(check, 7, 2, 0.25))
+    code, figures = run(tmp_path)
+    assert figures["retention_errors"] == 0
+    assert figures["retention_margin_mv"] == pytest.approx(250.0)
+
+
+def test_failed_cell_measure_fails(tmp_path):
+    one_sleep(tmp_path)
+    lines = (tmp_path / "cells.dat").read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:3] + ["99"])
+    (tmp_path / "cells.dat").write_text("\n".join(lines) + "\n")
+    code, figures = run(tmp_path)
+    assert code == 1 and figures == {}
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "text"])
+def test_bad_cells_file_fails(tmp_path, damage):
+    one_sleep(tmp_path)
+    cells = tmp_path / "cells.dat"
+    lines = cells.read_text().splitlines()
+    if damage == "missing":
+        cells.unlink()
+    elif damage == "short":
+        cells.write_text("\n".join(lines[:-1]) + "\n")
+    else:
+        lines[9] = lines[9].replace(lines[9].split()[3], "high")
+        cells.write_text("\n".join(lines) + "\n")
+    code, figures = run(tmp_path)
+    assert code == 1 and figures == {}
+
+
+@pytest.mark.parametrize("peaks", [(1.5e-3, 0.4e-3), (0.4e-3, 1.5e-3)])
+def test_largest_inrush_of_two_wakes(tmp_path, peaks):
+    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0), row(1.9e-6, 0.0, 0.7, 0.0, 0.0),
+            row(2.03e-6, 1.2, 1.0, 1.0, 0.0, idd=peaks[0]), row(2.06e-6, 1.2, 1.2, 1.2, 1.2),
+            row(2.2e-6, 1.2, 1.2, 1.2, 1.2), row(3.9e-6, 0.0, 0.7, 0.0, 0.0),
+            row(4.03e-6, 1.2, 1.0, 1.0, 0.0, idd=peaks[1]), row(4.06e-6, 1.2, 1.2, 1.2, 1.2),
+            row(4.2e-6, 1.2, 1.2, 1.2, 1.2)]
+    write_waves(tmp_path, rows)
+    write_schedule(tmp_path, [{"stop_ns": 100.0, "fall_ns": 2010.0, "window_start_ns": 1000.0},
+                              {"stop_ns": 3000.0, "fall_ns": 4010.0, "window_start_ns": 3500.0}])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["inrush_ma"] == pytest.approx(1.5, abs=1e-3)
+
+
+@pytest.mark.parametrize("leads", [(2e-9, 0.5e-9), (0.5e-9, 2e-9)])
+def test_pull_down_lead_of_two_wakes(tmp_path, leads):
+    # pd falls through 0.12 V at 2.030 us (and 4.030 us); VPERI rises through it lead later
+    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0)]
+    for start, lead in zip((2.0e-6, 4.0e-6), leads):
+        rows += [row(start + 0.02e-6, 0.0, 0.7, 0.0, 0.0, pd=1.2),
+                 row(start + 0.0299e-6, 1.2, 0.7, 0.0, 0.0, pd=0.132),
+                 row(start + 0.0301e-6, 1.2, 0.7, 0.0, 0.0, pd=0.108),
+                 row(start + 0.03e-6 + lead, 1.2, 0.9, 0.12, 0.0, pd=0.0),
+                 row(start + 0.06e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0),
+                 row(start + 0.2e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0),
+                 row(start + 1.0e-6, 0.0, 0.7, 0.0, 0.0, pd=1.2)]
+    write_waves(tmp_path, rows)
+    write_schedule(tmp_path, [{"stop_ns": 100.0, "fall_ns": 2010.0, "window_start_ns": 1000.0},
+                              {"stop_ns": 3100.0, "fall_ns": 4010.0, "window_start_ns": 3500.0}])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["pd_lead_ns"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_pull_down_still_on_is_negative(tmp_path):
+    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0), row(2.02e-6, 0.0, 0.7, 0.0, 0.0, pd=1.2),
+            row(2.03e-6, 1.2, 0.9, 0.12, 0.0, pd=1.2), row(2.032e-6, 1.2, 1.1, 0.9, 0.0, pd=0.12),
+            row(2.1e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0), row(2.2e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0)]
+    write_waves(tmp_path, rows)
+    write_schedule(tmp_path, [{"stop_ns": 100.0, "fall_ns": 2010.0, "window_start_ns": 1000.0}])
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["pd_lead_ns"] == pytest.approx(-2.0, abs=0.01)

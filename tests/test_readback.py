@@ -18,6 +18,7 @@ PERIOD = 20.0
 RAMP_NS = 0.1
 ACCESS_NS = 1.3
 SPLIT_V = 0.2
+DIP_V = 0.1
 
 spec = importlib.util.spec_from_file_location("readback", SCRIPT)
 readback = importlib.util.module_from_spec(spec)
@@ -44,6 +45,8 @@ class Bench:
         self.vector_names = False
         self.repeat_points = True
         self.points = {}
+        self.dip = {}             # (read index, bit) -> fall of the high storage node in volts
+        self.dip_lines = None     # replaces the lines of dips.dat
 
     def names(self):
         names = ["clk", "sleep", "sae", "hdr_en", "vcell"]
@@ -143,7 +146,22 @@ class Bench:
         rows = np.column_stack(columns)
         lines = [" ".join(header)] + [" ".join(f"{value: .9e}" for value in row) for row in rows]
         (folder / "waves.dat").write_text("\n".join(lines) + "\n")
+        self.write_dips(folder)
         return folder
+
+    def write_dips(self, folder):
+        reads = [access for access in self.schedule["accesses"] if access["op"] == "read"]
+        lines = ["read bit q_edge q_min qb_edge qb_min"]
+        for index, read in enumerate(sorted(reads, key=lambda access: access["edge_ns"])):
+            for bit in range(8):
+                dip = self.dip.get((index, bit), DIP_V)
+                high = (VDD, VDD - dip)
+                low = (0.0, -0.01)
+                q, qb = (high, low) if (read["data"] >> bit) & 1 else (low, high)
+                lines.append(f"{index} {bit} {q[0]} {q[1]} {qb[0]} {qb[1]}")
+        if self.dip_lines is not None:
+            lines = self.dip_lines(lines)
+        (folder / "dips.dat").write_text("\n".join(lines) + "\n")
 
 
 def march_schedule(datas, phase="march"):
@@ -328,6 +346,58 @@ def test_largest_glitch_in_both_orders(tmp_path, levels):
     assert figures["wl_glitch_mv"] == pytest.approx(90.0, abs=0.5)
 
 
+# READ DIP
+
+def test_read_dip_known(tmp_path):
+    bench = Bench(march_schedule(CHECKERBOARD))
+    code, figures, out, err = run(bench.write(tmp_path), "march")
+    assert code == 0, err
+    assert figures["read_dip_mv"] == pytest.approx(100.0)
+    assert figures["read_dip_pct"] == pytest.approx(100.0 / 12.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("dips", [(0.05, 0.32), (0.32, 0.05)])
+def test_largest_read_dip_in_both_orders(tmp_path, dips):
+    bench = Bench(march_schedule(CHECKERBOARD))
+    bench.dip[(1, 3)] = dips[0]
+    bench.dip[(2, 6)] = dips[1]
+    code, figures, out, err = run(bench.write(tmp_path), "march")
+    assert figures["read_dip_mv"] == pytest.approx(320.0)
+    assert "bit 6, address 2" in out if dips[1] > dips[0] else "bit 3, address 1" in out
+
+
+def test_read_dip_follows_the_stored_value(tmp_path):
+    # a fall on the node that stores 0 is no dip
+    bench = Bench(march_schedule(CHECKERBOARD))
+
+    def low_node_falls(lines):
+        fields = lines[1].split()           # read 0 stores 0x00, so q is the low node
+        fields[3] = str(-0.6)
+        return [lines[0], " ".join(fields)] + lines[2:]
+
+    bench.dip_lines = low_node_falls
+    code, figures, out, err = run(bench.write(tmp_path), "march")
+    assert code == 0, err
+    assert figures["read_dip_mv"] == pytest.approx(100.0)
+
+
+@pytest.mark.parametrize("damage", ["missing", "short", "failed", "text"])
+def test_bad_dips_file_fails(tmp_path, damage):
+    bench = Bench(march_schedule(CHECKERBOARD))
+    if damage == "short":
+        bench.dip_lines = lambda lines: lines[:-1]
+    elif damage == "failed":
+        bench.dip_lines = lambda lines: lines[:5] + [" ".join(lines[5].split()[:5] + ["99"])] + lines[6:]
+    elif damage == "text":
+        bench.dip_lines = lambda lines: lines[:5] + [lines[5].replace(lines[5].split()[2], "high")] + lines[6:]
+    folder = bench.write(tmp_path)
+    if damage == "missing":
+        (folder / "dips.dat").unlink()
+    code, figures, out, err = run(folder, "march")
+    assert code == 1
+    assert "read_dip_mv" not in figures
+
+
 # SEQUENCE
 
 def test_clean_sequence(tmp_path):
@@ -335,7 +405,7 @@ def test_clean_sequence(tmp_path):
     code, figures, out, err = run(bench.write(tmp_path), "sequence")
     assert code == 0, err
     assert figures["first_read_errors"] == 0
-    assert figures["retention_errors"] == 0
+    assert figures["retention_read_errors"] == 0
     assert figures["reads"] == 6
     assert figures["wake_ns"] == pytest.approx(60.0 + ACCESS_NS, abs=0.01)
     assert figures["first_read_edge_ns"] == pytest.approx(60.0)
@@ -383,7 +453,7 @@ def test_retention_error_leaves_first_reads(tmp_path):
     code, figures, out, err = run(bench.write(tmp_path), "sequence")
     assert code == 0, err
     assert figures["first_read_errors"] == 0
-    assert figures["retention_errors"] == 1
+    assert figures["retention_read_errors"] == 1
     assert figures["wake_ns"] == pytest.approx(60.0 + ACCESS_NS, abs=0.01)
 
 
@@ -393,7 +463,7 @@ def test_failed_first_read_takes_the_whole_cycle(tmp_path):
     code, figures, out, err = run(bench.write(tmp_path), "sequence")
     assert code == 0, err
     assert figures["first_read_errors"] == 2
-    assert figures["retention_errors"] == 2
+    assert figures["retention_read_errors"] == 2
     assert figures["wake_ns"] == pytest.approx(460.0 + PERIOD - 400.0, abs=0.01)
     assert "end of its cycle" in out
 

@@ -100,28 +100,87 @@ With a split within 0.05 mV of the offset, the latch outputs sat at 0.44 V for 1
 DOUT had not settled when the run ended (2 of 30 samples at ss). Each step of the search now
 runs 4 ns past sense enable.
 
-## Whole-macro runs that stop at some corners
-
-At the macro benches' reltol of 2e-3, ngspice stops with 'timestep too small' in the march at
-ss (12.6 ns, in the wake), fs (212.6 ns), ff (571.6 ns) and sf (1251.4 ns), and in the access
-bench at ss and -20 C (12.6 ns). The march at sf had gone through before the host supply was
-held at VDD from the start, so a small change to the bench moves the stops. The step is cut to 2.5e-21 s, so the Newton iteration fails at any step and
-the node that ngspice names (the host clock buffer) is only the first in its list. Tighter
-tolerances move the stop rather than remove it, and reltol 1e-3 costs about 1.5 times the CPU,
-which the sequence bench cannot afford in CI. The cause is not found yet, and the corners stay
-open in the pending list.
-
 ## Sleeps too long for CI
 
 A 2 ms sleep, long enough for VCELL, VPERI and the bitlines to settle at the cold corners,
-cost about half an hour of CPU a sleep in the sequence bench: the floating periphery keeps the
-steps far below TMAX. The sequence bench now sleeps 100 us, and the settled-rail rows stay open
-at the cold corners.
+cost about half an hour of CPU in the first sequence bench, because the floating periphery
+kept the steps far below TMAX. Always-on NMOS devices now pull VPERI and every bitline to 0 V
+in sleep, released on a wake before the first header segment turns on, so only VCELL moves
+while the rail settles.
 
-## The sequence bench does not fit CI
+## The sequence bench did not fit CI
 
-A first CI run of every row took the ten sequence runs side by side with everything else.
-After 65 minutes of CPU none of the runs at tt, ss or ff had finished, so ten runs on eight
-cores would have needed well over the two hours that CI has. The sequence bench now has a
-configuration of its own outside CI (benches/sequence.toml), its rows are open, and the
-cost of a cycle of the whole macro is the first thing to bring down.
+A first CI run took the ten sequence runs side by side with everything else, and after 65
+minutes of CPU none of them had finished. The bench now starts from the operating point of the
+sleeping macro holding the checkerboard, writes only the inverse, and feeds the co-simulated
+sequencer from digital sources, which makes 47 cycles and two sleeps a run.
+
+## Whole-macro runs that stop at some corners
+
+At the macro benches' reltol of 2e-3, ngspice stopped with 'timestep too small' in the march at
+ss (12.6 ns, in the wake), fs (212.6 ns), ff (571.6 ns) and sf (1251.4 ns), and in the access
+bench at ss and -20 C (12.6 ns). After the bench drove its inputs through kit buffers the stops
+moved (ss 12.65 ns, ff 171.6 ns, sf 92.35 ns) but stayed.
+
+We wrote every node up to the stop (runs conv/d_raw, d_raw_ff and d_raw_sf) and read the last
+accepted points:
+- Each stop follows an accepted step of 0.14 to 0.41 ns taken straight across a fast switching
+  event. At ss the event is the 40 um VPERI switch turning on while the periphery powers up, with
+  its gate coupled 0.11 V above VDD. At ff and sf it is the write tap of the self-timed delay
+  chain and the pulse-end mux (the write tap moves 0.96 V inside one step at sf).
+- In every run a few isolated stack nodes of kit cells sit past a rail by gate coupling: the
+  PMOS stack node of the pulse-end sg13g2_mux2_1 0.13 to 0.14 V above VDD at ff and sf, one of
+  an input latch 0.19 V above it at sf, and an NMOS stack node of a sequencer flip-flop at
+  -0.18 V at ss. These are physical, since only junction and subthreshold leakage hold them.
+- The node that ngspice names (the host clock buffer's inner node) is only the first node in
+  its numbering that had not converged.
+
+One run each, at ss to 20 ns and at the same step bounds, tried what could be the cause:
+
+| Change | Result |
+| --- | --- |
+| KLU in place of Sparse | stops at 12.65 ns |
+| method = trap | stops at 12.78 ns |
+| cshunt = 1e-18 | stops at 13.03 ns |
+| the kit's induced gate noise off (swign = 0 in a copy of the model card) | stops at 12.65 ns |
+| host clock buffer as a 50 Ohm resistor | passes |
+| a run span of 13 ns, which caps the step at 0.26 ns | passes |
+| reltol = 1e-3, ngspice's default | passes |
+
+The induced-gate-noise node of PSP 103 was the strongest suspect, because its conductance jumps
+from the channel's to 1e40 S in accumulation, and PMOS devices of the periphery sit in
+accumulation while VPERI is down and their gates are high. It changed nothing. No device model
+or option was found that makes the charge or current jump. What every stop shares is a long
+step across a switching event, so the benches now run at ngspice's default reltol of 1e-3
+instead of 2e-3, which shortens those steps. That is a tighter tolerance, not an option standing
+in for one, and costs about 1.3 times the CPU (the kit-buffer inputs save about 15%).
+
+## The operating point of the sleeping macro
+
+With VPERI and the bitlines pulled to 0 V in sleep, the whole periphery sits at 0 V with every
+device at zero bias. ngspice gives the kit's OSDI devices no gmin, so those nodes have almost no
+conductance. The operating point reported a singular matrix on latch nodes and on the PSP noise
+nodes, and dynamic gmin stepping failed over into true gmin stepping, which had not finished
+after 10 minutes at ss. rshunt = 1e12 puts 1 pS on every node, the gmin that ngspice gives its
+built-in devices, and the operating point then converges in about 2 minutes at ss. At 1.3 V
+that is 1.3 pA a node, against the sleep current's 1 uA and the array leakage's 0.4 uA.
+
+## XSPICE cuts the truncation tolerance
+
+Any 'A' device makes ngspice reduce trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
+devices"), which multiplies the time points. This, more than the bridges on the clock, is what
+made the first co-simulated sequence bench 2.6 times as costly as the march. The sequence bench
+sets xtrtol = 7 in its ngspice start-up file, the value that every other bench runs at.
+
+## Digital source times rounded together
+
+The first d_source file of the sequence bench wrote its times in seconds with six digits, so
+two events 0.15 ns apart at 2 ms printed as the same time and d_source refused the file. Times
+now carry twelve digits.
+
+## Cell nodes of the extracted array
+
+The extracted array is flat, so a cell's storage nodes are xcell_ROW_COLUMN_q and _qb, and an
+.ic on the schematic's xcell_ROW_COLUMN.q is ignored with a warning. The first sleep run on the
+drawn array started from a random array that way. The stimulus generator and the decks now use
+the flat names.
