@@ -1,5 +1,6 @@
 CONFIG := signoff/devnap.toml
 CORNER ?= tt
+JOBS ?= 2
 PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -44,7 +45,7 @@ rules: layout
 
 # BENCHES
 # One bench at one corner, for example: make march CORNER=ss
-$(BENCHES): sequencer
+$(BENCHES): sequencer layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # SEQUENCER CHECKS
@@ -58,22 +59,13 @@ seq_flow:
 	$(PYTHON) flow/run.py
 
 # CROSSINGS
-# Each block's shortest bench beyond the five corners, once, outside CI: slow and
-# hot, fast and hot at low supply, and fast and cold. The logs go to build/crossings.
-CROSSINGS := ss:temp=85 ff:vdd=1.08 ff:temp=-20
+# Run once outside CI: each block's shortest bench at the crossings beyond the five
+# corners (slow and hot, fast and hot at low supply, fast and cold, and the passives
+# against the transistors), with the corners and rows of benches/crossings.toml.
+# The reports go to build/crossings.
 crossings: sequencer layout
-	mkdir -p build/crossings
-	for crossing in $(CROSSINGS); do \
-	    corner=$${crossing%%:*}; at=$${crossing#*:}; tag=$$corner.$$(echo $$at | tr = _); \
-	    for bench in rsnm drv sa_offset; do \
-	        signoff sim $(CONFIG) $$bench -j 2 --corner $$corner --at $$at \
-	            --out build/crossings/$$bench.$$tag > build/crossings/$$bench.$$tag.log 2>&1 || exit 1; \
-	    done; \
-	    signoff sim signoff/devnap_array.toml array_block -j 2 --corner $$corner --at $$at \
-	        --out build/crossings/array_block.$$tag > build/crossings/array_block.$$tag.log 2>&1 || exit 1; \
-	    signoff sim signoff/devnap_header.toml header_block -j 2 --corner $$corner --at $$at \
-	        --out build/crossings/header_block.$$tag > build/crossings/header_block.$$tag.log 2>&1 || exit 1; \
-	done
+	signoff sim benches/crossings.toml rsnm drv sa_offset array_block header_block \
+	    -j $(JOBS) --out build/crossings
 
 # TESTS
 test:

@@ -51,6 +51,6 @@ wrdata waves.dat clk sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 shell cp $ROOT/benches/stimulus/alias.json schedule.json
 
 let points = length(time)
-echo "alias: whole macro, schematic, sequencer as kit cells, $&points time points"
+echo "alias: whole macro (array and header as signoff supplies them), sequencer as kit cells, $&points time points"
 .endc
 .end

@@ -10,6 +10,12 @@ vvdd vdd 0 {vdd}
 xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 + d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 devnap
 
+* TOLERANCE
+* At ngspice's default reltol of 1e-3 the march at ss stops with 'timestep too
+* small' at 991.6 ns; at 5e-4 it runs to its end, at about 1.3 times the CPU.
+* See the notes on design failures.
+.option reltol=5e-4
+
 * The run starts from the operating point of the macro held asleep by reset.
 .tran 50p {t_end} 0 2n
 
@@ -143,6 +149,6 @@ while read < reads
 end
 
 let points = length(time)
-echo "march: whole macro, schematic, sequencer as kit cells, $&points time points"
+echo "march: whole macro (array and header as signoff supplies them), sequencer as kit cells, $&points time points"
 .endc
 .end

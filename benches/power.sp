@@ -67,6 +67,6 @@ let energy_pj = active_uw * 20e-3
 print active_uw energy_pj
 
 let points = length(time)
-echo "power: whole macro, schematic, sequencer as kit cells, $&points time points"
+echo "power: whole macro (array and header as signoff supplies them), sequencer as kit cells, $&points time points"
 .endc
 .end

@@ -173,6 +173,6 @@ while check < checks
 end
 
 let points = length(time)
-echo "sequence: whole macro, schematic, sequencer RTL through d_cosim, $&points time points"
+echo "sequence: whole macro (array and header as signoff supplies them), sequencer RTL through d_cosim, $&points time points"
 .endc
 .end

@@ -83,6 +83,6 @@ wrdata waves.dat vcell vperi
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 
 let points = length(time)
-echo "sleep: whole macro, schematic, sequencer as kit cells, one source a domain, $&points time points"
+echo "sleep: whole macro (array and header as signoff supplies them), sequencer as kit cells, one source a domain, $&points time points"
 .endc
 .end

@@ -183,7 +183,9 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - An option is compared with a run of the same bench at the same corner
        that converges with a tighter reltol or a smaller TMAX, within 1% or
        1 mV for the gaps.
-     - The notes on design failures give each comparison (rshunt, xtrtol).
+     - The notes on design failures give each comparison (rshunt, KLU, gear,
+       xtrtol). gear and xtrtol each move a printed figure by more than 1% and
+       are listed open in signoff/pending.
    * - R10
      - With VPERI and the bitlines floating, the sleeping state was never
        reached.
@@ -195,8 +197,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
    * - R11
      - The co-simulated sequencer tripled the sequence's cost.
      - blocks
-     - A digital source drives the sequencer and, through DAC bridges, the
-       macro pins. XSPICE's cut of trtol to 1 is set back to 7.
+     - A digital source drives the sequencer, and PWL sources drawn from the
+       same event times drive the macro pins (DAC bridges on those pins stopped
+       the run at a falling clock edge). XSPICE's cut of trtol to 1 is set back
+       to 7.
      - The sequence bench's CPU time a run in the README.
    * - R12
      - The sense amplifier's kickback reaches the open bitline and could pull a

@@ -3,10 +3,10 @@
 devnap is a 256-bit single-port SRAM hard macro for IHP SG13G2, built for a wearable chip that
 sleeps between sensor bursts. It holds 32 words of 8 bits in a 16 x 16 array of our own 6T cells.
 The array and the last wordline stage sit on their own rail, VCELL, behind a segmented PMOS
-header. In sleep a diode-connected PMOS clamps VCELL a subthreshold drop below VDD, the rest of
-the periphery (VPERI) collapses, and the always-on sequencer holds the wordlines and DOUT low
-with ISO. Its main figure is wake-up: a stored checkerboard must read back correctly within
-150 ns of SLEEP release at every corner.
+header. In sleep a diode-connected PMOS clamps VCELL a subthreshold drop below VDD, always-on
+NMOS devices pull the periphery rail (VPERI) and every bitline to VSS, and the always-on
+sequencer holds the wordlines and DOUT low with ISO. Its main figure is wake-up: a stored
+checkerboard must read back correctly within 150 ns of SLEEP release at every corner.
 
 ```
  VDD (always on) --+--------------------------------------------------------------
@@ -15,9 +15,10 @@ with ISO. Its main figure is wake-up: a stored checkerboard must read back corre
    | header                     |<---------| sequencer (kit cells)     |<-- SLEEP, RST_N,
    | VCELL: 4 PMOS segments,    |          | sleep entry, settle count |    SETTLE[1:0], CLK
    |   diode PMOS clamp         |  ISO_N   | HDR_EN, ISO_N, READY      |--> READY
-   | VPERI: PMOS switch         |<---------+-------------+-------------+
-   +------+--------------+------+                        | ISO (always-on inverter), READY
-          | VCELL        | VPERI                         v
+   | VPERI: PMOS switch and     |<---------+-------------+-------------+
+   |   sleep pull-down (PD)     |                        | ISO (always-on inverter), READY
+   +------+--------------+------+                        v
+          | VCELL        | VPERI, PD
    +------+---------------+  +---------------+   +-----------------+
    | rowdec (VPERI)       |  | array 16 x 16 |   | control (VPERI) |<-- CLK, CS, WE,
    | NAND-NOR decode,     |WL| 6T cells of   |   | input latches,  |    ADDR[4:0], DIN[7:0]
@@ -28,7 +29,7 @@ with ISO. Its main figure is wake-up: a stored checkerboard must read back corre
                    +-----------------+--------------------------+
                    | column x 8 (VPERI): precharge, equalise,    |
                    | 2:1 mux (PMOS read, NMOS write), NMOS       |
-                   | write driver                                |
+                   | write driver, bitline sleep pull-downs (PD) |
                    +-----------------+--------------------------+
                                      | SAIN, SAINB x 8
                    +-----------------+--------------------------+
@@ -39,91 +40,121 @@ with ISO. Its main figure is wake-up: a stored checkerboard must read back corre
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire loads. Nothing is
-drawn or extracted yet, and there is no model yet. Each figure names its run, a
-`signoff sim signoff/devnap.toml BENCH --corner C` of the commit that carries this table
-(reltol 2e-3 for the macro benches). The sequence rows are at every corner in CI. What is
-not met, or not built, is listed in signoff/pending.
+The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff; every
+macro bench simulates their extracted netlists, and the other blocks as schematics with
+estimated wire loads. There is no model yet. Each figure names its run, a `signoff sim
+signoff/devnap.toml BENCH --corner C` (with `--samples 0` where the bench's rows have no
+samples) made on the circuits, layout and benches of this commit before its notes were
+written; the march at ss is the one run made outside `signoff sim`, the deck that signoff wrote
+for that corner run by ngspice with the march's reltol of 5e-4, and its figures were read by
+benches/readback.py. What is not met, or not built, is listed in signoff/pending, and CI prints
+that list.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
-| function_typical | 0 bits | 0 bits of 256 read back wrong | tt | march |
-| function | 0 bits | 0 at tt; ss, fs, ff and sf not measured (ngspice stops, see below) | all | march |
-| wordline_glitch (own) | 100 mV | 20.8 mV at tt | all | march |
-| address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias |
-| read_access | 5 ns | 2.96 ns at 85 C; -20 C not measured | ss | access |
-| access_split (own) | 100 mV | 394 mV at 85 C | ss | access |
-| active_power | 300 uW | 133 uW (2.66 pJ a cycle) | tt | power |
-| sleep_current | 1.0 uA | 0.72 uA | ff | sleep |
-| sleep_current_settled (own) | 10 mV | 3.0 mV | ff | sleep |
-| read_stability_q0, q1 | 90 mV | worst of 16 samples: 204.9 and 203.0 mV at tt, 225.5 and 224.7 mV at ss, 178.6 and 176.4 mV at ff, 230.9 and 229.6 mV at sf, 172.8 and 170.7 mV at fs | all | rsnm |
-| retention_voltage_q0, q1 (stretch) | 0.5 V | 0.17 and 0.17 V at tt, 0.22 and 0.23 V at fs (worst of 16 samples) | tt, fs | drv |
-| sense_offset_sigma (own) | 10 mV | 6.75 mV at tt, 6.17 to 8.31 mV over the five corners (30 samples) | all | sa_offset |
-| sense_resolve (own) | 0.9 ns | 0.706 ns at -20 C, 0.733 ns at 85 C | ss | sa_offset |
+| function_typical | 0 bits | 0 bits of 256 | tt | march at tt |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner |
+| wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
+| read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
+| address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias at tt |
+| wake | 150 ns | 81.72 ns at tt (worst of 2 samples), 82.53 ns at ss sample 1; ss sample 2 stops in the wake (open) | all, 2 samples | sequence at tt and at ss |
+| wake_read | 0 bits | 0 at tt and ss sample 1 | all, 2 samples | as wake |
+| retention | 0 bits | 0 of 256 cells at tt and ss sample 1, both patterns | all, 2 samples | as wake |
+| retention_window_settled (own) | 10 mV | 1.52 mV at tt, 0.01 mV at ss sample 1 | all, 2 samples | as wake |
+| sleep_rails_settled (own) | 10 mV | 1.52 mV at tt, 0.01 mV at ss sample 1 | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | 456 mV at tt, 309 mV at ss sample 1 | all, 2 samples | as wake |
+| pull_down_release (own) | 0 ns | 0.199 ns at tt, 0.364 ns at ss sample 1 | all, 2 samples | as wake |
+| sleep_current | 1.0 uA | 0.884 uA | ff | sleep at ff |
+| sleep_current_settled (own) | 10 mV | 0 mV | ff | sleep at ff |
+| read_access | 5 ns | 2.697 ns at -20 C, 2.899 ns at 85 C | ss | access at ss, `--at temp=-20` and `temp=85` |
+| access_split (own) | 100 mV | 332 mV at -20 C, 389 mV at 85 C | ss | as read_access |
+| active_power | 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | power at tt |
+| read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm, drv, sa_offset at every corner |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; 2 of 16 samples stop at ss and sf (open) | all | rsnm, drv, sa_offset at every corner |
+| sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | rsnm, drv, sa_offset at every corner |
+| sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | rsnm, drv, sa_offset at every corner |
+| model_agreement | 15 % | the model is not built yet (open) | tt | |
+| sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 17,465 checks | | `make seq_bench` |
+| sequencer_reset | 0 unknowns | 0 | | `make seq_reset` |
+| sequencer_route, derate, setup and hold | 0, 5 %, 0 ns | 0 violations, 5 % derate; setup 15.09 and hold 0.198 ns slow, 15.62 and 0.136 ns fast | | `make seq_flow` |
+| bitline_split (array, own) | 0.4 ns | 0.080 ns worst (ss), extracted array | tt, ss, ff | `signoff run signoff/devnap_array.toml` |
+| vcell_recovery (header, own) | 15 ns | 3.89 ns worst (ss), extracted header | tt, ss, ff | `signoff run signoff/devnap_header.toml` |
+| array and header layout | DRC 0, LVS match | DRC and LVS pass (1,536 devices in the array); 2,647.7 and 2,260.3 um2; our LU.b and wide-metal rules 0 violations | | the two configurations above, `make rules` |
 
-The sequence bench, which gives the wake, wake_read and retention rows, is not run in CI.
-One run is 143 cycles and two sleeps of the whole macro, over an hour of CPU, and the rows
-need ten runs, so it has a configuration of its own (benches/sequence.toml, with our rows on
-the settled rails and the first-read split) and runs as `make sequence CORNER=...`. No run of
-it has completed yet, and its rows are open in signoff/pending. At ss, fs, ff and sf the march, and at ss and -20 C the access bench,
-stop with 'timestep too small' in ngspice at the macro benches' reltol of 2e-3. The stops are
-kept as open rows, with their times, and are described in the notes on design failures.
+The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
+current: 1.96 ns and 1.13 mA at tt (1.21 mA with XSPICE's own trtol of 1, see the failure
+notes), 2.99 ns and 0.79 mA at ss sample 1, against the architecture's 2 mA. The sleeping
+macro's clamp holds VCELL at 0.930 V at tt and 0.777 V at ss. The crossings beyond the five
+corners are in doc/crossings.md.
 
-The march at tt also gives the smallest split at sense enable (471 mV) and the slowest clock to
-DOUT (1.91 ns). The sleep bench splits its 0.72 uA at ff as follows.
+## Sleep current by domain
 
-| Domain | Source | Current |
+The sleep bench at ff (1.32 V, 85 C; run `sleep --corner ff`) splits the 0.884 uA as follows.
+The clamp holds VCELL at 0.957 V there, and VPERI and the bitlines sit at 0 V.
+
+| Domain | Source in the bench | Current |
 | --- | --- | --- |
-| array on the clamped rail | cell feed of the header (vvddc) | 0.412 uA |
-| periphery through the off VPERI switch | periphery feed (vvddp) | 0.085 uA |
-| always on: sequencer | its own supply (vvseq) | 0.143 uA |
-| always on: header drivers, ISO and DOUT gates | VDD (vvdd) | 0.081 uA |
-
-The clamp holds VCELL at 0.980 V there (1.32 V supply), the rail capacitance taken from the wake
-charge is 0.69 pF, and C dV/dt of VCELL over the last 20 us is below 1 pA.
+| array on the clamped rail | cell feed of the header | 0.565 uA |
+| periphery through the off VPERI switch | periphery feed | 0.086 uA |
+| always on: sequencer | its own supply | 0.144 uA |
+| always on: header drivers, pull-down enable, ISO and DOUT gates | VDD | 0.089 uA |
 
 ## Set-up
 
-The project needs the `signoff` command, which judges every figure below against the
-specification. Only a run that ends in SIGNOFF PASS is signed off. It also needs ngspice with
-the OSDI models of the PDK, Yosys with read_slang, Icarus Verilog, and the IHP SG13G2 PDK under
-`$PDK_ROOT`.
+The project needs the `signoff` command, which judges every figure against the specification.
+Only a run that ends in SIGNOFF PASS is signed off. It also needs ngspice with the kit's OSDI
+models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow scripts under
+`$FLOW_HOME`, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 | Command | What it does |
 | --- | --- |
-| `make sequence` | the main job: synthesises the sequencer and runs the sequence bench at the typical corner, two mismatch samples (over an hour of CPU each) |
-| `make test` | the Python tests of the measurement scripts and the netlister |
+| `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 15 CPU minutes each |
+| `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
-`make BENCH CORNER=ss` runs any other bench at one corner. A whole CI run without the sequence
-bench took 32 minutes on eight cores (157 CPU minutes) and ended in SIGNOFF OPEN. `.ci/run` builds everything, runs
-`signoff run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
+`make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
+measures our two layout rules on it, and `make crossings` runs each block's shortest bench at the
+crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
+run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
+
+By the bench table below a whole CI run needs about 380 CPU minutes, an estimate of 50 to 60
+minutes of wall time on this 8-core machine.
 
 ## Benches
 
-CPU time is for one run on one core of this machine, ngspice with one thread.
+CPU time is for one run on one core of this machine (ngspice with one thread), from the runs
+named in the results.
 
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
-| march | whole macro, full array, sequencer as kit cells, 67 cycles | 5 corners | 22 to 24 min (tt) |
-| alias | as march, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24 min |
-| sequence | whole macro, full array, sequencer RTL through d_cosim, 143 cycles and two 100 us sleeps | none (make sequence) | over 65 min at tt, ss and ff; no run has completed |
-| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 6.4 min |
-| power | whole macro, 23 cycles | tt | 8.3 min |
-| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | about 7 min |
-| rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.5 s |
-| drv | 32 cells, rail staircase | 5 corners x 16 samples | 10 s |
-| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.5 s |
+| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles, reltol 5e-4 | 5 corners | 27.3 (fs) to 31.9 min (ss) |
+| alias | as march at ngspice's default reltol, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24.1 min |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps | 5 corners x 2 samples | 15.2 min at tt (909 s a run), about 16 at ss |
+| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 2.7 min |
+| power | whole macro, 23 cycles | tt | 9.9 min |
+| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | 5.1 and 4.2 min |
+| rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.1 s |
+| drv | 32 cells, rail staircase | 5 corners x 16 samples | 10.7 s |
+| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.8 s |
+| seq_bench, seq_reset | Icarus | once | under 1 s |
+| seq_flow | OpenROAD flow of the sequencer | once | 37 s |
+| array_block, header_block | extracted array, extracted header | 3 corners each | seconds |
 
-The first timing run, 7.5 cycles of the whole macro at typical, took 114 s of transient
-after an operating point of about 50 s (reltol 2e-3). Most of the time goes into the PSP model evaluation of about 3,200 devices.
+Summed over one CI run these come to about 380 CPU minutes, with the layout checks and the
+planted faults.
+
+A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
+ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known
+limit of the project, not a target.
 
 ## Files
 
 | Path | Contents |
 | --- | --- |
 | cells/ | one block a file, hand-written SPICE, and the array generator with its output |
-| rtl/ | the sequencer, its Yosys script and the netlister to kit-cell SPICE |
-| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | the design review table and the notes on design failures |
-| tests/ | pytest tests, with their inputs under tests/cases/ |
+| layout/ | the layout script of the array and header, and our rule script for LU.b and wide-metal spacing |
+| rtl/ | the sequencer, its Yosys script, the netlister to kit-cell SPICE, its self-checking bench and reset test |
+| flow/ | the OpenROAD flow script of the sequencer |
+| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, and the crossings configuration |
+| signoff/ | the configurations, the copy of the locked limits, and the pending list |
+| doc/ | the design review table, the crossings and the notes on design failures |
+| tests/ | pytest tests, their inputs under tests/cases/, and the planted faults under tests/faults/ |

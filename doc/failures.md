@@ -117,43 +117,63 @@ sequencer from digital sources, which makes 47 cycles and two sleeps a run.
 
 ## Whole-macro runs that stop at some corners
 
-At the macro benches' reltol of 2e-3, ngspice stopped with 'timestep too small' in the march at
-ss (12.6 ns, in the wake), fs (212.6 ns), ff (571.6 ns) and sf (1251.4 ns), and in the access
+At the macro benches' first reltol of 2e-3, ngspice stopped with 'timestep too small' in the march
+at ss (12.6 ns, in the wake), fs (212.6 ns), ff (571.6 ns) and sf (1251.4 ns), and in the access
 bench at ss and -20 C (12.6 ns). After the bench drove its inputs through kit buffers the stops
 moved (ss 12.65 ns, ff 171.6 ns, sf 92.35 ns) but stayed.
 
-We wrote every node up to the stop (runs conv/d_raw, d_raw_ff and d_raw_sf) and read the last
-accepted points:
-- Each stop follows an accepted step of 0.14 to 0.41 ns taken straight across a fast switching
-  event. At ss the event is the 40 um VPERI switch turning on while the periphery powers up, with
-  its gate coupled 0.11 V above VDD. At ff and sf it is the write tap of the self-timed delay
-  chain and the pulse-end mux (the write tap moves 0.96 V inside one step at sf).
-- In every run a few isolated stack nodes of kit cells sit past a rail by gate coupling: the
-  PMOS stack node of the pulse-end sg13g2_mux2_1 0.13 to 0.14 V above VDD at ff and sf, one of
-  an input latch 0.19 V above it at sf, and an NMOS stack node of a sequencer flip-flop at
-  -0.18 V at ss. These are physical, since only junction and subthreshold leakage hold them.
-- The node that ngspice names (the host clock buffer's inner node) is only the first node in
-  its numbering that had not converged.
+We wrote every node up to the stop and read the last accepted points. Each stop follows an
+accepted step of 0.14 to 0.41 ns taken straight across a fast switching event: at ss the
+periphery powering up through the first VPERI segment while the header's staggered gates
+switch, at ff and sf the write tap of the self-timed delay chain and the pulse-end mux. A few
+isolated stack nodes of kit cells sit past a rail by gate coupling there (a sequencer
+flip-flop's NMOS stack node at -0.18 V at ss, the pulse-end mux's PMOS stack node 0.14 V above
+VDD at ff).
 
-One run each, at ss to 20 ns and at the same step bounds, tried what could be the cause:
+The runs that followed, on the drawn array and header, took a 40 ns window of the march at ss
+and reltol 2e-3, which stops at 12.17 ns and costs about 2.5 CPU minutes, and the whole march at
+ss at reltol 1e-3, which stops at 991.6 ns in the read of row 7. One run each:
 
-| Change | Result |
-| --- | --- |
-| KLU in place of Sparse | stops at 12.65 ns |
-| method = trap | stops at 12.78 ns |
-| cshunt = 1e-18 | stops at 13.03 ns |
-| the kit's induced gate noise off (swign = 0 in a copy of the model card) | stops at 12.65 ns |
-| host clock buffer as a 50 Ohm resistor | passes |
-| a run span of 13 ns, which caps the step at 0.26 ns | passes |
-| reltol = 1e-3, ngspice's default | passes |
+| Change | 40 ns window at ss, reltol 2e-3 | whole march at ss, reltol 1e-3 |
+| --- | --- | --- |
+| none | stops at 12.17 ns | stops at 991.6 ns |
+| Sparse in place of KLU | | stops at 991.6 ns, the same time to five digits |
+| itl4 = 50 in place of 10 | stops at 12.17 ns, the same time | |
+| host clock buffer replaced by an ideal copy of its source | stops at 11.85 ns | |
+| sequencer replaced by sources that repeat its outputs | passes | |
+| sequencer kept, its outputs left open, the macro fed by those sources | stops at 12.57 ns | |
+| as above, the sequencer's four flip-flops removed | passes | |
+| as above, the sequencer's gates removed, flip-flops kept | passes | |
+| TMAX 0.25 ns in place of 2 ns | | stops at 1151.6 ns |
+| reltol 5e-4 | | runs to its end: 13,292 time points, 1,912 CPU s, 0 errors, access 2.656 ns |
+| chgtol 1e-15 in place of 1e-14 | passes, 352 time points against about 180 | |
+| chgtol 1e-16 | passes, 637 time points | stopped after 17 CPU minutes to free the cores, not finished |
 
-The induced-gate-noise node of PSP 103 was the strongest suspect, because its conductance jumps
-from the channel's to 1e40 S in accumulation, and PMOS devices of the periphery sit in
-accumulation while VPERI is down and their gates are high. It changed nothing. No device model
-or option was found that makes the charge or current jump. What every stop shares is a long
-step across a switching event, so the benches now run at ngspice's default reltol of 1e-3
-instead of 2e-3, which shortens those steps. That is a tighter tolerance, not an option standing
-in for one, and costs about 1.3 times the CPU (the kit-buffer inputs save about 15%).
+What these show:
+- The solver is not the cause: KLU and Sparse stop at the same time to five digits.
+- Newton does not fail for want of iterations: fifty in place of ten change nothing. Since the
+  step is then cut by eight at each failure down to 2.5e-21 s, where every node's capacitance
+  dominates its conductance, the state that the last long step accepted is one from which no
+  step converges.
+- The node that ngspice names is only the first node in its numbering that had not converged.
+  It is the host clock buffer's inner node in every run, and the host reset buffer's once the
+  clock buffer is gone; both are static at the stop.
+- Bisection by taking blocks out does not isolate one device: every removal changes the step
+  sequence and moves or removes the stop, and the sequencer's flip-flops alone, or its gates
+  alone, both pass.
+- ngspice's truncation-error test compares each charge step with reltol times the charge or
+  chgtol, whichever is larger. With chgtol at its default of 1e-14 C and every node of the macro
+  holding a few fC, chgtol governs every node, so the step control barely sees a fast event on
+  a small node, which is how the long steps across those events were accepted. A tighter
+  chgtol removes the stop in the window, at two to three and a half times the time points.
+
+The cause is therefore a long step accepted across a fast event on a small node, which
+ngspice's charge tolerance lets through, and not one device whose model is rough. A tighter
+charge tolerance is the fix that the evidence points at, but at its measured cost the five
+marches and ten sequence runs no longer fit the CI budget. The march instead runs at reltol 5e-4
+(a tighter tolerance, not an option standing in), which took the run at ss to its end at 1.3
+times the CPU of the stopped run's rate. The other benches keep ngspice's defaults, and the
+sequence run at ss whose wake stops (sample 2, at 5.032 us) stays open in signoff/pending.
 
 ## The operating point of the sleeping macro
 
@@ -168,9 +188,48 @@ that is 1.3 pA a node, against the sleep current's 1 uA and the array leakage's 
 ## XSPICE cuts the truncation tolerance
 
 Any 'A' device makes ngspice reduce trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A'
-devices"), which multiplies the time points. This, more than the bridges on the clock, is what
-made the first co-simulated sequence bench 2.6 times as costly as the march. The sequence bench
-sets xtrtol = 7 in its ngspice start-up file, the value that every other bench runs at.
+devices"), which multiplies the time points. In the sequence bench at tt that doubles the run:
+15,016 time points and 1,841 CPU seconds at trtol 1, against 6,696 points and 909 s with
+xtrtol = 7, the value that every other bench runs at. The bench keeps xtrtol = 7 for the CI
+budget; its comparison is in the next note, and it moves three printed figures by more than 1%.
+
+## Simulator options and their comparisons
+
+The macro benches run with `method=gear rshunt=1e12 klu` at ngspice's default reltol of 1e-3
+(the march at 5e-4), and the sequence bench adds xtrtol = 7. Each option was compared with a run
+of the same bench at the same corner, one run each:
+
+| Bench and corner | Options | Figures | CPU |
+| --- | --- | --- | --- |
+| sleep, ff | gear, rshunt 1e12, KLU, reltol 1e-3 (the bench's) | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3910 | 162 s |
+| sleep, ff | trap, rshunt 1e12, KLU, reltol 2.5e-4 | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3983 | 210 s |
+| sleep, ff | gear, rshunt 1e12, KLU, reltol 2.5e-4 | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3939 | 239 s |
+| sleep, ff | gear, KLU, reltol 1e-3, no rshunt | idd 0.88282 uA, array 0.56464 uA, VCELL 0.9570 V, gaps 0 mV, vcell_cap_pf 0.3908 | 163 s |
+| sequence, tt, sample 1 | xtrtol 7 (the bench's) | wake 81.707 ns, split 456.3 mV, gaps 1.52 mV, recovery 1.952 ns, inrush 1.127 mA, pd_lead 0.1990 ns | 909 s |
+| sequence, tt, sample 1 | trtol 1 (XSPICE's own) | wake 81.684 ns, split 459.4 mV, gaps 1.52 mV, recovery 1.901 ns, inrush 1.209 mA, pd_lead 0.2067 ns | 1,841 s |
+
+- rshunt = 1e12 moves the sleep current by 0.12% and the clamp level by 0.09 mV against the run
+  without it. It stays because the operating point of the sleeping macro does not converge
+  without it at ss (see the note on that operating point).
+- KLU changes no figure: the sleep current was 0.884 uA with KLU and with Sparse at ff, and the
+  march at ss stops at the same time with both. It cut the sleep bench at ff from 20.3 to 3.0
+  CPU minutes and the access bench at ss from 6 to 4.8.
+- gear: every row figure of the sleep bench agrees to five digits with trap at a four times
+  tighter reltol, but vcell_cap_pf, a printed figure in no row, moves by 1.9% (0.75% against
+  gear at that reltol). This is listed open.
+- xtrtol = 7 moves wake_ns, split_mv and the gaps by 0.7% or less, but pd_lead_ns (row
+  pull_down_release, limit at least 0 ns) by 3.9%, recovery_ns by 2.7% and inrush_ma by 6.8%,
+  whose peak the coarser time points cut. Dropping it would double the ten sequence runs, beyond
+  the CI budget, so it stays and is listed open. The inrush with trtol 1, 1.21 mA, is within the
+  architecture's 2 mA.
+
+## DAC bridges on the macro pins
+
+The first digital-source version of the sequence bench drove the macro's analog pins from the
+digital events through DAC bridges. With TMAX at 20 us for the sleeps, the run stopped with
+'timestep too small' at a falling clock edge. The pins are now PWL sources whose edges the
+stimulus generator writes from the same event times as the digital source file, so the
+co-simulated sequencer and the macro see the same edges and no bridge sits on the clock.
 
 ## Digital source times rounded together
 
