@@ -57,22 +57,22 @@ that list.
 | wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
 | read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
 | address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias at tt |
-| wake | 150 ns | 81.72 ns at tt (worst of 2 samples), 82.53 ns at ss sample 1; ss sample 2 stops in the wake (open) | all, 2 samples | sequence at tt and at ss |
-| wake_read | 0 bits | 0 at tt and ss sample 1 | all, 2 samples | as wake |
-| retention | 0 bits | 0 of 256 cells at tt and ss sample 1, both patterns | all, 2 samples | as wake |
-| retention_window_settled (own) | 10 mV | 1.52 mV at tt, 0.01 mV at ss sample 1 | all, 2 samples | as wake |
-| sleep_rails_settled (own) | 10 mV | 1.52 mV at tt, 0.01 mV at ss sample 1 | all, 2 samples | as wake |
-| first_read_split (own) | 100 mV | 456 mV at tt, 309 mV at ss sample 1 | all, 2 samples | as wake |
-| pull_down_release (own) | 0 ns | 0.199 ns at tt, 0.364 ns at ss sample 1 | all, 2 samples | as wake |
+| wake | 150 ns | worst 82.53 ns (ss sample 1); tt 81.72, ff 81.36, fs 82.27, sf 82.07 (sample 2); ss sample 2 and sf sample 1 stop in the first wake (open) | all, 2 samples | sequence at each corner, CI run |
+| wake_read | 0 bits | 0 in the 8 runs that finish | all, 2 samples | as wake |
+| retention | 0 bits | 0 of 256 cells in the 8 runs that finish, both patterns | all, 2 samples | as wake |
+| retention_window_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
+| sleep_rails_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | worst 309 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 375 sf | all, 2 samples | as wake |
+| pull_down_release (own) | 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.364 ss, 0.281 fs, 0.239 sf | all, 2 samples | as wake |
 | sleep_current | 1.0 uA | 0.884 uA | ff | sleep at ff |
 | sleep_current_settled (own) | 10 mV | 0 mV | ff | sleep at ff |
 | read_access | 5 ns | 2.697 ns at -20 C, 2.899 ns at 85 C | ss | access at ss, `--at temp=-20` and `temp=85` |
 | access_split (own) | 100 mV | 332 mV at -20 C, 389 mV at 85 C | ss | as read_access |
 | active_power | 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | power at tt |
-| read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm, drv, sa_offset at every corner |
-| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; 2 of 16 samples stop at ss and sf (open) | all | rsnm, drv, sa_offset at every corner |
-| sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | rsnm, drv, sa_offset at every corner |
-| sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | rsnm, drv, sa_offset at every corner |
+| read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm at every corner |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; 2 of 16 samples stop at ss and sf (open) | all | drv at every corner |
+| sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | sa_offset at every corner |
+| sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset at every corner |
 | model_agreement | 15 % | the model is not built yet (open) | tt | |
 | sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 17,465 checks | | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | | `make seq_reset` |
@@ -82,9 +82,12 @@ that list.
 | array and header layout | DRC 0, LVS match | DRC and LVS pass (1,536 devices in the array); 2,647.7 and 2,260.3 um2; our LU.b and wide-metal rules 0 violations | | the two configurations above, `make rules` |
 
 The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
-current: 1.96 ns and 1.13 mA at tt (1.21 mA with XSPICE's own trtol of 1, see the failure
-notes), 2.99 ns and 0.79 mA at ss sample 1, against the architecture's 2 mA. The sleeping
-macro's clamp holds VCELL at 0.930 V at tt and 0.777 V at ss. The crossings beyond the five
+current: at most 2.99 ns (ss) and 1.76 mA (ff) over the 8 runs that finish, against the
+architecture's 2 mA; at tt the inrush reads 1.13 mA, and 1.21 mA with XSPICE's own trtol of 1
+(see the failure notes), so the ff figure may read about 7% low. The sleeping macro's clamp holds
+VCELL at 0.930 V at tt, 0.942 V at ff, 0.844 V at sf, 0.777 V at ss and 0.705 V at fs. The
+sequence figures at ff, sf and fs come from the CI run of commit f377cdf (`.ci/run` in a clean
+clone with an empty HOME), whose figures at tt and ss equal the runs above. The crossings beyond the five
 corners are in doc/crossings.md.
 
 ## Sleep current by domain
@@ -116,8 +119,9 @@ measures our two layout rules on it, and `make crossings` runs each block's shor
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
-By the bench table below a whole CI run needs about 380 CPU minutes, an estimate of 50 to 60
-minutes of wall time on this 8-core machine.
+The CI run of commit f377cdf, in a clean clone with an empty HOME, took 62.9 minutes of wall time
+and 344 CPU minutes on this 8-core machine and ended green with SIGNOFF OPEN on all three
+configurations. That is over the 60-minute budget, which signoff/pending records with its cause.
 
 ## Benches
 
@@ -128,7 +132,7 @@ named in the results.
 | --- | --- | --- | --- |
 | march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles, reltol 5e-4 | 5 corners | 27.3 (fs) to 31.9 min (ss) |
 | alias | as march at ngspice's default reltol, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24.1 min |
-| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps | 5 corners x 2 samples | 15.2 min at tt (909 s a run), about 16 at ss |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps | 5 corners x 2 samples | 15.2 min at tt (909 s a run), about 17 at ss |
 | sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 2.7 min |
 | power | whole macro, 23 cycles | tt | 9.9 min |
 | access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | 5.1 and 4.2 min |
@@ -139,8 +143,8 @@ named in the results.
 | seq_flow | OpenROAD flow of the sequencer | once | 37 s |
 | array_block, header_block | extracted array, extracted header | 3 corners each | seconds |
 
-Summed over one CI run these come to about 380 CPU minutes, with the layout checks and the
-planted faults.
+Summed over the CI run of commit f377cdf these came to 344 CPU minutes, with the layout checks
+and the planted faults; two of its ten sequence runs stopped early.
 
 A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
 ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known

@@ -172,8 +172,18 @@ ngspice's charge tolerance lets through, and not one device whose model is rough
 charge tolerance is the fix that the evidence points at, but at its measured cost the five
 marches and ten sequence runs no longer fit the CI budget. The march instead runs at reltol 5e-4
 (a tighter tolerance, not an option standing in), which took the run at ss to its end at 1.3
-times the CPU of the stopped run's rate. The other benches keep ngspice's defaults, and the
-sequence run at ss whose wake stops (sample 2, at 5.032 us) stays open in signoff/pending.
+times the CPU of the stopped run's rate. The other benches keep ngspice's defaults. In the CI run of commit f377cdf two of the ten
+sequence runs stopped in the same way, both in the first wake at 5.032 us and both at the cold
+corners (ss sample 2 and sf sample 1, 1.08 V and -20 C). The decks that signoff wrote for those
+two runs, run again by ngspice with reltol 5e-4 added, both ran to their end: wake 82.49 and
+82.05 ns, 0 first-read and retention errors, splits 306 and 369 mV, gaps 0.02 and 0.03 mV, at
+8,837 and 8,791 time points and 1,321 CPU seconds each, 1.38 times a run at 1e-3. Taken by the
+sequence bench, that tolerance would add about 60 CPU minutes to CI, past its 400-minute budget
+with the CI run's 344, so the two runs stay open in signoff/pending with that cure named.
+
+Three attempts are recorded for these stops: the solver, the Newton limit and the step bound
+(no change), a tighter chgtol (cures the window, two to three and a half times the points), and
+reltol 5e-4 (cures the march at ss and both stopped sequence runs, 1.3 to 1.4 times the CPU).
 
 ## The operating point of the sleeping macro
 
