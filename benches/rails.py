@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from readback import InputError, read_waves  # noqa: E402
+from readback import FALL, RISE, InputError, crossings, read_waves  # noqa: E402
 
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
 ROWS = 16
@@ -101,16 +101,11 @@ def value_at(waves, name, time):
     return float(np.interp(time, waves.time, waves.columns[name]))
 
 
-def first_crossing(waves, name, level, after):
-    """First time after 'after' at which name rises through level, in ns."""
-    times, values = waves.time, waves.columns[name]
-    above = values >= level
-    index = np.nonzero(above[1:] & ~above[:-1] & (times[1:] > after))[0]
-    if not index.size:
-        return None
-    start = index[0]
-    share = (level - values[start]) / (values[start + 1] - values[start])
-    return float(times[start] + share * (times[start + 1] - times[start]))
+def first_crossing(waves, name, level, after, direction=RISE):
+    """First time after 'after' at which name crosses level in direction, in ns."""
+    times = crossings(waves.time, waves.columns[name], level, direction)
+    later = times[times > after]
+    return float(later[0]) if later.size else None
 
 
 def gaps(waves, time):
@@ -133,21 +128,9 @@ def print_gaps(samples, sleep_levels, waves):
     print(f"rail_gap_mv = {max(vcell, vperi, bitline) * 1e3:.2f}")
 
 
-def first_falling(waves, name, level, after):
-    """First time after 'after' at which name falls through level, in ns."""
-    times, values = waves.time, waves.columns[name]
-    below = values <= level
-    index = np.nonzero(below[1:] & ~below[:-1] & (times[1:] > after))[0]
-    if not index.size:
-        return None
-    start = index[0]
-    share = (level - values[start]) / (values[start + 1] - values[start])
-    return float(times[start] + share * (times[start + 1] - times[start]))
-
-
 def pull_down_lead(waves, fall, level):
     """How long before VPERI rises through level the pull-down enable has fallen through it."""
-    released = first_falling(waves, "pd", level, fall)
+    released = first_crossing(waves, "pd", level, fall, FALL)
     if released is None:
         raise InputError(f"pd never falls after the sleep that ends at {fall:.0f} ns")
     powered = first_crossing(waves, "vperi", level, fall)

@@ -231,9 +231,10 @@ def test_bad_cells_file_fails(tmp_path, damage):
 
 @pytest.mark.parametrize("peaks", [(1.5e-3, 0.4e-3), (0.4e-3, 1.5e-3)])
 def test_largest_inrush_of_two_wakes(tmp_path, peaks):
-    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0), row(1.9e-6, 0.0, 0.7, 0.0, 0.0),
+    # HDR_EN rises after each SLEEP fall (2.010 and 4.010 us), as the sequencer raises it
+    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0), row(2.02e-6, 0.0, 0.7, 0.0, 0.0),
             row(2.03e-6, 1.2, 1.0, 1.0, 0.0, idd=peaks[0]), row(2.06e-6, 1.2, 1.2, 1.2, 1.2),
-            row(2.2e-6, 1.2, 1.2, 1.2, 1.2), row(3.9e-6, 0.0, 0.7, 0.0, 0.0),
+            row(2.2e-6, 1.2, 1.2, 1.2, 1.2), row(3.9e-6, 0.0, 0.7, 0.0, 0.0), row(4.02e-6, 0.0, 0.7, 0.0, 0.0),
             row(4.03e-6, 1.2, 1.0, 1.0, 0.0, idd=peaks[1]), row(4.06e-6, 1.2, 1.2, 1.2, 1.2),
             row(4.2e-6, 1.2, 1.2, 1.2, 1.2)]
     write_waves(tmp_path, rows)
@@ -244,15 +245,15 @@ def test_largest_inrush_of_two_wakes(tmp_path, peaks):
     assert figures["inrush_ma"] == pytest.approx(1.5, abs=1e-3)
 
 
-@pytest.mark.parametrize("leads", [(2e-9, 0.5e-9), (0.5e-9, 2e-9)])
-def test_pull_down_lead_of_two_wakes(tmp_path, leads):
-    # pd falls through 0.12 V at 2.030 us (and 4.030 us); VPERI rises through it lead later
+@pytest.mark.parametrize("advances", [(2e-9, 0.5e-9), (0.5e-9, 2e-9)])
+def test_pull_down_lead_of_two_wakes(tmp_path, advances):
+    # pd falls through 0.12 V at 2.030 us (and 4.030 us); VPERI rises through it 'advance' later
     rows = [row(0.0, 0.0, 0.7, 0.0, 0.0)]
-    for start, lead in zip((2.0e-6, 4.0e-6), leads):
+    for start, advance in zip((2.0e-6, 4.0e-6), advances):
         rows += [row(start + 0.02e-6, 0.0, 0.7, 0.0, 0.0, pd=1.2),
                  row(start + 0.0299e-6, 1.2, 0.7, 0.0, 0.0, pd=0.132),
                  row(start + 0.0301e-6, 1.2, 0.7, 0.0, 0.0, pd=0.108),
-                 row(start + 0.03e-6 + lead, 1.2, 0.9, 0.12, 0.0, pd=0.0),
+                 row(start + 0.03e-6 + advance, 1.2, 0.9, 0.12, 0.0, pd=0.0),
                  row(start + 0.06e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0),
                  row(start + 0.2e-6, 1.2, 1.2, 1.2, 1.2, pd=0.0),
                  row(start + 1.0e-6, 0.0, 0.7, 0.0, 0.0, pd=1.2)]
