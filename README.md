@@ -41,8 +41,10 @@ checkerboard must read back correctly within 150 ns of SLEEP release at every co
 ## Results
 
 The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff; every
-macro bench simulates their extracted netlists, and the other blocks as schematics with
-estimated wire loads. There is no model yet. Each figure names its run, a `signoff sim
+macro bench (march, alias, sequence, sleep, power, access) simulates their extracted netlists,
+and the other blocks as schematics with estimated wire loads. rsnm and drv simulate the schematic
+half-cell and cell, sa_offset the schematic column and sense amplifier, and array_block and
+header_block the extracted array and header alone. No figure comes from a model; there is none yet. Each figure names its run, a `signoff sim
 signoff/devnap.toml BENCH --corner C` (with `--samples 0` where the bench's rows have no
 samples) made on the circuits, layout and benches of this commit before its notes were
 written; the march at ss is the one run made outside `signoff sim`, the deck that signoff wrote

@@ -4,7 +4,9 @@ The five corners of the locked limits are tt, ss (1.08 V, -20 C), ff (1.32 V, 85
 (1.08 V, -20 C) and fs (1.08 V, 85 C); slow and cold is the ss corner itself. Each block's
 shortest bench was run once, outside CI, at the crossings beyond them, by `make crossings`
 (`signoff sim benches/crossings.toml rsnm drv sa_offset array_block header_block -j 3`) on
-commit 10a3a5f's circuits and layout, 30 CPU minutes in all. The rows there repeat the limits
+commit 10a3a5f's circuits and layout, 30 CPU minutes in all. rsnm, drv and sa_offset simulate
+schematics (half-cells, cells, one column and sense amplifier); array_block and header_block
+simulate the extracted array and header. The rows there repeat the limits
 of the specification and of our own rows unchanged.
 
 | Crossing | Process | Supply | Temperature | Resistors, capacitors |

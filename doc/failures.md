@@ -253,3 +253,37 @@ The extracted array is flat, so a cell's storage nodes are xcell_ROW_COLUMN_q an
 .ic on the schematic's xcell_ROW_COLUMN.q is ignored with a warning. The first sleep run on the
 drawn array started from a random array that way. The stimulus generator and the decks now use
 the flat names.
+
+## Retention-voltage staircase stops at the cold corners
+
+In the corner runs (the small-bench runs and the CI run of commit f377cdf), 2 of 16 drv samples at
+ss and 2 of 16 at sf stopped with 'timestep too small' at about 17.6 ms, and 1 of 16 at the ss_bcs
+crossing. Each stop falls where the rail rises again from its lowest steps, the same place as the
+fs stops noted above under the retention voltage read on the rail edge, and ngspice names the
+filtered rail node. The cause inside those samples was not looked into further this time, and
+there is no fix yet: the rows are stretch rows, which gate nothing, and the stops are listed in
+signoff/pending.
+
+## A rail crossing taken before the wake began
+
+benches/rails.py had two copies of the crossing search that benches/readback.py already has, and
+both accepted a crossing whose later sample lay after the start time, even when the crossing
+itself lay before it. Two test waveforms with a 130 ns HDR_EN ramp that began before SLEEP fell
+passed that way. rails.py now uses readback's crossing search and keeps only crossings after the
+start, and those test waveforms raise HDR_EN after SLEEP falls, as the sequencer does. Every
+figure of the ten sequence runs of the CI run of commit f377cdf and of the sleep run at ff reads
+the same with the new script.
+
+## The crossings configuration refused
+
+The first `make crossings` stopped at once: signoff wants every bench of a configuration of kind
+analog to instantiate one of its listed cells, and rsnm and drv use only the half-cell and cell.
+Those two are now listed in benches/crossings.toml with their schematic and no layout.
+
+## CI over its wall-time budget
+
+The CI run of commit f377cdf took 62.9 minutes against the 60-minute budget, at 344 CPU minutes.
+signoff started the alias bench 35 minutes in, after every other macro run, and it ran on alone
+for its last 20 minutes. Putting the alias bench ahead of the sequence bench in
+signoff/devnap.toml should start it with the marches; that is not tried yet, and the overrun is
+listed in signoff/pending.
