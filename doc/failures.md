@@ -284,6 +284,6 @@ Those two are now listed in benches/crossings.toml with their schematic and no l
 
 The CI run of commit f377cdf took 62.9 minutes against the 60-minute budget, at 344 CPU minutes.
 signoff started the alias bench 35 minutes in, after every other macro run, and it ran on alone
-for its last 20 minutes. Putting the alias bench ahead of the sequence bench in
+for its last 19 minutes. Putting the alias bench ahead of the sequence bench in
 signoff/devnap.toml should start it with the marches; that is not tried yet, and the overrun is
 listed in signoff/pending.
