@@ -1,5 +1,7 @@
 devnap access: clock to DOUT in the critical row, both data values
 
+* benches/access_view.py runs this deck on the reduced array view. It supplies the
+* models, the extracted array and header, and the schematic blocks.
 .include $ROOT/cells/devnap.spice
 .include $ROOT/build/devnap_sequencer.spice
 .include $ROOT/benches/host.inc
@@ -51,6 +53,6 @@ wrdata waves.dat clk sae dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 shell cp $ROOT/benches/stimulus/access.json schedule.json
 
 let points = length(time)
-echo "access: whole macro (array and header as signoff supplies them), sequencer as kit cells, $&points time points"
+echo "time_points = $&points"
 .endc
 .end

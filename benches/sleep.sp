@@ -23,6 +23,11 @@ vvseq vseq 0 {vdd}
 xdut vdd vddc vddp vseq 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 + d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 devnap_domains
 
+* INTEGRATION
+* Gear's damping put the rail charge of the wake 1.8% low at reltol 1e-3 against a
+* run at 1e-4; trapezoidal integration is within 0.1% there, at less CPU.
+.option method=trap
+
 .tran 50p {t_end} 0 2u
 
 .save v(xdut.xcore.vcell) v(xdut.xcore.vperi) i(vvdd) i(vvddc) i(vvddp) i(vvseq)

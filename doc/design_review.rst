@@ -37,7 +37,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
        no edge where the data changed counted as an error.
      - The read-back check of the march and sequence benches (tested in
        ``tests/test_readback.py``). The planted fault that suppresses sense
-       enable on even addresses is not built yet.
+       enable on even addresses (``tests/faults/sense_enable_odd_only.patch``)
+       gives 32 read errors in the access bench at ss, but the read-back check
+       then prints no access time or split, so the rows give no figure, which is
+       no catch. It is listed open and has no [[fault]] entry.
    * - R3
      - A reduced array view draws 12% of the array leakage, so the clamp settles
        higher and slower.
@@ -60,8 +63,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - margin
      - The sequence bench prints ``recovery_ns`` and ``vcell_sleep_v`` for the
        model rows.
-     - Model and its rows not built yet. The planted fault that opens one header
-       segment is not built yet.
+     - ``model_recovery`` and ``model_clamp`` beside ``model_agreement`` in the
+       model bench at tt. The planted fault that opens one header segment is not
+       built: the model bench takes its segment resistances from the extracted
+       header of the same run, so the model would follow the fault.
    * - L1
      - Sampled rows ran at the typical corner alone.
      - blocks
@@ -73,8 +78,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - Each sleep bench starts from the operating point of the sleeping macro,
        and the retention window starts only once the rails are within 10 mV of
        it (S2).
-     - ``retention_window_settled`` at every corner. The cut-sleep fault is not
-       built yet.
+     - ``retention_window_settled`` at every corner. The cut-sleep fault on that
+       row would rerun ten sequence runs and is not built. The same cut on the
+       sleep bench (``tests/faults/sleep_cut_to_20us.patch``) leaves its gap at
+       0 mV at ff, where the rails settle within 2.4 us, and is listed open.
    * - L3
      - Sleep current taken before the rail settles reads low.
      - margin
@@ -87,7 +94,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - Two mismatch samples on the wake rows, a sense-amplifier offset bench
        through the column mux, and the smallest first-read split held at 100 mV.
      - ``sense_offset_sigma`` (30 samples, every corner), ``first_read_split``
-       and ``access_split``. The shortened sense-enable fault is not built yet.
+       and ``access_split``. Sense enable one delay cell early
+       (``tests/faults/sense_enable_early_tap.patch``) leaves ``access_split`` at
+       186 and 250 mV at ss, -20 and 85 C, against 332 and 389 mV without it, so
+       the row is not failed and the fault is listed open.
    * - B1
      - An unswitched periphery alone leaks 1.5 to 2 uA at the fast corner.
      - blocks

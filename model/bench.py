@@ -1,0 +1,473 @@
+#!/usr/bin/env python3
+import argparse
+import json
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import bench_stimulus  # noqa: E402
+import readback  # noqa: E402
+from readback import FALL, RISE, crossings  # noqa: E402
+
+DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in ("header", "array", "read", "wake")}
+MODEL_SOURCES = [ROOT / "rtl" / "devnap_sequencer.sv", ROOT / "model" / "devnap_model.sv",
+                 ROOT / "model" / "devnap_model_tb.sv"]
+RECOVERED = 0.95           # VCELL share of VDD that ends the recovery, as in rails.py
+SEGMENTS = 4
+
+# ngspice reports these and may still exit with 0
+LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
+                        r"ic on non-existent node|no such vector|unable to open|could not find|"
+                        r"too (few|many) parameters|undefined parameter|unknown subckt|"
+                        r"singular matrix.*aborted|measure.*failed", re.I | re.M)
+VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
+
+
+class BenchError(Exception):
+    """A simulation that failed or a figure that cannot be had, so the bench fails."""
+
+
+# DECKS
+
+def compose(deck, places):
+    """Deck text with its placeholders filled and the project's own includes written in.
+
+    Those files name $ROOT themselves (the d_cosim model), which ngspice would not expand.
+    """
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read {deck}: {error.strerror}")
+
+    def inline(match):
+        path = ROOT / match[1]
+        try:
+            return f"* {match[1]}\n" + path.read_text()
+        except OSError as error:
+            raise BenchError(f"cannot read {path}, included by {deck.name}: {error.strerror}")
+
+    text = INCLUDE.sub(inline, text)
+    for name in sorted(places, key=len, reverse=True):
+        text = text.replace(f"${name}", str(places[name]))
+    left = sorted(set(re.findall(r"\$(ROOT|RUN|HEADER|NETLIST|PDK_ROOT)\b", text)))
+    if left:
+        raise BenchError(f"{deck.name} keeps the placeholders {', '.join(left)}")
+    return text
+
+
+def log_errors(text):
+    return [line.strip()[:160] for line in text.split("\n") if LOG_ERRORS.search(line)]
+
+
+def log_values(text):
+    """{name: value} of the 'name = number' lines of a log; a line that does not parse fails."""
+    found = {}
+    for line in text.split("\n"):
+        match = VALUE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"'{line.strip()}' holds no number")
+        if not math.isfinite(value):
+            raise BenchError(f"'{line.strip()}' is not finite")
+        found[match[1].lower()] = value
+    return found
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def simulate(name, folder, places, timings):
+    """Run one deck with ngspice in its own folder and return its log."""
+    run = folder / name
+    run.mkdir(parents=True, exist_ok=True)
+    deck = run / "run.sp"
+    deck.write_text(compose(DECKS[name], places | {"RUN": run}))
+    log = run / "run.log"
+    started = child_cpu()
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=run, stdout=handle, stderr=subprocess.STDOUT)
+    timings[name] = child_cpu() - started
+    text = log.read_text(errors="replace")
+    found = log_errors(text)
+    if done.returncode != 0 or found:
+        reason = found[0] if found else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in the {name} deck: {reason} (see {log})")
+    return text
+
+
+def core_with_rails(text):
+    """The devnap_core subcircuit with its header taken out and VCELL, VPERI and pd as ports."""
+    lines = []
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    try:
+        start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt devnap_core "))
+        end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    except StopIteration:
+        raise BenchError("cells/devnap.spice has no whole devnap_core subcircuit")
+    body = lines[start + 1:end]
+    headers = [line for line in body if line.split()[-1].lower() == "devnap_header"]
+    if len(headers) != 1:
+        raise BenchError(f"devnap_core holds {len(headers)} header instances, not one")
+    ports = lines[start].split()[2:] + ["vcell", "vperi", "pd"]
+    kept = [line for line in body if line not in headers]
+    return "\n".join([f".subckt devnap_core_rails {' '.join(ports)}"] + kept + [".ends devnap_core_rails"]) + "\n"
+
+
+# BLOCK FIGURES
+
+def read_currents(path):
+    """VCELL, clamp current and array current of each step, in V and A, VCELL falling."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0].split() != ["vcell_v", "clamp_a", "array_a"]:
+        raise BenchError(f"{path} does not start with 'vcell_v clamp_a array_a'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not three numbers")
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} is not three numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path} has {len(rows)} steps, fewer than 3")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) >= 0):
+        raise BenchError(f"{path} does not step VCELL down")
+    if np.any(table[:, 2] <= 0):
+        raise BenchError(f"{path} has an array current that is not positive")
+    return table[:, 0], table[:, 1], table[:, 2]
+
+
+def clamp_fit(vcell, clamp, array):
+    """Exponentials of the clamp and array currents through the two steps that bracket
+    the level where they balance, with the lower step as reference."""
+    surplus = clamp - array
+    bracket = [index for index in range(len(vcell) - 1) if surplus[index] < 0 <= surplus[index + 1]]
+    if not bracket:
+        raise BenchError(f"the clamp does not balance the array current between {vcell[-1]:.3f} "
+                         f"and {vcell[0]:.3f} V")
+    upper, lower = bracket[0], bracket[0] + 1
+    if clamp[upper] <= 0:
+        raise BenchError(f"the clamp current at {vcell[upper]:.3f} V is not positive")
+    span = vcell[upper] - vcell[lower]
+    return {
+        "clamp_ref_v": float(vcell[lower]),
+        "clamp_na": float(clamp[lower] * 1e9),
+        "clamp_slope_mv": float(1e3 * span / math.log(clamp[lower] / clamp[upper])),
+        "array_na": float(array[lower] * 1e9),
+        "array_slope_mv": float(1e3 * span / math.log(array[upper] / array[lower])),
+    }
+
+
+def settled_level(fit):
+    """VCELL where the fitted clamp and array currents balance."""
+    clamp_slope, array_slope = fit["clamp_slope_mv"] / 1e3, fit["array_slope_mv"] / 1e3
+    rise = math.log(fit["clamp_na"] / fit["array_na"]) / (1 / clamp_slope + 1 / array_slope)
+    return fit["clamp_ref_v"] + rise
+
+
+def read_delays(waves, schedule, levels, vdd):
+    """(share, worst clock-to-DOUT in ns, wrong bits) for each rail level of the read bench."""
+    results = readback.check_reads(waves, schedule, vdd / 2)
+    rises = waves.edges("clk", vdd / 2)
+    rises = rises[0][rises[1] == RISE]
+    found = []
+    for index, level in enumerate(levels):
+        end = levels[index + 1]["edge_ns"] if index + 1 < len(levels) else math.inf
+        reads = [result for result in results if level["edge_ns"] <= result.access["edge_ns"] < end]
+        if not reads:
+            raise BenchError(f"no read at the rail level of {level['share']} VDD")
+        worst, errors = -math.inf, 0
+        for result in reads:
+            edge = result.access["edge_ns"]
+            nearest = rises[np.argmin(np.abs(rises - edge))] if rises.size else math.inf
+            if abs(nearest - edge) > readback.CLOCK_WINDOW_NS:
+                raise BenchError(f"clk does not rise near the read at {edge:.3f} ns")
+            errors += len(result.bad)
+            if not result.last_edge:
+                raise BenchError(f"no DOUT bit moves in the read at {edge:.3f} ns")
+            worst = max(worst, max(time for time, _ in result.last_edge.values()) - nearest)
+        found.append((float(level["share"]), worst, errors))
+    return found
+
+
+def read_fit(delays):
+    """read_ns at full rails, read_slope_ns for each tenth of VDD below, and read_share_min."""
+    delays = sorted(delays, reverse=True)
+    if len(delays) < 2 or delays[0][0] != 1.0:
+        raise BenchError("the read bench needs a level at VDD and at least one below it")
+    if delays[0][2]:
+        raise BenchError(f"the read bench reads {delays[0][2]} bits wrong with both rails at VDD")
+    good = []
+    for share, delay, errors in delays:
+        if errors:
+            break
+        good.append((share, delay))
+    lacks = np.array([10 * (1 - share) for share, _ in good])
+    times = np.array([delay for _, delay in good])
+    if len(good) > 1:
+        slope = float(np.sum(lacks * (times - times[0])) / np.sum(lacks * lacks))
+    else:
+        slope = 0.0
+    return {"read_ns": float(times[0]), "read_slope_ns": slope, "read_share_min": float(good[-1][0])}
+
+
+# MODEL FIGURES
+
+TRACE_COLUMNS = ["time", "vcell", "vperi", "sleep", "hdr_en", "iso_n", "ready", "dout"]
+
+
+def read_trace(path):
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0].split() != TRACE_COLUMNS:
+        raise BenchError(f"{path} does not start with '{' '.join(TRACE_COLUMNS)}'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(field) for field in line.split()]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is not {len(TRACE_COLUMNS)} numbers")
+        if len(values) != len(TRACE_COLUMNS) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} is not {len(TRACE_COLUMNS)} numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BenchError(f"{path} has fewer than two lines of data")
+    table = np.array(rows)
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise BenchError(f"{path} goes back in time")
+    return {name: table[:, index] for index, name in enumerate(TRACE_COLUMNS)}
+
+
+def first_change(trace, name, after, direction):
+    """Time of the first trace line after 'after' at which a logic column takes its new level."""
+    values = trace[name] > 0.5
+    moved = (values[1:] & ~values[:-1]) if direction == RISE else (~values[1:] & values[:-1])
+    times = trace["time"][1:][moved]
+    later = times[times > after]
+    if not later.size:
+        raise BenchError(f"{name} does not {'rise' if direction == RISE else 'fall'} after {after:.3f} ns")
+    return float(later[0])
+
+
+def model_figures(trace, schedule, vdd):
+    """Wake, recovery and settled clamp level of the model, as the transistor scripts take them."""
+    sleep = schedule["sleeps"][0]
+    released = first_change(trace, "sleep", sleep["window_start_ns"], FALL)
+    enabled = first_change(trace, "hdr_en", released, RISE)
+    rises = crossings(trace["time"], trace["vcell"], RECOVERED * vdd, RISE)
+    rises = rises[rises > enabled]
+    if not rises.size:
+        raise BenchError(f"the model's VCELL never reaches {RECOVERED:.0%} of VDD after HDR_EN")
+    window = sleep["window_start_ns"]
+    if not trace["time"][0] <= window <= trace["time"][-1]:
+        raise BenchError(f"the model trace has no sample at {window:.1f} ns")
+    clamp = float(np.interp(window, trace["time"], trace["vcell"]))
+
+    first = next((access for access in schedule["accesses"]
+                  if access["phase"] == "first" and access["edge_ns"] > released), None)
+    if first is None:
+        raise BenchError("the schedule has no first read after the wake")
+    edge, period = first["edge_ns"], schedule["period_ns"]
+    cycle = (trace["time"] > edge) & (trace["time"] <= edge + period)
+    right = cycle & (trace["dout"] == first["data"])
+    wrong_bits = 0
+    if right.any():
+        latched = float(trace["time"][right][0])
+    else:
+        # a failed first read charges its whole cycle, as readback.py does
+        latched = edge + period
+        last = trace["dout"][trace["time"] <= edge + period][-1]
+        wrong_bits = 8 if last < 0 else bin(int(last) ^ first["data"]).count("1")
+    return {"wake_ns": latched - released, "recovery_ns": float(rises[0]) - enabled,
+            "clamp_v": clamp, "first_read_errors": wrong_bits}
+
+
+def error_pct(model, transistor):
+    if not transistor:
+        raise BenchError("a transistor figure of zero cannot take a percentage error")
+    return 100.0 * abs(model - transistor) / abs(transistor)
+
+
+# RUNS
+
+def block_parameters(folder, places, timings):
+    values = log_values(simulate("header", folder, places, timings))
+    names = [f"r_segment{index}_ohm" for index in range(1, SEGMENTS + 1)]
+    names += ["r_peri1_ohm", "r_peri2_ohm", "r_pull_down_ohm"]
+    parameters = {name: need(values, name, "header") for name in names}
+
+    (folder / "array").mkdir(parents=True, exist_ok=True)
+    bench_stimulus.write_cell_conditions(folder / "array" / "cells.ic", "xarray")
+    values = log_values(simulate("array", folder, places, timings))
+    names = ["rail_cap_pf", "t_pd_ns"]
+    for gate in range(1, SEGMENTS + 1):
+        names += [f"t_gate{gate}_start_ns", f"t_gate{gate}_end_ns"]
+    parameters |= {name: need(values, name, "array") for name in names}
+    vcell, clamp, array = read_currents(folder / "array" / "currents.dat")
+    parameters |= clamp_fit(vcell, clamp, array)
+    table = [f"clamp and array current at {volts:.3f} V: {into * 1e9:.4g} and {out * 1e9:.4g} nA"
+             for volts, into, out in zip(vcell, clamp, array)]
+
+    run = folder / "read"
+    run.mkdir(parents=True, exist_ok=True)
+    try:
+        core = (ROOT / "cells" / "devnap.spice").read_text()
+    except OSError as error:
+        raise BenchError(f"cannot read cells/devnap.spice: {error.strerror}")
+    (run / "core_rails.inc").write_text(f"* Generated by model/bench.py from cells/devnap.spice\n{core_with_rails(core)}")
+    timeline, levels = bench_stimulus.write_read(run)
+    values = log_values(simulate("read", folder, places, timings))
+    parameters["peri_cap_pf"] = need(values, "peri_cap_pf", "read")
+    try:
+        schedule = readback.read_schedule(run / "schedule.json", False)
+        waves = readback.read_waves(run / "waves.dat", readback.required_columns("access"))
+    except readback.InputError as error:
+        raise BenchError(f"read bench: {error}")
+    levels = [{"edge_ns": edge, "share": share} for edge, share in levels]
+    delays = read_delays(waves, schedule, levels, float(places["VDD"]))
+    parameters |= read_fit(delays)
+    table += [f"read at {share:.0%} of VDD: {delay:.3f} ns, {errors} bits wrong" for share, delay, errors in delays]
+    return parameters, table
+
+
+def need(values, name, deck):
+    if name not in values:
+        raise BenchError(f"the {deck} deck printed no {name}")
+    return values[name]
+
+
+def run_model(folder, parameters, vdd, timings):
+    run = folder / "model"
+    run.mkdir(parents=True, exist_ok=True)
+    bench_stimulus.write_all(run)
+    overrides = ", ".join(f".{name}({value:.9g})" for name, value in sorted(parameters.items()))
+    (run / "parameters.svh").write_text("// Generated by model/bench.py from the block benches\n"
+                                        f"`define MODEL_PARAMETERS {overrides}\n")
+    started = child_cpu()
+    commands = [
+        ["iverilog", "-g2012", "-o", str(run / "model.vvp"), str(run / "parameters.svh")] + [str(path) for path in MODEL_SOURCES],
+        ["vvp", "-n", str(run / "model.vvp"), f"+vectors={run / 'wake.vec'}", f"+trace={run / 'trace.dat'}",
+         f"+memory={run / 'wake.mem'}", f"+vdd={vdd}"],
+    ]
+    with open(run / "run.log", "w") as handle:
+        for command in commands:
+            done = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT)
+            if done.returncode != 0:
+                raise BenchError(f"{command[0]} failed with exit code {done.returncode} (see {run / 'run.log'})")
+    timings["model"] = child_cpu() - started
+    if "model_tb: done" not in (run / "run.log").read_text():
+        raise BenchError(f"the model bench did not reach its end (see {run / 'run.log'})")
+    schedule = json.loads((run / "schedule.json").read_text())
+    return model_figures(read_trace(run / "trace.dat"), schedule, vdd)
+
+
+def script_values(command, deck):
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise BenchError(f"{Path(command[1]).name} failed on the {deck} run: {done.stderr.strip()[:200]}")
+    return log_values(done.stdout)
+
+
+def transistor_figures(folder, places, timings):
+    run = folder / "wake"
+    bench_stimulus.write_all(run)
+    simulate("wake", folder, places, timings)
+    vdd = str(places["VDD"])
+    values = script_values([sys.executable, str(ROOT / "benches" / "readback.py"), "sequence",
+                            "--dir", str(run), "--vdd", vdd], "wake")
+    values |= script_values([sys.executable, str(ROOT / "benches" / "rails.py"), "sequence",
+                             "--dir", str(run), "--vdd", vdd], "wake")
+    names = {"wake_ns": "wake_ns", "recovery_ns": "recovery_ns", "clamp_v": "vcell_sleep_v",
+             "first_read_errors": "first_read_errors", "split_mv": "split_mv",
+             "retention_errors": "retention_errors", "inrush_ma": "inrush_ma"}
+    return {ours: need(values, theirs, "wake") for ours, theirs in names.items()}
+
+
+def settings():
+    names = {"DIR": "SIGNOFF_DIR", "HEADER": "SIGNOFF_HEADER", "NETLIST": "SIGNOFF_NETLIST",
+             "VDD": "SIGNOFF_VDD", "PDK_ROOT": "PDK_ROOT"}
+    missing = [variable for variable in names.values() if not os.environ.get(variable)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; run this bench through signoff")
+    places = {name: os.environ[variable] for name, variable in names.items()}
+    for name in ("HEADER", "NETLIST"):
+        if not Path(places[name]).is_file():
+            raise BenchError(f"{names[name]} names no file: {places[name]}")
+    try:
+        vdd = float(places["VDD"])
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD '{places['VDD']}' is not a number")
+    for tool in ("ngspice", "iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+    folder = Path(places.pop("DIR"))
+    places["ROOT"] = ROOT
+    return folder, places, vdd
+
+
+def main(argv=None):
+    argparse.ArgumentParser(description="devnap model bench: block parameters, the model's wake "
+                            "and the transistor wake at one corner").parse_args(argv)
+    timings = {}
+    try:
+        folder, places, vdd = settings()
+        parameters, table = block_parameters(folder, places, timings)
+        model = run_model(folder, parameters, vdd, timings)
+        transistor = transistor_figures(folder, places, timings)
+        errors = {name: error_pct(model[name], transistor[name]) for name in ("wake_ns", "recovery_ns", "clamp_v")}
+    except BenchError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+
+    for line in table:
+        print(line)
+    print("cpu seconds: " + ", ".join(f"{name} {seconds:.1f}" for name, seconds in timings.items()))
+    for name, value in parameters.items():
+        print(f"{name} = {value:.6g}")
+    settled = settled_level({name: parameters[name] for name in
+                             ("clamp_ref_v", "clamp_na", "clamp_slope_mv", "array_na", "array_slope_mv")})
+    print(f"clamp_fit_v = {settled:.4f}")
+    for name, value in model.items():
+        print(f"model_{name} = {value:.6g}")
+    for name, value in transistor.items():
+        print(f"spice_{name} = {value:.6g}")
+    print(f"wake_error_pct = {errors['wake_ns']:.3f}")
+    print(f"recovery_error_pct = {errors['recovery_ns']:.3f}")
+    print(f"clamp_error_pct = {errors['clamp_v']:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

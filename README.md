@@ -40,57 +40,64 @@ checkerboard must read back correctly within 150 ns of SLEEP release at every co
 
 ## Results
 
-The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff; every
-macro bench (march, alias, sequence, sleep, power, access) simulates their extracted netlists,
-and the other blocks as schematics with estimated wire loads. rsnm and drv simulate the schematic
-half-cell and cell, sa_offset the schematic column and sense amplifier, and array_block and
-header_block the extracted array and header alone. No figure comes from a model; there is none yet. Each figure names its run, a `signoff sim
-signoff/devnap.toml BENCH --corner C` (with `--samples 0` where the bench's rows have no
-samples) made on the circuits, layout and benches of this commit before its notes were
-written; the march at ss is the one run made outside `signoff sim`, the deck that signoff wrote
-for that corner run by ngspice with the march's reltol of 5e-4, and its figures were read by
-benches/readback.py. What is not met, or not built, is listed in signoff/pending, and CI prints
-that list.
+The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff. The
+march, alias, sequence, sleep and power benches simulate their extracted netlists, and the other
+blocks as schematics with estimated wire loads. The access bench simulates the extracted header
+and a reduced view of the extracted array (benches/access_view.py): row 15 and columns 14 and 15,
+the columns of bit 7 at the far end of the wordlines, keep their cells, and every other tile
+keeps its two access devices and all its parasitic capacitance, so that it loads its wordline and
+bitlines as drawn. rsnm and drv simulate the schematic half-cell and cell, sa_offset the
+schematic column and sense amplifier, and array_block and header_block the extracted array and
+header alone. The real-number model (model/devnap_model.sv) takes its parameters from block
+benches of the extracted header and array, which the model bench runs at the same corner before
+it runs the model's wake in Icarus and the transistor wake. Each figure names its run: the CI
+run of commit f377cdf, a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
+`--samples 0` where the bench's rows have no samples) on the circuits, layout and benches of
+this commit, or, where the table says so, a deck that signoff wrote in that CI run, run again by
+ngspice with the bench's present tolerance and read by the bench's own scripts. What is not
+met, or not built, is listed in signoff/pending, and CI prints that list.
 
 | Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 | tt | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of f377cdf |
 | wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
 | read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
 | address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias at tt |
-| wake | 150 ns | worst 82.53 ns (ss sample 1); tt 81.72, ff 81.36, fs 82.27, sf 82.07 (sample 2); ss sample 2 and sf sample 1 stop in the first wake (open) | all, 2 samples | sequence at each corner, CI run |
-| wake_read | 0 bits | 0 in the 8 runs that finish | all, 2 samples | as wake |
-| retention | 0 bits | 0 of 256 cells in the 8 runs that finish, both patterns | all, 2 samples | as wake |
+| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner: tt, ff and fs from the CI run of f377cdf, ss and sf from its decks run at reltol 2.5e-4 |
+| wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake |
+| retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake |
 | retention_window_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
 | sleep_rails_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
-| first_read_split (own) | 100 mV | worst 309 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 375 sf | all, 2 samples | as wake |
-| pull_down_release (own) | 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.364 ss, 0.281 fs, 0.239 sf | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | worst 304 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 367 sf | all, 2 samples | as wake |
+| pull_down_release (own) | 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.368 ss, 0.281 fs, 0.246 sf | all, 2 samples | as wake |
 | sleep_current | 1.0 uA | 0.884 uA | ff | sleep at ff |
 | sleep_current_settled (own) | 10 mV | 0 mV | ff | sleep at ff |
-| read_access | 5 ns | 2.697 ns at -20 C, 2.899 ns at 85 C | ss | access at ss, `--at temp=-20` and `temp=85` |
-| access_split (own) | 100 mV | 332 mV at -20 C, 389 mV at 85 C | ss | as read_access |
+| read_access | 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C (slowest bit 3) | ss | access at ss on the reduced array view, `--at temp=-20` and `temp=85` |
+| access_split (own) | 100 mV | 331 mV at -20 C (bit 1), 388 mV at 85 C (bit 0) | ss | as read_access |
 | active_power | 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | power at tt |
 | read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm at every corner |
-| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; 2 of 16 samples stop at ss and sf (open) | all | drv at every corner |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf (open) | all | drv at every corner |
 | sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | sa_offset at every corner |
 | sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset at every corner |
-| model_agreement | 15 % | the model is not built yet (open) | tt | |
+| model_agreement | 15 % | 0.10 % (model 81.63 ns, extracted transistors 81.72 ns) | tt | model at tt |
+| model_recovery (own) | 15 % | 3.08 % (model 1.863 ns, transistors 1.922 ns, HDR_EN to VCELL at 95 %) | tt | as model_agreement |
+| model_clamp (own) | 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_agreement |
 | sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 17,465 checks | | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | | `make seq_reset` |
-| sequencer_route, derate, setup and hold | 0, 5 %, 0 ns | 0 violations, 5 % derate; setup 15.09 and hold 0.198 ns slow, 15.62 and 0.136 ns fast | | `make seq_flow` |
+| sequencer_route, derate, setup and hold | 0, 5 %, 0 ns | 0 violations, 5 % derate; setup slack 15.09 and hold slack 0.198 ns slow, 15.62 and 0.136 ns fast | | `make seq_flow` |
 | bitline_split (array, own) | 0.4 ns | 0.080 ns worst (ss), extracted array | tt, ss, ff | `signoff run signoff/devnap_array.toml` |
 | vcell_recovery (header, own) | 15 ns | 3.89 ns worst (ss), extracted header | tt, ss, ff | `signoff run signoff/devnap_header.toml` |
 | array and header layout | DRC 0, LVS match | DRC and LVS pass (1,536 devices in the array); 2,647.7 and 2,260.3 um2; our LU.b and wide-metal rules 0 violations | | the two configurations above, `make rules` |
 
 The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
-current: at most 2.99 ns (ss) and 1.76 mA (ff) over the 8 runs that finish, against the
-architecture's 2 mA; at tt the inrush reads 1.13 mA, and 1.21 mA with XSPICE's own trtol of 1
-(see the failure notes), so the ff figure may read about 7% low. The sleeping macro's clamp holds
-VCELL at 0.930 V at tt, 0.942 V at ff, 0.844 V at sf, 0.777 V at ss and 0.705 V at fs. The
-sequence figures at ff, sf and fs come from the CI run of commit f377cdf (`.ci/run` in a clean
-clone with an empty HOME), whose figures at tt and ss equal the runs above. The crossings beyond the five
-corners are in doc/crossings.md.
+current: at most 2.97 ns (fs) and 1.76 mA (ff) over the ten runs, against the architecture's
+2 mA. At tt, ff and fs the bench runs at ngspice's default reltol with xtrtol = 7, where the
+inrush reads up to 7.6% low against XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt; see the
+failure notes); at ss and sf, at reltol 2.5e-4, it is within 0.9%. The sleeping macro's clamp
+holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.844 V at sf, 0.777 V at ss and 0.705 V at fs
+(sample 1; the sleep bench's 0.957 V at ff below comes from its own operating point, without
+mismatch). The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain
 
@@ -123,7 +130,8 @@ run` on each configuration in signoff/, runs `make test` and prints signoff/pend
 
 The CI run of commit f377cdf, in a clean clone with an empty HOME, took 62.9 minutes of wall time
 and 344 CPU minutes on this 8-core machine and ended green with SIGNOFF OPEN on all three
-configurations. That is over the 60-minute budget, which signoff/pending records with its cause.
+configurations. That was over the 60-minute budget, because the alias bench started last; it
+now starts first (notes on design failures, CI over its wall-time budget).
 
 ## Benches
 
@@ -134,10 +142,11 @@ named in the results.
 | --- | --- | --- | --- |
 | march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles, reltol 5e-4 | 5 corners | 27.3 (fs) to 31.9 min (ss) |
 | alias | as march at ngspice's default reltol, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24.1 min |
-| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps | 5 corners x 2 samples | 15.2 min at tt (909 s a run), about 17 at ss |
-| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep | ff | 2.7 min |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps; reltol 2.5e-4 at 1.08 V (ss and sf), ngspice's default 1e-3 at tt, ff and fs | 5 corners x 2 samples | 15.2 min at tt (909 s a run); 21.2 to 23.1 min at ss and sf |
+| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep, trapezoidal integration | ff | 2.1 min |
 | power | whole macro, 23 cycles | tt | 9.9 min |
-| access | whole macro, 9 cycles in the critical row | ss at -20 and 85 C | 5.1 and 4.2 min |
+| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 2.5 and 3.1 min |
+| model | header DC, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus, and the whole-macro wake from the sleeping operating point (7 cycles) | tt | 4.8 min (header 0.3 s, array 22 s, read 155 s, model 0.1 s, wake 109 s) |
 | rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.1 s |
 | drv | 32 cells, rail staircase | 5 corners x 16 samples | 10.7 s |
 | sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.8 s |
@@ -146,7 +155,9 @@ named in the results.
 | array_block, header_block | extracted array, extracted header | 3 corners each | seconds |
 
 Summed over the CI run of commit f377cdf these came to 344 CPU minutes, with the layout checks
-and the planted faults; two of its ten sequence runs stopped early.
+and the planted faults; two of its ten sequence runs stopped early. The sequence runs at 1.08 V,
+the reduced access view, the model bench and trapezoidal integration in the sleep bench change
+that sum by about +45 CPU minutes, estimated from the single runs above.
 
 A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
 ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known
@@ -160,7 +171,8 @@ limit of the project, not a target.
 | layout/ | the layout script of the array and header, and our rule script for LU.b and wide-metal spacing |
 | rtl/ | the sequencer, its Yosys script, the netlister to kit-cell SPICE, its self-checking bench and reset test |
 | flow/ | the OpenROAD flow script of the sequencer |
-| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, and the crossings configuration |
+| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, and the crossings configuration |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list |
-| doc/ | the design review table, the crossings and the notes on design failures |
+| doc/ | the design review table, the crossings, the notes on design failures, and the datasheet plot script doc/plots.py with its plots under doc/img |
+| model/ | the real-number model, its Icarus testbench, and the model bench with its stimulus |
 | tests/ | pytest tests, their inputs under tests/cases/, and the planted faults under tests/faults/ |

@@ -172,18 +172,40 @@ ngspice's charge tolerance lets through, and not one device whose model is rough
 charge tolerance is the fix that the evidence points at, but at its measured cost the five
 marches and ten sequence runs no longer fit the CI budget. The march instead runs at reltol 5e-4
 (a tighter tolerance, not an option standing in), which took the run at ss to its end at 1.3
-times the CPU of the stopped run's rate. The other benches keep ngspice's defaults. In the CI run of commit f377cdf two of the ten
-sequence runs stopped in the same way, both in the first wake at 5.032 us and both at the cold
-corners (ss sample 2 and sf sample 1, 1.08 V and -20 C). The decks that signoff wrote for those
-two runs, run again by ngspice with reltol 5e-4 added, both ran to their end: wake 82.49 and
-82.05 ns, 0 first-read and retention errors, splits 306 and 369 mV, gaps 0.02 and 0.03 mV, at
-8,837 and 8,791 time points and 1,321 CPU seconds each, 1.38 times a run at 1e-3. Taken by the
-sequence bench, that tolerance would add about 60 CPU minutes to CI, past its 400-minute budget
-with the CI run's 344, so the two runs stay open in signoff/pending with that cure named.
+times the CPU of the stopped run's rate. In the CI run of commit f377cdf two of the ten sequence
+runs stopped in the same way, both in the first wake at 5.032 us and both at the 1.08 V corners
+(ss sample 2 and sf sample 1, -20 C). The decks that signoff wrote for those two runs, run again
+by ngspice with reltol 5e-4 added, both ran to their end: wake 82.49 and 82.05 ns, 0 first-read
+and retention errors, splits 306 and 369 mV, gaps 0.02 and 0.03 mV, at 8,837 and 8,791 time
+points and 1,321 CPU seconds each, 1.38 times a run at 1e-3. The other two decks at 1.08 V (ss
+sample 1 and sf sample 2) also ran to their end at 5e-4, in 1,254 and 1,119 CPU seconds, but in
+ss sample 1 VCELL then drifted 17 mV below its sleeping level (the next note). At reltol 2.5e-4
+the decks of ss samples 1 and 2 and sf sample 1 ran to their end in 1,385, 1,310 and 1,270 CPU
+seconds, about 1.4 times a run at 1e-3, with gaps of 0.00 to 0.03 mV. Taken by all ten sequence
+runs, that tolerance would add about 60 CPU minutes to CI, past its 400-minute budget, so the
+sequence bench sets reltol 2.5e-4 only at 1.08 V (the ss and sf corners, where all four stops of
+the march and the sequence at 1e-3 were seen) and keeps 1e-3 at tt, ff and fs, where none of the
+six runs of that CI run stopped. A tighter chgtol costs more, and the tolerance tightened across
+the wakes alone stopped in the wake itself (a later note).
 
 Three attempts are recorded for these stops: the solver, the Newton limit and the step bound
 (no change), a tighter chgtol (cures the window, two to three and a half times the points), and
-reltol 5e-4 (cures the march at ss and both stopped sequence runs, 1.3 to 1.4 times the CPU).
+a tighter reltol (5e-4 cures the march at ss; 2.5e-4 cures the sequence runs at 1.08 V, 1.3 to
+1.4 times the CPU). The last is the fix in the benches now.
+
+## A sleeping rail that drifts at one tolerance
+
+The sequence deck of ss sample 1, run with reltol 5e-4, reported VCELL 16.97 mV below the
+operating point of the sleeping macro at the start of the second window, where the run at 1e-3
+had 0.01 mV, which failed retention_window_settled and sleep_rails_settled. Its first 5 us
+window, asleep from that operating point, shows why. At 1e-3, 2.5e-4 and 1e-4 every node stays
+at its operating-point value to five digits. At 5e-4 VCELL falls from 0.77728 to 0.77351 V, and
+weakly held nodes elsewhere (inner nodes of the host's tie cells, the row drivers' stack nodes)
+move by 1 to 10 mV with it, in the same number of time points. The second sleep at 5e-4 then
+settles flat at 0.7603 V. A tolerance that is tighter and one that is looser both hold the
+operating point, so the drift is a numerical fault of that one tolerance on nodes held only by
+picoamperes, not the macro. The deck of sf sample 2 at 5e-4 held its level (0.84418 to 0.84420
+V over the same window). We did not find why 5e-4 alone drifts; the bench uses 2.5e-4.
 
 ## The operating point of the sleeping macro
 
@@ -205,18 +227,31 @@ budget; its comparison is in the next note, and it moves three printed figures b
 
 ## Simulator options and their comparisons
 
-The macro benches run with `method=gear rshunt=1e12 klu` at ngspice's default reltol of 1e-3
-(the march at 5e-4), and the sequence bench adds xtrtol = 7. Each option was compared with a run
-of the same bench at the same corner, one run each:
+The macro benches run with `method=gear rshunt=1e12 klu` at ngspice's default reltol of 1e-3.
+The march runs at reltol 5e-4, the sequence bench at 2.5e-4 at 1.08 V (both for the stops above),
+the sleep bench with trapezoidal integration, and the sequence bench adds xtrtol = 7. Each
+option was compared with a run of the same bench at the same corner, one run each. The sleep
+runs and the sequence runs at ss and sf are the decks of the CI run of commit f377cdf run again
+by ngspice with the options named; the sequence runs at tt came before them.
 
 | Bench and corner | Options | Figures | CPU |
 | --- | --- | --- | --- |
-| sleep, ff | gear, rshunt 1e12, KLU, reltol 1e-3 (the bench's) | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3910 | 162 s |
-| sleep, ff | trap, rshunt 1e12, KLU, reltol 2.5e-4 | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3983 | 210 s |
-| sleep, ff | gear, rshunt 1e12, KLU, reltol 2.5e-4 | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3939 | 239 s |
+| sleep, ff | gear, rshunt 1e12, KLU, reltol 1e-3 (the bench's until now) | idd 0.88387 uA, array 0.56534 uA, VCELL 0.9569 V, gaps 0 mV, vcell_cap_pf 0.3910 | 162 s |
+| sleep, ff | gear, reltol 2.5e-4 | idd 0.88387 uA, vcell_cap_pf 0.3939 | 239 s |
+| sleep, ff | gear, reltol 1e-4 | idd 0.88387 uA, vcell_cap_pf 0.3961 | 389 s |
+| sleep, ff | trap, reltol 1e-3 (the bench's now) | idd 0.88415 uA, array 0.56534 uA, always-on 0.23248 uA, gaps 0 mV, vcell_cap_pf 0.3979 | 133 s |
+| sleep, ff | trap, reltol 5e-4 | idd 0.88392 uA, vcell_cap_pf 0.3983 | 159 s |
+| sleep, ff | trap, reltol 1e-4 | idd 0.88387 uA, always-on 0.23220 uA, gaps 0 mV, vcell_cap_pf 0.3982 | 245 s |
 | sleep, ff | gear, KLU, reltol 1e-3, no rshunt | idd 0.88282 uA, array 0.56464 uA, VCELL 0.9570 V, gaps 0 mV, vcell_cap_pf 0.3908 | 163 s |
-| sequence, tt, sample 1 | xtrtol 7 (the bench's) | wake 81.707 ns, split 456.3 mV, gaps 1.52 mV, recovery 1.952 ns, inrush 1.127 mA, pd_lead 0.1990 ns | 909 s |
-| sequence, tt, sample 1 | trtol 1 (XSPICE's own) | wake 81.684 ns, split 459.4 mV, gaps 1.52 mV, recovery 1.901 ns, inrush 1.209 mA, pd_lead 0.2067 ns | 1,841 s |
+| sequence, tt, sample 1 | reltol 1e-3, xtrtol 7 (the bench's) | wake 81.707 ns, split 456.3 mV, gaps 1.52 mV, recovery 1.952 ns, inrush 1.127 mA, pd_lead 0.1990 ns | 909 s |
+| sequence, tt, sample 1 | reltol 1e-3, trtol 1 (XSPICE's own) | wake 81.684 ns, split 459.4 mV, gaps 1.52 mV, recovery 1.901 ns, inrush 1.209 mA, pd_lead 0.2067 ns | 1,841 s |
+| sequence, tt, sample 1 | reltol 5e-4, trtol 1 | wake 81.680 ns, split 459.2 mV, gaps 1.37 mV, recovery 1.896 ns, inrush 1.220 mA, pd_lead 0.2084 ns | 2,493 s |
+| sequence, ss, sample 2 | reltol 5e-4, xtrtol 7 (the bench's) | wake 82.492 ns, split 306.3 mV, gaps 0.02 mV, recovery 2.919 ns, inrush 0.809 mA, pd_lead 0.3576 ns | 1,321 s |
+| sequence, ss, sample 2 | reltol 5e-4, trtol 1 | wake 82.463 ns, split 304.5 mV, gaps 0.02 mV, recovery 2.859 ns, inrush 0.823 mA, pd_lead 0.3682 ns | 2,570 s |
+| sequence, sf, sample 1 | reltol 5e-4, xtrtol 7 (the bench's) | wake 82.047 ns, split 368.5 mV, gaps 0.03 mV, recovery 2.103 ns, inrush 0.958 mA, pd_lead 0.2423 ns | 1,321 s |
+| sequence, sf, sample 1 | reltol 5e-4, trtol 1 | wake 82.027 ns, split 367.2 mV, gaps 0.03 mV, recovery 2.066 ns, inrush 1.003 mA, pd_lead 0.2475 ns | 2,465 s |
+
+The runs at 2,465 to 2,570 s shared the cores with five others, so their CPU times read high.
 
 - rshunt = 1e12 moves the sleep current by 0.12% and the clamp level by 0.09 mV against the run
   without it. It stays because the operating point of the sleeping macro does not converge
@@ -224,14 +259,34 @@ of the same bench at the same corner, one run each:
 - KLU changes no figure: the sleep current was 0.884 uA with KLU and with Sparse at ff, and the
   march at ss stops at the same time with both. It cut the sleep bench at ff from 20.3 to 3.0
   CPU minutes and the access bench at ss from 6 to 4.8.
-- gear: every row figure of the sleep bench agrees to five digits with trap at a four times
-  tighter reltol, but vcell_cap_pf, a printed figure in no row, moves by 1.9% (0.75% against
-  gear at that reltol). This is listed open.
-- xtrtol = 7 moves wake_ns, split_mv and the gaps by 0.7% or less, but pd_lead_ns (row
-  pull_down_release, limit at least 0 ns) by 3.9%, recovery_ns by 2.7% and inrush_ma by 6.8%,
-  whose peak the coarser time points cut. Dropping it would double the ten sequence runs, beyond
-  the CI budget, so it stays and is listed open. The inrush with trtol 1, 1.21 mA, is within the
-  architecture's 2 mA.
+- gear: its damping put vcell_cap_pf, the rail charge of the wake over its voltage step, 1.8%
+  below the trapezoidal runs, which agree within 0.1% from reltol 1e-3 to 1e-4; gear closes in on
+  them only slowly as the tolerance tightens. The sleep bench now runs with trap (`.option
+  method=trap` in its deck), whose figures at 1e-3 lie within 0.12% of trap at 1e-4, at less CPU
+  than gear. The other benches keep gear; their printed figures have not been compared with
+  trap.
+- xtrtol = 7 at reltol 1e-3 or 5e-4 moves wake_ns, split_mv and the gaps by 0.7% or less (the
+  gaps by 0.15 mV), but pd_lead_ns (row pull_down_release, limit at least 0 ns) by 2.1 to 4.5%,
+  recovery_ns by 1.8 to 3.0% and inrush_ma by 1.7 to 7.6% against trtol 1, whose peak the coarser
+  time points cut. At reltol 2.5e-4, the bench's tolerance at 1.08 V, xtrtol = 7 gives ss sample 2
+  and sf sample 1 within 0.9% of trtol 1 at 5e-4 on every figure (recovery 2.880 and 2.081 ns,
+  inrush 0.818 and 0.994 mA, pd_lead 0.3703 and 0.2459 ns, wake 82.478 and 82.033 ns, split 306.0
+  and 366.8 mV, gaps 0.02 and 0.03 mV). At tt, ff and fs the bench keeps 1e-3, where the three
+  fast-edge figures stay up to 7.6% off; 2.5e-4 there too would add about 35 CPU minutes to CI,
+  past its budget, so those corners are listed open. The inrush with trtol 1, 1.22 mA at tt, is
+  within the architecture's 2 mA.
+
+## Tolerances changed in the middle of a run
+
+We tried to tighten the sequence bench only across its two wakes, with `stop when time > T`,
+`run`, `option reltol=5e-4 trtol=1`, `delete all` and `resume`, and back to the bench's values
+after the reads. All three decks so changed (tt sample 1, ss sample 2, sf sample 1) stopped with
+'timestep too small' inside the first tightened window, at 5.040, 5.060 and 5.089 us, the tt one
+where the bench's own options run to the end. The sleep bench at ff, tightened to 2.5e-4 and
+trtol 1 from 5 to 50 ns only, stopped at 59.95 ns, just after the options went back. We did not
+look further into why a change of options at a stop fails where the same options from the start
+run. The model's read bench uses the same construct across its VPERI ramp, where it ran to its
+end.
 
 ## DAC bridges on the macro pins
 
@@ -284,6 +339,31 @@ Those two are now listed in benches/crossings.toml with their schematic and no l
 
 The CI run of commit f377cdf took 62.9 minutes against the 60-minute budget, at 344 CPU minutes.
 signoff started the alias bench 35 minutes in, after every other macro run, and it ran on alone
-for its last 19 minutes. Putting the alias bench ahead of the sequence bench in
-signoff/devnap.toml should start it with the marches; that is not tried yet, and the overrun is
-listed in signoff/pending.
+for its last 19 minutes. signoff starts the runs in the order of the benches in
+signoff/devnap.toml, so the alias bench now comes first, ahead of the marches.
+
+## Planted faults that the rows do not catch
+
+Three planted circuit faults were built on copies of the project and run at their rows' corners.
+None fails the row it was aimed at, so none has a [[fault]] entry, and each is listed open:
+- Sense enable one delay cell early (tests/faults/sense_enable_early_tap.patch): access_split
+  reads 186 and 250 mV at ss, -20 and 85 C, against 332 and 389 mV without it and a limit of
+  100 mV. One delay cell is within the split's margin.
+- Sense enable gated with ADDR[0] (tests/faults/sense_enable_odd_only.patch): the access bench
+  reads 32 bits wrong at ss, but benches/readback.py then stops without printing the access time
+  or the split, so read_access and access_split give no value, which signoff does not count as a
+  catch. A row on the access bench's error count would catch it; the march would be voided the
+  same way.
+- The sleep bench's sleep cut from 200 to 20 us (tests/faults/sleep_cut_to_20us.patch): at ff
+  VCELL is within 0.28 mV of its sleeping level 2.4 us after the last edge, so
+  sleep_current_settled stays at 0 mV. The sleep current reads 1.549 uA instead, because its
+  20 us window then takes in the charge of sleep entry, so the cut fails sleep_current.
+- A header segment left open is not built: the model bench measures the segment resistances on
+  the extracted header of the same run, so the model follows the fault and its rows cannot fail.
+
+## The model's read bench on the VPERI ramp
+
+The model's read bench drives VPERI from 0 V to VDD in 2.5 ns. At ngspice's default tolerances it
+stopped with 'timestep too small' at 11.65 ns, 1.4 ns into the ramp, and named node cs. Only the
+ramp and the 3 ns after it run at reltol 5e-4 and trtol 1 (`stop when`, `option`, `delete all`,
+`resume`), and the run goes to its end in 155 CPU seconds.
