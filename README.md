@@ -95,7 +95,7 @@ current: at most 2.97 ns (fs) and 1.76 mA (ff) over the ten runs, against the ar
 2 mA. At tt, ff and fs the bench runs at ngspice's default reltol with xtrtol = 7, where the
 inrush reads up to 7.6% low against XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt; see the
 failure notes); at ss and sf, at reltol 2.5e-4, it is within 0.9%. The sleeping macro's clamp
-holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.844 V at sf, 0.777 V at ss and 0.705 V at fs
+holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.846 V at sf, 0.777 V at ss and 0.705 V at fs
 (sample 1; the sleep bench's 0.957 V at ff below comes from its own operating point, without
 mismatch). The crossings beyond the five corners are in doc/crossings.md.
 
@@ -130,8 +130,9 @@ run` on each configuration in signoff/, runs `make test` and prints signoff/pend
 
 The CI run of commit f377cdf, in a clean clone with an empty HOME, took 62.9 minutes of wall time
 and 344 CPU minutes on this 8-core machine and ended green with SIGNOFF OPEN on all three
-configurations. That was over the 60-minute budget, because the alias bench started last; it
-now starts first (notes on design failures, CI over its wall-time budget).
+configurations. That was over the 60-minute budget, because the alias bench started last and
+ran on alone. `.ci/run` now gives signoff about two and a half runs a core, so that every long
+run starts at once (notes on design failures, CI over its wall-time budget).
 
 ## Benches
 

@@ -339,8 +339,14 @@ Those two are now listed in benches/crossings.toml with their schematic and no l
 
 The CI run of commit f377cdf took 62.9 minutes against the 60-minute budget, at 344 CPU minutes.
 signoff started the alias bench 35 minutes in, after every other macro run, and it ran on alone
-for its last 19 minutes. signoff starts the runs in the order of the benches in
-signoff/devnap.toml, so the alias bench now comes first, ahead of the marches.
+for its last 19 minutes. Putting the alias bench first among the benches of signoff/devnap.toml
+changed nothing: a trial configuration showed that signoff starts the runs in the order of the
+rows, the included locked rows ahead of our own, and the alias row is our own. The next CI run
+was stopped 16 minutes in, with the marches and sequence runs holding every core, because a
+schedule of the measured run times put the alias bench's start at about 43 minutes and the end
+near 67. `.ci/run` now runs signoff with about two and a half runs a core (20 on this machine),
+so that the alias bench starts within the first ten minutes and the runs share the cores, and
+the long benches' time-outs allow for that sharing (110 minutes).
 
 ## Planted faults that the rows do not catch
 
