@@ -51,20 +51,19 @@ schematic column and sense amplifier, and array_block and header_block the extra
 header alone. The real-number model (model/devnap_model.sv) takes its parameters from block
 benches of the extracted header and array, which the model bench runs at the same corner before
 it runs the model's wake in Icarus and the transistor wake. Each figure names its run: the CI
-run of commit f377cdf, a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
+run of commit 5eb2f5d, or a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
 `--samples 0` where the bench's rows have no samples) on the circuits, layout and benches of
-this commit, or, where the table says so, a deck that signoff wrote in that CI run, run again by
-ngspice with the bench's present tolerance and read by the bench's own scripts. What is not
-met, or not built, is listed in signoff/pending, and CI prints that list.
+this commit. What is not met, or not built, is listed in signoff/pending, and CI prints that
+list.
 
 | Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 | tt | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of f377cdf |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of 5eb2f5d |
 | wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
 | read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
 | address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias at tt |
-| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner: tt, ff and fs from the CI run of f377cdf, ss and sf from its decks run at reltol 2.5e-4 |
+| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner, CI run of 5eb2f5d |
 | wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake |
 | retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake |
 | retention_window_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
@@ -128,11 +127,15 @@ measures our two layout rules on it, and `make crossings` runs each block's shor
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
-The CI run of commit f377cdf, in a clean clone with an empty HOME, took 62.9 minutes of wall time
-and 344 CPU minutes on this 8-core machine and ended green with SIGNOFF OPEN on all three
-configurations. That was over the 60-minute budget, because the alias bench started last and
-ran on alone. `.ci/run` now gives signoff about two and a half runs a core, so that every long
-run starts at once (notes on design failures, CI over its wall-time budget).
+The CI run of commit 5eb2f5d, in a clean clone with an empty HOME, ended green: SIGNOFF PASS on
+devnap (33 of 33 rows met), SIGNOFF OPEN on devnap_array and devnap_header (their LU.b and
+wide-metal rows, listed in signoff/pending), and 240 tests passed. Every figure in the table
+above comes from that run or from the runs it names. It took 63.9 minutes of wall time and 480
+CPU minutes, over both budgets of 60 minutes and 400 CPU minutes. That run gave signoff about
+two and a half runs a core, to start the alias bench early, and the sharing raised each run's
+CPU time by about a fifth. `.ci/run` is back to one run a core, as in the CI run of commit
+f377cdf (62.9 minutes, 344 CPU minutes), where the alias bench starts late and runs on alone;
+see signoff/pending.
 
 ## Benches
 
@@ -157,8 +160,9 @@ named in the results.
 
 Summed over the CI run of commit f377cdf these came to 344 CPU minutes, with the layout checks
 and the planted faults; two of its ten sequence runs stopped early. The sequence runs at 1.08 V,
-the reduced access view, the model bench and trapezoidal integration in the sleep bench change
-that sum by about +45 CPU minutes, estimated from the single runs above.
+the reduced access view, the model bench and trapezoidal integration in the sleep bench add
+about 45 CPU minutes to that, estimated from the single runs above; the CI run of commit
+5eb2f5d, with its runs sharing the cores, took 480.
 
 A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
 ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known

@@ -346,7 +346,11 @@ was stopped 16 minutes in, with the marches and sequence runs holding every core
 schedule of the measured run times put the alias bench's start at about 43 minutes and the end
 near 67. `.ci/run` now runs signoff with about two and a half runs a core (20 on this machine),
 so that the alias bench starts within the first ten minutes and the runs share the cores, and
-the long benches' time-outs allow for that sharing (110 minutes).
+the long benches' time-outs allow for that sharing (110 minutes). That CI run (commit 5eb2f5d)
+passed, with the alias bench started 20 minutes in, but it took 63.9 minutes and 480 CPU minutes:
+sharing the cores raised each run's CPU time (the fs sequence runs had taken over 22 CPU
+minutes, against 15 alone, before they ended), so the wall time gained little and the CPU budget was lost. `.ci/run`
+is back to one run a core, and the overrun is listed in signoff/pending.
 
 ## Planted faults that the rows do not catch
 

@@ -1,0 +1,278 @@
+# devnap datasheet
+
+devnap is a 256-bit single-port SRAM hard macro for IHP SG13G2, organised as 32 words of 8 bits
+in a 16 x 16 array of 6T cells. It keeps its data through sleep on a clamped cell rail. The array
+and the last wordline stage sit on VCELL, which a segmented PMOS header connects to VDD. In sleep
+the header is off, a diode-connected PMOS holds VCELL a subthreshold drop below VDD, the
+periphery rail (VPERI) and every bitline are pulled to VSS, and ISO holds the wordlines and DOUT
+low. An always-on sequencer runs sleep entry, the settle count after wake and READY.
+
+The main figure is wake-up. A stored checkerboard reads back correctly within 150 ns of SLEEP
+falling at every corner. The worst wake of the ten sequence runs (five corners, two mismatch
+samples each) is 82.48 ns, at ss.
+
+Every figure in the tables is taken from the README's results and names the run that made it,
+and the captions of the plots quote the runs that made the plots. Figures from the macro benches
+come from the extracted array and header with the other blocks as schematics carrying estimated
+wire loads. The access bench uses a reduced view of the extracted array, in which row 15 and
+columns 14 and 15 keep their cells and every other tile keeps its access devices and parasitics.
+The model rows compare the real-number model (model/devnap_model.sv) with the extracted
+transistors in one wake at tt. Rows that are open are listed at the end, as signoff/pending has
+them.
+
+## Ports
+
+The pins are those of the `devnap` subcircuit in cells/devnap.spice. Inputs are sampled at the
+rising edge of CLK.
+
+| Pin | Direction | Description |
+| --- | --- | --- |
+| VDD, VSS | supply | 1.08 to 1.32 V, ground |
+| CLK | input | clock, 50 MHz in every bench |
+| RST_N | input | sequencer reset, asynchronous, active low, puts the macro in sleep |
+| SLEEP | input | sleep request, synchronous to CLK |
+| SETTLE[1:0] | input | settle edges after wake, minus one (N_s = SETTLE + 1), static |
+| READY | output | high while accesses are accepted |
+| CS | input | access at this edge when high |
+| WE | input | write when high, read when low |
+| ADDR[4:0] | input | ADDR[4:1] selects the row, ADDR[0] the column of each pair |
+| DIN[7:0] | input | write data |
+| DOUT[7:0] | output | read data, held until the next read, and low from the second edge of sleep entry until the first read after wake |
+
+Bit b of a word sits in columns 2b and 2b+1, so the physical checkerboard (the cell at row r and
+column c holds (r + c) mod 2) is 0x00 and 0xFF in alternate words. VCELL, VPERI and the sleep
+pull-down enable (PD) are inner nets with no pin.
+
+## Operation
+
+An access takes one clock cycle. The input latches are transparent while CLK is low and close
+at its rising edge, which ends precharge and starts a self-timed wordline pulse. On a read the
+sense enable (SAE) fires inside the pulse and ends it, and the data is held in the output latch
+until the next read. An access is accepted only at a rising edge at which READY is already high.
+
+The sequencer (rtl/devnap_sequencer.sv) has four states and moves one state bit per edge.
+
+| State | HDR_EN | ISO | READY | Next state at a rising edge |
+| --- | --- | --- | --- | --- |
+| ASLEEP | 0 | 1 | 0 | WAKING when SLEEP is low |
+| WAKING | 1 | 1 | 0 | ASLEEP when SLEEP is high, ACTIVE after N_s edges |
+| ACTIVE | 1 | 0 | 1 | ENTERING when SLEEP is high |
+| ENTERING | 1 | 0 | 0 | ASLEEP |
+
+Sleep entry takes two edges. The edge that samples SLEEP high lowers READY, and the access
+accepted at that edge completes. The next edge raises ISO and lowers HDR_EN, and the clock may
+then stop. Reset puts the sequencer in ASLEEP, so power-up is a wake like any other, with the
+cells holding random data.
+
+### Wake timing against SETTLE
+
+Wake starts at the first rising edge E1 that samples SLEEP low, where HDR_EN rises and the
+header segments turn on one after another. ISO falls and READY rises at E1 + N_s, and the first
+read is accepted at E1 + N_s + 1. With SLEEP launched 0.1 ns after the edge E0 before E1 and a
+clock period T, the wake time is
+
+    t_wake = (N_s + 2) T - 0.1 ns + t_read
+
+where t_read is clock to latched DOUT of that first read.
+
+| SETTLE[1:0] | N_s | READY rises | First read accepted | t_wake at 50 MHz, tt |
+| --- | --- | --- | --- | --- |
+| 0 | 1 | E2 | E3 | about 61.7 ns, not simulated on transistors |
+| 1 | 2 | E3 | E4 | 81.72 ns, simulated (82.48 ns worst corner) |
+| 2 | 3 | E4 | E5 | about 101.7 ns, not simulated on transistors |
+| 3 | 4 | E5 | E6 | about 121.7 ns, not simulated on transistors |
+
+Every transistor bench runs with SETTLE = 1. The RTL bench (`make seq_bench`) checks the
+sequencer at all four settings, but the rails have been simulated only for N_s = 2, so SETTLE = 1
+is the supported setting. The rows at 0, 2 and 3 are the formula above with the t_read of the
+tt wake (1.82 ns). If SLEEP rises again before READY, the sequencer returns to sleep at the
+next edge.
+
+### Setup and hold at CLK
+
+Setup and hold at the pins have not been characterised by a sweep. Every bench moves each
+input source 0.1 ns after the rising edge of the bench clock source, which is the fast-corner
+clock-to-output delay of sg13g2_dfrbpq_1. Each input reaches its pin through its own
+sg13g2_buf_1, and CLK reaches the macro through an sg13g2_buf_8 (benches/stimulus.py and
+benches/host.inc). The macro therefore latches correctly with inputs that change right after
+the edge, as a kit flip-flop clocked by the same clock would launch them, and that settle about
+19.9 ns before the next edge. No bench launches an input later in the cycle, so a setup time
+shorter than one period less the input buffer delay is not shown.
+
+The OpenROAD flow of the sequencer (`make seq_flow`) reports the sequencer's own slack, which is
+a different figure: setup 15.09 ns and hold 0.198 ns at the slow corner, 15.62 and 0.136 ns at
+the fast corner, with a 5% derate.
+
+## Electrical characteristics
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -20 C), ff (1.32 V, 85 C), sf (1.08 V, -20 C) and fs
+(1.08 V, 85 C). The figures and their runs are as the README records them. "Extracted" means the extracted array and header with the
+periphery as schematics, and "schematic" means schematic transistors only.
+
+### Rows of the specification
+
+| Row | Limit | Figure | Corners | Netlist | Run |
+| --- | --- | --- | --- | --- | --- |
+| wake | at most 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at each corner, CI run of 5eb2f5d |
+| wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake | as wake |
+| retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake | as wake |
+| sleep_current | at most 1.0 uA | 0.884 uA | ff | extracted, sequencer as kit cells | sleep at ff |
+| read_access | at most 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C | ss | extracted header, reduced extracted array, sequencer as kit cells | access at ss, `--at temp=-20` and `temp=85` |
+| active_power | at most 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | extracted, sequencer as kit cells | power at tt |
+| read_stability_q0, q1 | at least 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | schematic half-cells | rsnm at every corner |
+| retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf | all | schematic cells | drv at every corner |
+| model_agreement | within 15 % | 0.10 % (model 81.63 ns, transistors 81.72 ns) | tt | model against extracted transistors | model at tt |
+| function_typical | 0 bits | 0 bits of 256 | tt | extracted, sequencer as kit cells | march at tt |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner, CI run of 5eb2f5d |
+| sequencer_bench | 0 failures | 0 failures in 17,465 checks | none | RTL in Icarus | `make seq_bench` |
+| sequencer_reset | 0 unknowns | 0 | none | RTL in Icarus | `make seq_reset` |
+| sequencer_route, derate, setup and hold | 0 violations, 5 %, no negative slack | 0 violations, 5 % derate; setup slack 15.09 and hold slack 0.198 ns slow, 15.62 and 0.136 ns fast | slow and fast Liberty | routed kit cells | `make seq_flow` |
+
+
+### Rows of our own
+
+| Row | Limit | Figure | Corners | Netlist | Run |
+| --- | --- | --- | --- | --- | --- |
+| wordline_glitch | at most 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | extracted | march at each corner |
+| read_dip | at most 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | extracted | march at each corner |
+| address_alias | 0 bits | 0 bits in 32 reads | tt | extracted | alias at tt |
+| retention_window_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
+| sleep_rails_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
+| first_read_split | at least 100 mV | worst 304 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 367 sf | all, 2 samples | extracted | as wake |
+| pull_down_release | at least 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.368 ss, 0.281 fs, 0.246 sf | all, 2 samples | extracted | as wake |
+| sleep_current_settled | at most 10 mV | 0 mV | ff | extracted | sleep at ff |
+| access_split | at least 100 mV | 331 mV at -20 C, 388 mV at 85 C | ss | as read_access | as read_access |
+| model_recovery | within 15 % | 3.08 % (model 1.863 ns, transistors 1.922 ns) | tt | model against extracted transistors | model at tt |
+| model_clamp | within 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_recovery | model at tt |
+| sense_offset_sigma | at most 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | schematic column and sense amplifier | sa_offset at every corner |
+| sense_resolve | at most 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | schematic column and sense amplifier | sa_offset at ss |
+| bitline_split (array) | at most 0.4 ns | 0.080 ns worst (ss) | tt, ss, ff | extracted array alone | `signoff run signoff/devnap_array.toml` |
+| vcell_recovery (header) | at most 15 ns | 3.89 ns worst (ss) | tt, ss, ff | extracted header alone | `signoff run signoff/devnap_header.toml` |
+
+The sequence runs also print the recovery from HDR_EN to VCELL at 95% of VDD and the peak VDD
+current of the wake. Over the ten runs, these are at most 2.97 ns (fs) and 1.76 mA (ff) against
+the 2 mA of the wake budget. At tt, ff and fs the inrush may read up to 7.6% low against
+XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt).
+
+The clamp holds the sleeping VCELL at these levels in the sequence runs:
+
+| Corner | tt | ff | sf | ss | fs |
+| --- | --- | --- | --- | --- | --- |
+| VCELL asleep (sample 1) | 0.930 V | 0.942 V | 0.846 V | 0.777 V | 0.705 V |
+
+## Sleep current by domain
+
+The sleep bench at ff (1.32 V, 85 C, run `sleep --corner ff`) feeds each domain from its own
+source. The clamp holds VCELL at 0.957 V in that bench, and VPERI and the bitlines sit at 0 V.
+
+| Domain | Source in the bench | Current |
+| --- | --- | --- |
+| array on the clamped rail | cell feed of the header | 0.565 uA |
+| periphery through the off VPERI switch | periphery feed | 0.086 uA |
+| always on: sequencer | its own supply | 0.144 uA |
+| always on: header drivers, pull-down enable, ISO and DOUT gates | VDD | 0.089 uA |
+| total | | 0.884 uA |
+
+## Area
+
+Only the array and the header are drawn (layout/devnap_layout.py, `make layout`). Both pass DRC
+and LVS in their signoff configurations, and our LU.b and wide-metal rule script finds no
+violation on either (`make rules`).
+
+| Block | Size | Area |
+| --- | --- | --- |
+| devnap_array (1,536 devices) | 48.0 x 55.2 um | 2,647.7 um2 |
+| devnap_header | 40.8 x 55.4 um | 2,260.3 um2 |
+
+The row decoder, columns, sense amplifiers, control and sequencer are not drawn, so the area of
+the whole macro is not known yet.
+
+## Plots
+
+Each plot is made by doc/plots.py from a run folder, and its footnote names the command. The run
+folders are under build/ and are not committed. They were made on the circuits and benches of
+commit 2afe6f7 by the commands given under each plot, which also give the figures quoted in the
+captions. The circuits have not changed since; the access bench has moved to the reduced array
+view, whose figures at ss and -20 C agree with the plotted run within 1 ps and 1 mV.
+
+### First wake at tt
+
+![First wake at tt](img/wake.png)
+
+SLEEP, HDR_EN, PD, VCELL, VPERI and DOUT[7:0] from SLEEP falling to the end of the second read
+after the first wake, mismatch sample 1 at tt. The dotted lines are the edges of the two first
+reads (0xFF, then 0x00 in row 15). The wake time of this sleep, measured as benches/readback.py
+measures it, is 81.71 ns with no bit wrong.
+
+    signoff sim signoff/devnap.toml sequence --corner tt -j 1 --out build/helper_datasheet/sequence_tt
+    python3 doc/plots.py wake build/helper_datasheet/sequence_tt/spec/sequence/tt_sample_1
+
+### Read at the slow corner
+
+![Read at ss and -20 C](img/read.png)
+
+CLK, the selected wordline, SAE, the sense-amplifier inputs and DOUT of the slowest bit of the
+access bench at ss and -20 C. The script picks the read and bit whose DOUT moves last, which is
+address 30, bit 1, at 2.697 ns after CLK, with a 334 mV split at sense enable.
+
+    git show 2afe6f7:signoff/devnap.toml > build/helper_datasheet/devnap_head.toml
+    signoff sim build/helper_datasheet/devnap_head.toml access --corner ss --at temp=-20 -j 1 --out build/helper_datasheet/access_ss_m20
+    python3 doc/plots.py read build/helper_datasheet/access_ss_m20/spec/access/ss_temp_-20.0
+
+The configuration of commit 2afe6f7 runs benches/access.sp on the whole extracted array, as the
+access figures in the tables do.
+
+### Read butterfly of the worst sample
+
+![Read butterfly](img/butterfly.png)
+
+The rsnm bench writes the transfer curves of its 32 half-cells (rsnm.dat), and the script
+finds their margins with the lobe measure of benches/rsnm.py. Over the 80 samples of the run (16
+at each corner, 1.08 V) the worst cell is cell 6 of fs sample 10, with 170.7 mV storing 1 and
+240.0 mV storing 0, the same worst figure as the read_stability_q1 row. The grey curves are the
+other 15 cells of that sample. The largest squares are not drawn.
+
+    signoff sim signoff/devnap.toml rsnm --corner tt,ss,ff,sf,fs -j 1 --out build/helper_datasheet/rsnm
+    python3 doc/plots.py butterfly build/helper_datasheet/rsnm/spec/rsnm
+
+### Retention voltage
+
+![Retention voltage of every drv sample](img/retention.png)
+
+Each point is one mismatch sample, at the highest retention voltage of its 16 cells storing 0
+(q0_v) or of its 16 cells storing 1 (q1_v). A cell that keeps its data at every step reads 0.12 V,
+the lowest step of the rail. Samples that stopped with 'timestep too small' give no point and are
+counted under their corner. As in the README, 2 of 16 samples stop at ss (samples 6 and 8) and at
+sf (samples 2 and 14). The 14 that finish at ss reach 0.33 V (sample 12, storing 0), the highest
+of any corner, and those at sf reach 0.21 V. The retention_voltage row above gives no figure at
+these two corners, because samples stop there.
+
+    signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs -j 1 --out build/helper_datasheet/drv
+    python3 doc/plots.py retention build/helper_datasheet/drv/spec/drv
+
+### Layout of the array and header
+
+![Array and header layout](img/layout.png)
+
+NWell, Activ, GatPoly and Metal1 to Metal3 of the drawn array and header, flattened from the GDS
+that `make layout` writes.
+
+    make layout
+    python3 doc/plots.py layout build/layout
+
+## Open items
+
+These items are open in signoff/pending. No release is cut while one of them stands, except
+the stretch row, which is printed and gates nothing.
+
+- retention_voltage (stretch): 2 of 16 samples at ss and at sf stop with 'timestep too small'
+  where the rail rises again from its lowest steps, between 16.95 and 20.35 ms in the run of the
+  retention plot.
+- Planted circuit faults: sense enable one delay cell early leaves access_split met (186 mV), and
+  sense enable suppressed on even addresses leaves the read rows without a figure rather than
+  failing them. An open header segment is not built, because the model follows it, and the
+  short-sleep fault fails the sleep current rather than the settled gap.
+- At tt, ff and fs the sequence bench keeps xtrtol = 7 at reltol 1e-3, which moves pd_lead_ns,
+  the recovery and the inrush by up to 7.6% against trtol 1.
+- The LU.b and wide-metal rows of the array and header are judged by `make rules` in CI, because
+  signoff gives our rule script, which reads the GDS, no figure.
