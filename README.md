@@ -178,6 +178,6 @@ limit of the project, not a target.
 | flow/ | the OpenROAD flow script of the sequencer |
 | benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, and the crossings configuration |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list |
-| doc/ | the design review table, the crossings, the notes on design failures, and the datasheet plot script doc/plots.py with its plots under doc/img |
+| doc/ | the design review table, the crossings, the notes on design failures, the datasheet (first draft), and its plot script doc/plots.py with the plots under doc/img |
 | model/ | the real-number model, its Icarus testbench, and the model bench with its stimulus |
 | tests/ | pytest tests, their inputs under tests/cases/, and the planted faults under tests/faults/ |
