@@ -136,14 +136,14 @@ def core_with_rails(text):
 
 # BLOCK FIGURES
 
-def read_currents(path):
-    """VCELL, clamp current and array current of each step, in V and A, VCELL falling."""
+def read_table(path, columns, least):
+    """Rows of numbers under a header line that names the columns."""
     try:
         lines = Path(path).read_text().split("\n")
     except OSError as error:
         raise BenchError(f"cannot read {path}: {error.strerror}")
-    if not lines or lines[0].split() != ["vcell_v", "clamp_a", "array_a"]:
-        raise BenchError(f"{path} does not start with 'vcell_v clamp_a array_a'")
+    if not lines or lines[0].split() != columns:
+        raise BenchError(f"{path} does not start with '{' '.join(columns)}'")
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         if not line.strip():
@@ -151,13 +151,18 @@ def read_currents(path):
         try:
             values = [float(field) for field in line.split()]
         except ValueError:
-            raise BenchError(f"{path} line {number} is not three numbers")
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number} is not three numbers")
+            raise BenchError(f"{path} line {number} is not {len(columns)} numbers")
+        if len(values) != len(columns) or not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} is not {len(columns)} numbers")
         rows.append(values)
-    if len(rows) < 3:
-        raise BenchError(f"{path} has {len(rows)} steps, fewer than 3")
-    table = np.array(rows)
+    if len(rows) < least:
+        raise BenchError(f"{path} has {len(rows)} lines of data, fewer than {least}")
+    return np.array(rows)
+
+
+def read_currents(path):
+    """VCELL, clamp current and array current of each step, in V and A, VCELL falling."""
+    table = read_table(path, ["vcell_v", "clamp_a", "array_a"], 3)
     if np.any(np.diff(table[:, 0]) >= 0):
         raise BenchError(f"{path} does not step VCELL down")
     if np.any(table[:, 2] <= 0):
@@ -245,26 +250,7 @@ TRACE_COLUMNS = ["time", "vcell", "vperi", "sleep", "hdr_en", "iso_n", "ready", 
 
 
 def read_trace(path):
-    try:
-        lines = Path(path).read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error.strerror}")
-    if not lines or lines[0].split() != TRACE_COLUMNS:
-        raise BenchError(f"{path} does not start with '{' '.join(TRACE_COLUMNS)}'")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        try:
-            values = [float(field) for field in line.split()]
-        except ValueError:
-            raise BenchError(f"{path} line {number} is not {len(TRACE_COLUMNS)} numbers")
-        if len(values) != len(TRACE_COLUMNS) or not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{path} line {number} is not {len(TRACE_COLUMNS)} numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        raise BenchError(f"{path} has fewer than two lines of data")
-    table = np.array(rows)
+    table = read_table(path, TRACE_COLUMNS, 2)
     if np.any(np.diff(table[:, 0]) < 0):
         raise BenchError(f"{path} goes back in time")
     return {name: table[:, index] for index, name in enumerate(TRACE_COLUMNS)}
