@@ -4,8 +4,8 @@ JOBS ?= 2
 PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-BENCHES := march alias sequence sleep power access rsnm drv sa_offset
-STIMULUS := march alias sequence sleep power access
+BENCHES := march sequence sleep power access rsnm drv sa_offset
+STIMULUS := march sequence sleep power access
 
 .PHONY: all sequencer stimulus array layout rules crossings test ci seq_bench seq_reset seq_flow $(BENCHES)
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import shutil
@@ -7,8 +8,11 @@ import sys
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readback  # noqa: E402
 from stimulus import CRITICAL_ROW  # noqa: E402
 
 CONFIGURATION = ROOT / "signoff" / "devnap.toml"
@@ -29,6 +33,8 @@ STORAGE = re.compile(r"xcell_(\d+)_(\d+)_(qb|q)", re.I)
 WORDLINE = re.compile(r"wl(\d+)", re.I)
 KIT_DEVICE = re.compile(r"sg13_\w+", re.I)
 KIT_CELL = re.compile(r"sg13g2_\w+", re.I)
+
+SENSE_SPLIT_V = 0.1     # split at the sense inputs from which the sense-enable margin runs
 
 # ngspice reports these and may still exit with 0
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -283,6 +289,16 @@ def environment(names):
     return {name: os.environ[name] for name in names}
 
 
+def supply(text):
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise ViewError(f"SIGNOFF_VDD '{text}' is not a number")
+    if not vdd > 0:
+        raise ViewError(f"SIGNOFF_VDD {vdd} V is not positive")
+    return vdd
+
+
 def build(settings):
     """Write view.spice and run.sp into the run folder; return the figures of the view."""
     folder = Path(settings["SIGNOFF_DIR"])
@@ -352,10 +368,70 @@ def simulate(folder, temperature):
     return points
 
 
+# SENSE-ENABLE MARGIN
+
+def sense_margin(waves, reads, period, level):
+    """Smallest time in ns from a 100 mV split in the direction of the data to SAE at level."""
+    if not reads:
+        raise readback.FigureError("the schedule has no reads")
+    worst, where = math.inf, ""
+    for read in reads:
+        edge = read["edge_ns"]
+        end = edge + period
+        rises = waves.edges_between("sae", level, edge, end, readback.RISE)
+        if not rises:
+            raise readback.FigureError(f"sae does not rise in the read of {readback.describe(read)}")
+        fire = rises[0][0]
+
+        for bit in range(readback.BITS):
+            true_side = waves.columns[f"sain{bit}"]
+            complement = waves.columns[f"sainb{bit}"]
+            split = true_side - complement if (read["data"] >> bit) & 1 else complement - true_side
+
+            # Precharge equalises the pair before every edge, so a split already there is
+            # left from the last cycle and would hide this read's own.
+            start = float(np.interp(edge, waves.time, split))
+            if start >= SENSE_SPLIT_V:
+                raise readback.FigureError(
+                    f"bit {bit} is already split by {start * 1e3:.1f} mV at the edge of the read "
+                    f"of {readback.describe(read)}")
+            found = readback.crossings(waves.time, split, SENSE_SPLIT_V, readback.RISE)
+            found = found[(found > edge) & (found < end)]
+
+            # A split that never reaches 100 mV is charged to the end of the cycle, so that
+            # the read gives a negative margin rather than no figure.
+            reached = float(found[0]) if found.size else end
+            margin = fire - reached
+            if margin < worst:
+                worst = margin
+                split_text = f"split 100 mV at {reached:.3f} ns" if found.size else "split never 100 mV"
+                where = (f"smallest sense-enable margin: bit {bit}, {readback.describe(read)}, "
+                         f"{split_text}, sae at {fire:.3f} ns")
+    return worst, where
+
+
+def report_margin(folder, vdd):
+    """Print sae_margin_ns from the run's waveforms; the exit code of the check."""
+    columns = (["time", "sae"] + [f"sain{bit}" for bit in range(readback.BITS)]
+               + [f"sainb{bit}" for bit in range(readback.BITS)])
+    try:
+        schedule = readback.read_schedule(folder / "schedule.json", False)
+        waves = readback.read_waves(folder / "waves.dat", columns)
+        readback.check_coverage(waves, schedule, "access")
+        margin, where = sense_margin(waves, schedule.reads, schedule.period, vdd / 2)
+    except (readback.InputError, readback.FigureError) as error:
+        print(f"access_view: sae_margin_ns: {error}", file=sys.stderr)
+        return 1
+    print(where)
+    print(f"sae_margin_ns = {margin:.3f}")
+    return 0
+
+
 def main():
     try:
         settings = environment(["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_HEADER", "SIGNOFF_VDD",
                                 "SIGNOFF_TEMP", "PDK_ROOT", "SPICE_USERINIT_DIR"])
+        vdd = supply(settings["SIGNOFF_VDD"])
         summary = build(settings)
         print(f"access_view: cells of row {CRITICAL_ROW} and columns {CRITICAL_COLUMNS[0]} and "
               f"{CRITICAL_COLUMNS[1]} whole ({summary['whole_tiles']} tiles), "
@@ -373,7 +449,8 @@ def main():
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "readback.py"), "access"], cwd=ROOT)
     if done.returncode:
         print(f"access_view: readback failed with {done.returncode}", file=sys.stderr)
-    return done.returncode
+    margin = report_margin(Path(settings["SIGNOFF_DIR"]), vdd)
+    return done.returncode or margin
 
 
 if __name__ == "__main__":

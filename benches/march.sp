@@ -13,8 +13,10 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 * TOLERANCE
 * At ngspice's default reltol of 1e-3 the march at ss stops with 'timestep too
 * small' at 991.6 ns; at 5e-4 it runs to its end, at about 1.3 times the CPU.
-* See the notes on design failures.
-.option reltol=5e-4
+* Every stop of the macro benches was seen at 1.08 V, so the 1.08 V corners take
+* 5e-4 and tt and ff keep the default, for the CI budget. See the notes on
+* design failures.
+.csparam vdd_run={vdd}
 
 * The run starts from the operating point of the macro held asleep by reset.
 .tran 50p {t_end} 0 2n
@@ -98,6 +100,9 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 .control
 set wr_singlescale
 set wr_vecnames
+if vdd_run < 1.1
+  option reltol=5e-4
+end
 run
 
 * WAVEFORMS FOR THE READ-BACK CHECK

@@ -1,4 +1,4 @@
-devnap model bench, header: on-resistance of each VCELL segment, VPERI switch and pull-down
+devnap model bench, header: on-conductance of the VCELL segments, on-resistance of the VPERI switches and pull-down
 
 * model/bench.py puts the corner's models and the extracted header in place of
 * $HEADER and $NETLIST.
@@ -16,8 +16,8 @@ vhdr_en hdr_en 0 0
 xdut hdr_en vdd vddc vddp vcell vperi pd 0 devnap_header
 
 * GATE OVERRIDES
-* Each segment gate is held by a source on the extracted net, so one segment at a
-* time can be turned on. At VDD a source agrees with its driver in sleep.
+* Each segment gate is held by a source on the extracted net, so the gates can be
+* turned on apart from HDR_EN. At VDD a source agrees with its driver in sleep.
 vgate1 xdut.gate1 0 {vdd}
 vgate2 xdut.gate2 0 {vdd}
 vgate3 xdut.gate3 0 {vdd}
@@ -32,17 +32,20 @@ vgate4 xdut.gate4 0 {vdd}
 .control
 
 * VCELL SEGMENTS
-* Segment current is the cell feed's current with the gate low, less the clamp and
-* off-state current with every gate high, at 10% of VDD across the segment.
+* Every segment gate low at once, 10% of VDD across the header. The cell feed's
+* current, less the clamp and off-state current with every gate high, gives the
+* segments' summed conductance, which model/bench.py divides by their drawn width.
 alter vvcell dc = $&rail
 op
 let feed = -i(vvddc)
 set off_cell = $&feed
 foreach index 1 2 3 4
   alter vgate$index dc = 0
-  op
-  let resistance = drop/(-i(vvddc) - $off_cell)
-  echo "r_segment{$index}_ohm = $&resistance"
+end
+op
+let conductance = 1e6*(-i(vvddc) - $off_cell)/drop
+echo "g_segments_us = $&conductance"
+foreach index 1 2 3 4
   alter vgate$index dc = $&vdd_level
 end
 
@@ -69,6 +72,6 @@ alter vvperi dc = $&drop
 op
 let resistance = drop/(-i(vvperi) - i(vvddp))
 echo "r_pull_down_ohm = $&resistance"
-echo "model header: extracted header, gates held one at a time"
+echo "model header: extracted header, gates held by sources"
 .endc
 .end

@@ -1,4 +1,4 @@
-devnap power: one write and one read alternating at 50 MHz
+devnap power: every address written with its own word, then one write and one read alternating at 50 MHz
 
 .include $ROOT/cells/devnap.spice
 .include $ROOT/build/devnap_sequencer.spice
@@ -14,9 +14,85 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 .tran 50p {t_end} 0 2n
 
 * WHOLE CYCLES
-* from the first access accepted after wake to the end of the last one
-.param t_from={t_first_access} t_to={t_last_access}
+* the write-read pairs after every address holds its own word
+.param t_from={t_power_from} t_to={t_power_to}
 vwindow window 0 pwl(0 0 {t_from} 0 {t_from + 1p} 1 {t_to} 1 {t_to + 1p} 0)
+
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
+.save v(xdut.xcore.sae) v(window) v(vdd) i(vvdd)
+.save v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3)
+.save v(xdut.xcore.wl4) v(xdut.xcore.wl5) v(xdut.xcore.wl6) v(xdut.xcore.wl7)
+.save v(xdut.xcore.wl8) v(xdut.xcore.wl9) v(xdut.xcore.wl10) v(xdut.xcore.wl11)
+.save v(xdut.xcore.wl12) v(xdut.xcore.wl13) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
+.save v(xdut.xcore.sain0) v(xdut.xcore.sain1) v(xdut.xcore.sain2) v(xdut.xcore.sain3)
+.save v(xdut.xcore.sain4) v(xdut.xcore.sain5) v(xdut.xcore.sain6) v(xdut.xcore.sain7)
+.save v(xdut.xcore.sainb0) v(xdut.xcore.sainb1) v(xdut.xcore.sainb2) v(xdut.xcore.sainb3)
+.save v(xdut.xcore.sainb4) v(xdut.xcore.sainb5) v(xdut.xcore.sainb6) v(xdut.xcore.sainb7)
+* storage nodes of every cell, for the address check
+.save v(xdut.xcore.xarray.xcell_0_0_q) v(xdut.xcore.xarray.xcell_0_0_qb) v(xdut.xcore.xarray.xcell_0_1_q) v(xdut.xcore.xarray.xcell_0_1_qb) v(xdut.xcore.xarray.xcell_0_2_q) v(xdut.xcore.xarray.xcell_0_2_qb) v(xdut.xcore.xarray.xcell_0_3_q) v(xdut.xcore.xarray.xcell_0_3_qb)
+.save v(xdut.xcore.xarray.xcell_0_4_q) v(xdut.xcore.xarray.xcell_0_4_qb) v(xdut.xcore.xarray.xcell_0_5_q) v(xdut.xcore.xarray.xcell_0_5_qb) v(xdut.xcore.xarray.xcell_0_6_q) v(xdut.xcore.xarray.xcell_0_6_qb) v(xdut.xcore.xarray.xcell_0_7_q) v(xdut.xcore.xarray.xcell_0_7_qb)
+.save v(xdut.xcore.xarray.xcell_0_8_q) v(xdut.xcore.xarray.xcell_0_8_qb) v(xdut.xcore.xarray.xcell_0_9_q) v(xdut.xcore.xarray.xcell_0_9_qb) v(xdut.xcore.xarray.xcell_0_10_q) v(xdut.xcore.xarray.xcell_0_10_qb) v(xdut.xcore.xarray.xcell_0_11_q) v(xdut.xcore.xarray.xcell_0_11_qb)
+.save v(xdut.xcore.xarray.xcell_0_12_q) v(xdut.xcore.xarray.xcell_0_12_qb) v(xdut.xcore.xarray.xcell_0_13_q) v(xdut.xcore.xarray.xcell_0_13_qb) v(xdut.xcore.xarray.xcell_0_14_q) v(xdut.xcore.xarray.xcell_0_14_qb) v(xdut.xcore.xarray.xcell_0_15_q) v(xdut.xcore.xarray.xcell_0_15_qb)
+.save v(xdut.xcore.xarray.xcell_1_0_q) v(xdut.xcore.xarray.xcell_1_0_qb) v(xdut.xcore.xarray.xcell_1_1_q) v(xdut.xcore.xarray.xcell_1_1_qb) v(xdut.xcore.xarray.xcell_1_2_q) v(xdut.xcore.xarray.xcell_1_2_qb) v(xdut.xcore.xarray.xcell_1_3_q) v(xdut.xcore.xarray.xcell_1_3_qb)
+.save v(xdut.xcore.xarray.xcell_1_4_q) v(xdut.xcore.xarray.xcell_1_4_qb) v(xdut.xcore.xarray.xcell_1_5_q) v(xdut.xcore.xarray.xcell_1_5_qb) v(xdut.xcore.xarray.xcell_1_6_q) v(xdut.xcore.xarray.xcell_1_6_qb) v(xdut.xcore.xarray.xcell_1_7_q) v(xdut.xcore.xarray.xcell_1_7_qb)
+.save v(xdut.xcore.xarray.xcell_1_8_q) v(xdut.xcore.xarray.xcell_1_8_qb) v(xdut.xcore.xarray.xcell_1_9_q) v(xdut.xcore.xarray.xcell_1_9_qb) v(xdut.xcore.xarray.xcell_1_10_q) v(xdut.xcore.xarray.xcell_1_10_qb) v(xdut.xcore.xarray.xcell_1_11_q) v(xdut.xcore.xarray.xcell_1_11_qb)
+.save v(xdut.xcore.xarray.xcell_1_12_q) v(xdut.xcore.xarray.xcell_1_12_qb) v(xdut.xcore.xarray.xcell_1_13_q) v(xdut.xcore.xarray.xcell_1_13_qb) v(xdut.xcore.xarray.xcell_1_14_q) v(xdut.xcore.xarray.xcell_1_14_qb) v(xdut.xcore.xarray.xcell_1_15_q) v(xdut.xcore.xarray.xcell_1_15_qb)
+.save v(xdut.xcore.xarray.xcell_2_0_q) v(xdut.xcore.xarray.xcell_2_0_qb) v(xdut.xcore.xarray.xcell_2_1_q) v(xdut.xcore.xarray.xcell_2_1_qb) v(xdut.xcore.xarray.xcell_2_2_q) v(xdut.xcore.xarray.xcell_2_2_qb) v(xdut.xcore.xarray.xcell_2_3_q) v(xdut.xcore.xarray.xcell_2_3_qb)
+.save v(xdut.xcore.xarray.xcell_2_4_q) v(xdut.xcore.xarray.xcell_2_4_qb) v(xdut.xcore.xarray.xcell_2_5_q) v(xdut.xcore.xarray.xcell_2_5_qb) v(xdut.xcore.xarray.xcell_2_6_q) v(xdut.xcore.xarray.xcell_2_6_qb) v(xdut.xcore.xarray.xcell_2_7_q) v(xdut.xcore.xarray.xcell_2_7_qb)
+.save v(xdut.xcore.xarray.xcell_2_8_q) v(xdut.xcore.xarray.xcell_2_8_qb) v(xdut.xcore.xarray.xcell_2_9_q) v(xdut.xcore.xarray.xcell_2_9_qb) v(xdut.xcore.xarray.xcell_2_10_q) v(xdut.xcore.xarray.xcell_2_10_qb) v(xdut.xcore.xarray.xcell_2_11_q) v(xdut.xcore.xarray.xcell_2_11_qb)
+.save v(xdut.xcore.xarray.xcell_2_12_q) v(xdut.xcore.xarray.xcell_2_12_qb) v(xdut.xcore.xarray.xcell_2_13_q) v(xdut.xcore.xarray.xcell_2_13_qb) v(xdut.xcore.xarray.xcell_2_14_q) v(xdut.xcore.xarray.xcell_2_14_qb) v(xdut.xcore.xarray.xcell_2_15_q) v(xdut.xcore.xarray.xcell_2_15_qb)
+.save v(xdut.xcore.xarray.xcell_3_0_q) v(xdut.xcore.xarray.xcell_3_0_qb) v(xdut.xcore.xarray.xcell_3_1_q) v(xdut.xcore.xarray.xcell_3_1_qb) v(xdut.xcore.xarray.xcell_3_2_q) v(xdut.xcore.xarray.xcell_3_2_qb) v(xdut.xcore.xarray.xcell_3_3_q) v(xdut.xcore.xarray.xcell_3_3_qb)
+.save v(xdut.xcore.xarray.xcell_3_4_q) v(xdut.xcore.xarray.xcell_3_4_qb) v(xdut.xcore.xarray.xcell_3_5_q) v(xdut.xcore.xarray.xcell_3_5_qb) v(xdut.xcore.xarray.xcell_3_6_q) v(xdut.xcore.xarray.xcell_3_6_qb) v(xdut.xcore.xarray.xcell_3_7_q) v(xdut.xcore.xarray.xcell_3_7_qb)
+.save v(xdut.xcore.xarray.xcell_3_8_q) v(xdut.xcore.xarray.xcell_3_8_qb) v(xdut.xcore.xarray.xcell_3_9_q) v(xdut.xcore.xarray.xcell_3_9_qb) v(xdut.xcore.xarray.xcell_3_10_q) v(xdut.xcore.xarray.xcell_3_10_qb) v(xdut.xcore.xarray.xcell_3_11_q) v(xdut.xcore.xarray.xcell_3_11_qb)
+.save v(xdut.xcore.xarray.xcell_3_12_q) v(xdut.xcore.xarray.xcell_3_12_qb) v(xdut.xcore.xarray.xcell_3_13_q) v(xdut.xcore.xarray.xcell_3_13_qb) v(xdut.xcore.xarray.xcell_3_14_q) v(xdut.xcore.xarray.xcell_3_14_qb) v(xdut.xcore.xarray.xcell_3_15_q) v(xdut.xcore.xarray.xcell_3_15_qb)
+.save v(xdut.xcore.xarray.xcell_4_0_q) v(xdut.xcore.xarray.xcell_4_0_qb) v(xdut.xcore.xarray.xcell_4_1_q) v(xdut.xcore.xarray.xcell_4_1_qb) v(xdut.xcore.xarray.xcell_4_2_q) v(xdut.xcore.xarray.xcell_4_2_qb) v(xdut.xcore.xarray.xcell_4_3_q) v(xdut.xcore.xarray.xcell_4_3_qb)
+.save v(xdut.xcore.xarray.xcell_4_4_q) v(xdut.xcore.xarray.xcell_4_4_qb) v(xdut.xcore.xarray.xcell_4_5_q) v(xdut.xcore.xarray.xcell_4_5_qb) v(xdut.xcore.xarray.xcell_4_6_q) v(xdut.xcore.xarray.xcell_4_6_qb) v(xdut.xcore.xarray.xcell_4_7_q) v(xdut.xcore.xarray.xcell_4_7_qb)
+.save v(xdut.xcore.xarray.xcell_4_8_q) v(xdut.xcore.xarray.xcell_4_8_qb) v(xdut.xcore.xarray.xcell_4_9_q) v(xdut.xcore.xarray.xcell_4_9_qb) v(xdut.xcore.xarray.xcell_4_10_q) v(xdut.xcore.xarray.xcell_4_10_qb) v(xdut.xcore.xarray.xcell_4_11_q) v(xdut.xcore.xarray.xcell_4_11_qb)
+.save v(xdut.xcore.xarray.xcell_4_12_q) v(xdut.xcore.xarray.xcell_4_12_qb) v(xdut.xcore.xarray.xcell_4_13_q) v(xdut.xcore.xarray.xcell_4_13_qb) v(xdut.xcore.xarray.xcell_4_14_q) v(xdut.xcore.xarray.xcell_4_14_qb) v(xdut.xcore.xarray.xcell_4_15_q) v(xdut.xcore.xarray.xcell_4_15_qb)
+.save v(xdut.xcore.xarray.xcell_5_0_q) v(xdut.xcore.xarray.xcell_5_0_qb) v(xdut.xcore.xarray.xcell_5_1_q) v(xdut.xcore.xarray.xcell_5_1_qb) v(xdut.xcore.xarray.xcell_5_2_q) v(xdut.xcore.xarray.xcell_5_2_qb) v(xdut.xcore.xarray.xcell_5_3_q) v(xdut.xcore.xarray.xcell_5_3_qb)
+.save v(xdut.xcore.xarray.xcell_5_4_q) v(xdut.xcore.xarray.xcell_5_4_qb) v(xdut.xcore.xarray.xcell_5_5_q) v(xdut.xcore.xarray.xcell_5_5_qb) v(xdut.xcore.xarray.xcell_5_6_q) v(xdut.xcore.xarray.xcell_5_6_qb) v(xdut.xcore.xarray.xcell_5_7_q) v(xdut.xcore.xarray.xcell_5_7_qb)
+.save v(xdut.xcore.xarray.xcell_5_8_q) v(xdut.xcore.xarray.xcell_5_8_qb) v(xdut.xcore.xarray.xcell_5_9_q) v(xdut.xcore.xarray.xcell_5_9_qb) v(xdut.xcore.xarray.xcell_5_10_q) v(xdut.xcore.xarray.xcell_5_10_qb) v(xdut.xcore.xarray.xcell_5_11_q) v(xdut.xcore.xarray.xcell_5_11_qb)
+.save v(xdut.xcore.xarray.xcell_5_12_q) v(xdut.xcore.xarray.xcell_5_12_qb) v(xdut.xcore.xarray.xcell_5_13_q) v(xdut.xcore.xarray.xcell_5_13_qb) v(xdut.xcore.xarray.xcell_5_14_q) v(xdut.xcore.xarray.xcell_5_14_qb) v(xdut.xcore.xarray.xcell_5_15_q) v(xdut.xcore.xarray.xcell_5_15_qb)
+.save v(xdut.xcore.xarray.xcell_6_0_q) v(xdut.xcore.xarray.xcell_6_0_qb) v(xdut.xcore.xarray.xcell_6_1_q) v(xdut.xcore.xarray.xcell_6_1_qb) v(xdut.xcore.xarray.xcell_6_2_q) v(xdut.xcore.xarray.xcell_6_2_qb) v(xdut.xcore.xarray.xcell_6_3_q) v(xdut.xcore.xarray.xcell_6_3_qb)
+.save v(xdut.xcore.xarray.xcell_6_4_q) v(xdut.xcore.xarray.xcell_6_4_qb) v(xdut.xcore.xarray.xcell_6_5_q) v(xdut.xcore.xarray.xcell_6_5_qb) v(xdut.xcore.xarray.xcell_6_6_q) v(xdut.xcore.xarray.xcell_6_6_qb) v(xdut.xcore.xarray.xcell_6_7_q) v(xdut.xcore.xarray.xcell_6_7_qb)
+.save v(xdut.xcore.xarray.xcell_6_8_q) v(xdut.xcore.xarray.xcell_6_8_qb) v(xdut.xcore.xarray.xcell_6_9_q) v(xdut.xcore.xarray.xcell_6_9_qb) v(xdut.xcore.xarray.xcell_6_10_q) v(xdut.xcore.xarray.xcell_6_10_qb) v(xdut.xcore.xarray.xcell_6_11_q) v(xdut.xcore.xarray.xcell_6_11_qb)
+.save v(xdut.xcore.xarray.xcell_6_12_q) v(xdut.xcore.xarray.xcell_6_12_qb) v(xdut.xcore.xarray.xcell_6_13_q) v(xdut.xcore.xarray.xcell_6_13_qb) v(xdut.xcore.xarray.xcell_6_14_q) v(xdut.xcore.xarray.xcell_6_14_qb) v(xdut.xcore.xarray.xcell_6_15_q) v(xdut.xcore.xarray.xcell_6_15_qb)
+.save v(xdut.xcore.xarray.xcell_7_0_q) v(xdut.xcore.xarray.xcell_7_0_qb) v(xdut.xcore.xarray.xcell_7_1_q) v(xdut.xcore.xarray.xcell_7_1_qb) v(xdut.xcore.xarray.xcell_7_2_q) v(xdut.xcore.xarray.xcell_7_2_qb) v(xdut.xcore.xarray.xcell_7_3_q) v(xdut.xcore.xarray.xcell_7_3_qb)
+.save v(xdut.xcore.xarray.xcell_7_4_q) v(xdut.xcore.xarray.xcell_7_4_qb) v(xdut.xcore.xarray.xcell_7_5_q) v(xdut.xcore.xarray.xcell_7_5_qb) v(xdut.xcore.xarray.xcell_7_6_q) v(xdut.xcore.xarray.xcell_7_6_qb) v(xdut.xcore.xarray.xcell_7_7_q) v(xdut.xcore.xarray.xcell_7_7_qb)
+.save v(xdut.xcore.xarray.xcell_7_8_q) v(xdut.xcore.xarray.xcell_7_8_qb) v(xdut.xcore.xarray.xcell_7_9_q) v(xdut.xcore.xarray.xcell_7_9_qb) v(xdut.xcore.xarray.xcell_7_10_q) v(xdut.xcore.xarray.xcell_7_10_qb) v(xdut.xcore.xarray.xcell_7_11_q) v(xdut.xcore.xarray.xcell_7_11_qb)
+.save v(xdut.xcore.xarray.xcell_7_12_q) v(xdut.xcore.xarray.xcell_7_12_qb) v(xdut.xcore.xarray.xcell_7_13_q) v(xdut.xcore.xarray.xcell_7_13_qb) v(xdut.xcore.xarray.xcell_7_14_q) v(xdut.xcore.xarray.xcell_7_14_qb) v(xdut.xcore.xarray.xcell_7_15_q) v(xdut.xcore.xarray.xcell_7_15_qb)
+.save v(xdut.xcore.xarray.xcell_8_0_q) v(xdut.xcore.xarray.xcell_8_0_qb) v(xdut.xcore.xarray.xcell_8_1_q) v(xdut.xcore.xarray.xcell_8_1_qb) v(xdut.xcore.xarray.xcell_8_2_q) v(xdut.xcore.xarray.xcell_8_2_qb) v(xdut.xcore.xarray.xcell_8_3_q) v(xdut.xcore.xarray.xcell_8_3_qb)
+.save v(xdut.xcore.xarray.xcell_8_4_q) v(xdut.xcore.xarray.xcell_8_4_qb) v(xdut.xcore.xarray.xcell_8_5_q) v(xdut.xcore.xarray.xcell_8_5_qb) v(xdut.xcore.xarray.xcell_8_6_q) v(xdut.xcore.xarray.xcell_8_6_qb) v(xdut.xcore.xarray.xcell_8_7_q) v(xdut.xcore.xarray.xcell_8_7_qb)
+.save v(xdut.xcore.xarray.xcell_8_8_q) v(xdut.xcore.xarray.xcell_8_8_qb) v(xdut.xcore.xarray.xcell_8_9_q) v(xdut.xcore.xarray.xcell_8_9_qb) v(xdut.xcore.xarray.xcell_8_10_q) v(xdut.xcore.xarray.xcell_8_10_qb) v(xdut.xcore.xarray.xcell_8_11_q) v(xdut.xcore.xarray.xcell_8_11_qb)
+.save v(xdut.xcore.xarray.xcell_8_12_q) v(xdut.xcore.xarray.xcell_8_12_qb) v(xdut.xcore.xarray.xcell_8_13_q) v(xdut.xcore.xarray.xcell_8_13_qb) v(xdut.xcore.xarray.xcell_8_14_q) v(xdut.xcore.xarray.xcell_8_14_qb) v(xdut.xcore.xarray.xcell_8_15_q) v(xdut.xcore.xarray.xcell_8_15_qb)
+.save v(xdut.xcore.xarray.xcell_9_0_q) v(xdut.xcore.xarray.xcell_9_0_qb) v(xdut.xcore.xarray.xcell_9_1_q) v(xdut.xcore.xarray.xcell_9_1_qb) v(xdut.xcore.xarray.xcell_9_2_q) v(xdut.xcore.xarray.xcell_9_2_qb) v(xdut.xcore.xarray.xcell_9_3_q) v(xdut.xcore.xarray.xcell_9_3_qb)
+.save v(xdut.xcore.xarray.xcell_9_4_q) v(xdut.xcore.xarray.xcell_9_4_qb) v(xdut.xcore.xarray.xcell_9_5_q) v(xdut.xcore.xarray.xcell_9_5_qb) v(xdut.xcore.xarray.xcell_9_6_q) v(xdut.xcore.xarray.xcell_9_6_qb) v(xdut.xcore.xarray.xcell_9_7_q) v(xdut.xcore.xarray.xcell_9_7_qb)
+.save v(xdut.xcore.xarray.xcell_9_8_q) v(xdut.xcore.xarray.xcell_9_8_qb) v(xdut.xcore.xarray.xcell_9_9_q) v(xdut.xcore.xarray.xcell_9_9_qb) v(xdut.xcore.xarray.xcell_9_10_q) v(xdut.xcore.xarray.xcell_9_10_qb) v(xdut.xcore.xarray.xcell_9_11_q) v(xdut.xcore.xarray.xcell_9_11_qb)
+.save v(xdut.xcore.xarray.xcell_9_12_q) v(xdut.xcore.xarray.xcell_9_12_qb) v(xdut.xcore.xarray.xcell_9_13_q) v(xdut.xcore.xarray.xcell_9_13_qb) v(xdut.xcore.xarray.xcell_9_14_q) v(xdut.xcore.xarray.xcell_9_14_qb) v(xdut.xcore.xarray.xcell_9_15_q) v(xdut.xcore.xarray.xcell_9_15_qb)
+.save v(xdut.xcore.xarray.xcell_10_0_q) v(xdut.xcore.xarray.xcell_10_0_qb) v(xdut.xcore.xarray.xcell_10_1_q) v(xdut.xcore.xarray.xcell_10_1_qb) v(xdut.xcore.xarray.xcell_10_2_q) v(xdut.xcore.xarray.xcell_10_2_qb) v(xdut.xcore.xarray.xcell_10_3_q) v(xdut.xcore.xarray.xcell_10_3_qb)
+.save v(xdut.xcore.xarray.xcell_10_4_q) v(xdut.xcore.xarray.xcell_10_4_qb) v(xdut.xcore.xarray.xcell_10_5_q) v(xdut.xcore.xarray.xcell_10_5_qb) v(xdut.xcore.xarray.xcell_10_6_q) v(xdut.xcore.xarray.xcell_10_6_qb) v(xdut.xcore.xarray.xcell_10_7_q) v(xdut.xcore.xarray.xcell_10_7_qb)
+.save v(xdut.xcore.xarray.xcell_10_8_q) v(xdut.xcore.xarray.xcell_10_8_qb) v(xdut.xcore.xarray.xcell_10_9_q) v(xdut.xcore.xarray.xcell_10_9_qb) v(xdut.xcore.xarray.xcell_10_10_q) v(xdut.xcore.xarray.xcell_10_10_qb) v(xdut.xcore.xarray.xcell_10_11_q) v(xdut.xcore.xarray.xcell_10_11_qb)
+.save v(xdut.xcore.xarray.xcell_10_12_q) v(xdut.xcore.xarray.xcell_10_12_qb) v(xdut.xcore.xarray.xcell_10_13_q) v(xdut.xcore.xarray.xcell_10_13_qb) v(xdut.xcore.xarray.xcell_10_14_q) v(xdut.xcore.xarray.xcell_10_14_qb) v(xdut.xcore.xarray.xcell_10_15_q) v(xdut.xcore.xarray.xcell_10_15_qb)
+.save v(xdut.xcore.xarray.xcell_11_0_q) v(xdut.xcore.xarray.xcell_11_0_qb) v(xdut.xcore.xarray.xcell_11_1_q) v(xdut.xcore.xarray.xcell_11_1_qb) v(xdut.xcore.xarray.xcell_11_2_q) v(xdut.xcore.xarray.xcell_11_2_qb) v(xdut.xcore.xarray.xcell_11_3_q) v(xdut.xcore.xarray.xcell_11_3_qb)
+.save v(xdut.xcore.xarray.xcell_11_4_q) v(xdut.xcore.xarray.xcell_11_4_qb) v(xdut.xcore.xarray.xcell_11_5_q) v(xdut.xcore.xarray.xcell_11_5_qb) v(xdut.xcore.xarray.xcell_11_6_q) v(xdut.xcore.xarray.xcell_11_6_qb) v(xdut.xcore.xarray.xcell_11_7_q) v(xdut.xcore.xarray.xcell_11_7_qb)
+.save v(xdut.xcore.xarray.xcell_11_8_q) v(xdut.xcore.xarray.xcell_11_8_qb) v(xdut.xcore.xarray.xcell_11_9_q) v(xdut.xcore.xarray.xcell_11_9_qb) v(xdut.xcore.xarray.xcell_11_10_q) v(xdut.xcore.xarray.xcell_11_10_qb) v(xdut.xcore.xarray.xcell_11_11_q) v(xdut.xcore.xarray.xcell_11_11_qb)
+.save v(xdut.xcore.xarray.xcell_11_12_q) v(xdut.xcore.xarray.xcell_11_12_qb) v(xdut.xcore.xarray.xcell_11_13_q) v(xdut.xcore.xarray.xcell_11_13_qb) v(xdut.xcore.xarray.xcell_11_14_q) v(xdut.xcore.xarray.xcell_11_14_qb) v(xdut.xcore.xarray.xcell_11_15_q) v(xdut.xcore.xarray.xcell_11_15_qb)
+.save v(xdut.xcore.xarray.xcell_12_0_q) v(xdut.xcore.xarray.xcell_12_0_qb) v(xdut.xcore.xarray.xcell_12_1_q) v(xdut.xcore.xarray.xcell_12_1_qb) v(xdut.xcore.xarray.xcell_12_2_q) v(xdut.xcore.xarray.xcell_12_2_qb) v(xdut.xcore.xarray.xcell_12_3_q) v(xdut.xcore.xarray.xcell_12_3_qb)
+.save v(xdut.xcore.xarray.xcell_12_4_q) v(xdut.xcore.xarray.xcell_12_4_qb) v(xdut.xcore.xarray.xcell_12_5_q) v(xdut.xcore.xarray.xcell_12_5_qb) v(xdut.xcore.xarray.xcell_12_6_q) v(xdut.xcore.xarray.xcell_12_6_qb) v(xdut.xcore.xarray.xcell_12_7_q) v(xdut.xcore.xarray.xcell_12_7_qb)
+.save v(xdut.xcore.xarray.xcell_12_8_q) v(xdut.xcore.xarray.xcell_12_8_qb) v(xdut.xcore.xarray.xcell_12_9_q) v(xdut.xcore.xarray.xcell_12_9_qb) v(xdut.xcore.xarray.xcell_12_10_q) v(xdut.xcore.xarray.xcell_12_10_qb) v(xdut.xcore.xarray.xcell_12_11_q) v(xdut.xcore.xarray.xcell_12_11_qb)
+.save v(xdut.xcore.xarray.xcell_12_12_q) v(xdut.xcore.xarray.xcell_12_12_qb) v(xdut.xcore.xarray.xcell_12_13_q) v(xdut.xcore.xarray.xcell_12_13_qb) v(xdut.xcore.xarray.xcell_12_14_q) v(xdut.xcore.xarray.xcell_12_14_qb) v(xdut.xcore.xarray.xcell_12_15_q) v(xdut.xcore.xarray.xcell_12_15_qb)
+.save v(xdut.xcore.xarray.xcell_13_0_q) v(xdut.xcore.xarray.xcell_13_0_qb) v(xdut.xcore.xarray.xcell_13_1_q) v(xdut.xcore.xarray.xcell_13_1_qb) v(xdut.xcore.xarray.xcell_13_2_q) v(xdut.xcore.xarray.xcell_13_2_qb) v(xdut.xcore.xarray.xcell_13_3_q) v(xdut.xcore.xarray.xcell_13_3_qb)
+.save v(xdut.xcore.xarray.xcell_13_4_q) v(xdut.xcore.xarray.xcell_13_4_qb) v(xdut.xcore.xarray.xcell_13_5_q) v(xdut.xcore.xarray.xcell_13_5_qb) v(xdut.xcore.xarray.xcell_13_6_q) v(xdut.xcore.xarray.xcell_13_6_qb) v(xdut.xcore.xarray.xcell_13_7_q) v(xdut.xcore.xarray.xcell_13_7_qb)
+.save v(xdut.xcore.xarray.xcell_13_8_q) v(xdut.xcore.xarray.xcell_13_8_qb) v(xdut.xcore.xarray.xcell_13_9_q) v(xdut.xcore.xarray.xcell_13_9_qb) v(xdut.xcore.xarray.xcell_13_10_q) v(xdut.xcore.xarray.xcell_13_10_qb) v(xdut.xcore.xarray.xcell_13_11_q) v(xdut.xcore.xarray.xcell_13_11_qb)
+.save v(xdut.xcore.xarray.xcell_13_12_q) v(xdut.xcore.xarray.xcell_13_12_qb) v(xdut.xcore.xarray.xcell_13_13_q) v(xdut.xcore.xarray.xcell_13_13_qb) v(xdut.xcore.xarray.xcell_13_14_q) v(xdut.xcore.xarray.xcell_13_14_qb) v(xdut.xcore.xarray.xcell_13_15_q) v(xdut.xcore.xarray.xcell_13_15_qb)
+.save v(xdut.xcore.xarray.xcell_14_0_q) v(xdut.xcore.xarray.xcell_14_0_qb) v(xdut.xcore.xarray.xcell_14_1_q) v(xdut.xcore.xarray.xcell_14_1_qb) v(xdut.xcore.xarray.xcell_14_2_q) v(xdut.xcore.xarray.xcell_14_2_qb) v(xdut.xcore.xarray.xcell_14_3_q) v(xdut.xcore.xarray.xcell_14_3_qb)
+.save v(xdut.xcore.xarray.xcell_14_4_q) v(xdut.xcore.xarray.xcell_14_4_qb) v(xdut.xcore.xarray.xcell_14_5_q) v(xdut.xcore.xarray.xcell_14_5_qb) v(xdut.xcore.xarray.xcell_14_6_q) v(xdut.xcore.xarray.xcell_14_6_qb) v(xdut.xcore.xarray.xcell_14_7_q) v(xdut.xcore.xarray.xcell_14_7_qb)
+.save v(xdut.xcore.xarray.xcell_14_8_q) v(xdut.xcore.xarray.xcell_14_8_qb) v(xdut.xcore.xarray.xcell_14_9_q) v(xdut.xcore.xarray.xcell_14_9_qb) v(xdut.xcore.xarray.xcell_14_10_q) v(xdut.xcore.xarray.xcell_14_10_qb) v(xdut.xcore.xarray.xcell_14_11_q) v(xdut.xcore.xarray.xcell_14_11_qb)
+.save v(xdut.xcore.xarray.xcell_14_12_q) v(xdut.xcore.xarray.xcell_14_12_qb) v(xdut.xcore.xarray.xcell_14_13_q) v(xdut.xcore.xarray.xcell_14_13_qb) v(xdut.xcore.xarray.xcell_14_14_q) v(xdut.xcore.xarray.xcell_14_14_qb) v(xdut.xcore.xarray.xcell_14_15_q) v(xdut.xcore.xarray.xcell_14_15_qb)
+.save v(xdut.xcore.xarray.xcell_15_0_q) v(xdut.xcore.xarray.xcell_15_0_qb) v(xdut.xcore.xarray.xcell_15_1_q) v(xdut.xcore.xarray.xcell_15_1_qb) v(xdut.xcore.xarray.xcell_15_2_q) v(xdut.xcore.xarray.xcell_15_2_qb) v(xdut.xcore.xarray.xcell_15_3_q) v(xdut.xcore.xarray.xcell_15_3_qb)
+.save v(xdut.xcore.xarray.xcell_15_4_q) v(xdut.xcore.xarray.xcell_15_4_qb) v(xdut.xcore.xarray.xcell_15_5_q) v(xdut.xcore.xarray.xcell_15_5_qb) v(xdut.xcore.xarray.xcell_15_6_q) v(xdut.xcore.xarray.xcell_15_6_qb) v(xdut.xcore.xarray.xcell_15_7_q) v(xdut.xcore.xarray.xcell_15_7_qb)
+.save v(xdut.xcore.xarray.xcell_15_8_q) v(xdut.xcore.xarray.xcell_15_8_qb) v(xdut.xcore.xarray.xcell_15_9_q) v(xdut.xcore.xarray.xcell_15_9_qb) v(xdut.xcore.xarray.xcell_15_10_q) v(xdut.xcore.xarray.xcell_15_10_qb) v(xdut.xcore.xarray.xcell_15_11_q) v(xdut.xcore.xarray.xcell_15_11_qb)
+.save v(xdut.xcore.xarray.xcell_15_12_q) v(xdut.xcore.xarray.xcell_15_12_qb) v(xdut.xcore.xarray.xcell_15_13_q) v(xdut.xcore.xarray.xcell_15_13_qb) v(xdut.xcore.xarray.xcell_15_14_q) v(xdut.xcore.xarray.xcell_15_14_qb) v(xdut.xcore.xarray.xcell_15_15_q) v(xdut.xcore.xarray.xcell_15_15_qb)
 
 .save v(vdd) i(vvdd) v(window)
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
@@ -65,6 +141,27 @@ let supply = v(vdd)
 let active_uw = -1e6 * supply[0] * p_macro
 let energy_pj = active_uw * 20e-3
 print active_uw energy_pj
+
+* STORAGE NODES AFTER THE ADDRESS WORDS
+* q - qb of every cell; a failed measure leaves 99 V, which the check refuses.
+echo "check row column q_minus_qb" > cells.dat
+let check = 0
+while check < checks
+  let at = t_check{$&check}
+  let row = 0
+  while row < 16
+    let column = 0
+    while column < 16
+      let stored = v(xdut.xcore.xarray.xcell_{$&row}_{$&column}_q) - v(xdut.xcore.xarray.xcell_{$&row}_{$&column}_qb)
+      let held = 99
+      meas tran held find stored at=$&at > /dev/null
+      echo "$&check $&row $&column $&held" >> cells.dat
+      let column = column + 1
+    end
+    let row = row + 1
+  end
+  let check = check + 1
+end
 
 let points = length(time)
 echo "power: whole macro (array and header as signoff supplies them), sequencer as kit cells, $&points time points"

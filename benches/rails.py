@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readback import FALL, RISE, InputError, crossings, read_waves  # noqa: E402
+from stimulus import alias_word  # noqa: E402
 
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
 ROWS = 16
@@ -16,7 +17,7 @@ COLUMNS = 16
 RECOVERED = 0.95
 WAKE_CYCLES = 4            # E0 to the first read, where the inrush is taken
 RELEASE_SHARE = 0.1        # pd below and VPERI above this share of VDD
-PATTERNS = ("checkerboard", "inverse")
+PATTERNS = ("checkerboard", "inverse", "alias")
 
 
 # INPUTS
@@ -74,6 +75,9 @@ def read_cells(path, checks):
 # MEASUREMENTS
 
 def stored_bit(row, column, pattern):
+    if pattern == "alias":
+        # bit b of address 2r + ADDR[0] sits in column 2b + ADDR[0]
+        return (alias_word(2 * row + (column & 1)) >> (column >> 1)) & 1
     # cell (r, c) holds (r + c) mod 2 in the checkerboard
     bit = (row + column) % 2
     return bit ^ 1 if pattern == "inverse" else bit
@@ -172,7 +176,7 @@ def sleep(waves):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="rail levels and cell retention of the devnap sleep benches")
-    parser.add_argument("mode", choices=["sequence", "sleep"])
+    parser.add_argument("mode", choices=["sequence", "sleep", "power"])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     args = parser.parse_args(argv)
@@ -180,6 +184,14 @@ def main(argv=None):
         if args.dir is None or args.vdd is None:
             raise InputError("the run folder and VDD are needed (SIGNOFF_DIR, SIGNOFF_VDD)")
         folder = Path(args.dir)
+        if args.mode == "power":
+            _, _, checks = read_schedule(folder / "schedule.json", need_checks=True)
+            held = read_cells(folder / "cells.dat", checks)
+            errors, margin, worst = retention(held, checks)
+            print(worst)
+            print(f"alias_errors = {errors}")
+            print(f"alias_margin_mv = {margin * 1e3:.1f}")
+            return 0
         needed = ["time", "vcell", "vperi"] + BITLINES
         if args.mode == "sequence":
             needed += ["hdr_en", "pd", "idd"]

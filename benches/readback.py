@@ -17,7 +17,7 @@ CLOCK_WINDOW_NS = 2.0       # clk crossing must lie this close to the nominal ed
 SLEEP_WINDOW_NS = 2.0       # SLEEP may cross this much before its nominal time
 MAX_LISTED_ERRORS = 16
 
-MODES = ("march", "alias", "sequence", "access", "power")
+MODES = ("march", "sequence", "access", "power")
 SPLIT_MODES = ("march", "sequence", "access")
 ACCESS_MODES = ("march", "access")
 
@@ -499,7 +499,7 @@ def measure(mode, waves, schedule, level):
         figures.append(("reads", len(results)))
     else:
         figures.append(("errors", count_errors(results)))
-        if mode in ("march", "alias"):
+        if mode == "march":
             figures.append(("reads", len(results)))
 
     figures.append(("wl_glitch_mv", wordline_glitch(waves, schedule)))

@@ -27,6 +27,7 @@ DIGITAL_PINS = ["clk", "rst_n", "sleep", "settle1", "settle0"]
 SETTLE = 1                # N_s = 2
 # The sleep bench runs at the fast corner only, where the rails settle in microseconds.
 IDLE_SLEEP_US = 200.0
+POWER_PAIRS = 10
 
 
 def checkerboard(address, inverse=False):
@@ -39,6 +40,12 @@ def checkerboard(address, inverse=False):
 def alias_word(address):
     # {~ADDR[2:0], ADDR[4:0]}: every address stores its own word
     return ((~address & 0x7) << 5) | address
+
+
+def power_word(address):
+    # the inverse of the address's own word, so that each write flips all eight
+    # cells; over the first ten reads every pair of DOUT bits differs somewhere
+    return alias_word(address) ^ 0xFF
 
 
 def read_order():
@@ -171,9 +178,6 @@ def programme(bench):
     if bench == "march":
         timeline.write_all(checkerboard, "march")
         timeline.read_all(checkerboard, "march")
-    elif bench == "alias":
-        timeline.write_all(alias_word, "alias")
-        timeline.read_all(alias_word, "alias")
     elif bench == "sequence":
         return sequence_programme()
     elif bench == "sleep":
@@ -187,9 +191,13 @@ def programme(bench):
                                 "window_start_ns": None})
         return timeline
     elif bench == "power":
-        for address in read_order()[:10]:
-            timeline.edge("write", address, checkerboard(address), "power")
-            timeline.edge("read", address, checkerboard(address), "power")
+        # Every address first gets its own word, which the storage nodes show
+        # after the last write, then the power window alternates write and read.
+        timeline.write_all(alias_word, "alias")
+        timeline.check("alias")
+        for address in read_order()[:POWER_PAIRS]:
+            timeline.edge("write", address, power_word(address), "power")
+            timeline.edge("read", address, power_word(address), "power")
     elif bench == "access":
         # the critical row, whose far column is the slowest bit
         high, low = critical
@@ -245,13 +253,13 @@ def format_pwl(name, node, points):
 
 def initial_words(bench):
     # Every run starts from the operating point of the sleeping macro. In the march
-    # and alias benches its cells start opposite to the first word written to them,
+    # and power benches its cells start opposite to the first word written to them,
     # so that the first writes flip all 256 cells; the sequence and sleep benches
     # start on the checkerboard that they keep. Only the low node of a cell is held,
     # at 0 V, so that the held node carries no current and the high node settles on
     # the clamped rail. A .nodeset is lost in gmin stepping and leaves every cell
     # at its metastable point.
-    if bench == "alias":
+    if bench == "power":
         return [alias_word(address) ^ 0xFF for address in range(WORDS)]
     if bench in ("sleep", "sequence"):
         return [checkerboard(address) for address in range(WORDS)]
@@ -322,6 +330,11 @@ def write_include(bench, timeline, path, generator):
         first = timeline.accesses[0]["edge_ns"]
         last = timeline.accesses[-1]["edge_ns"] + PERIOD_NS
         lines.append(f".param t_first_access={first:.3f}n t_last_access={last:.3f}n")
+    window = [access for access in timeline.accesses if access["phase"] == "power"]
+    if window:
+        first = window[0]["edge_ns"]
+        last = window[-1]["edge_ns"] + PERIOD_NS
+        lines.append(f".param t_power_from={first:.3f}n t_power_to={last:.3f}n")
     for index, sleep in enumerate(timeline.sleeps):
         lines.append(f".param t_stop{index}={sleep['stop_ns']:.3f}n")
         if sleep["fall_ns"] is not None:

@@ -64,9 +64,11 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - The sequence bench prints ``recovery_ns`` and ``vcell_sleep_v`` for the
        model rows.
      - ``model_recovery`` and ``model_clamp`` beside ``model_agreement`` in the
-       model bench at tt. The planted fault that opens one header segment is not
-       built: the model bench takes its segment resistances from the extracted
-       header of the same run, so the model would follow the fault.
+       model bench at tt. The model holds each segment as its drawn width
+       times one measured unit conductance, so the planted fault that opens
+       segment 1 (``tests/faults/header_segment_open.patch``) fails
+       ``model_recovery`` while the wake row stays met. Segment 2 opened the
+       same way stays within the row and is listed open.
    * - L1
      - Sampled rows ran at the typical corner alone.
      - blocks
@@ -94,10 +96,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - Two mismatch samples on the wake rows, a sense-amplifier offset bench
        through the column mux, and the smallest first-read split held at 100 mV.
      - ``sense_offset_sigma`` (30 samples, every corner), ``first_read_split``
-       and ``access_split``. Sense enable one delay cell early
+       and ``access_split``, and ``sense_margin`` for the 0.5 ns of the read
+       budget. Sense enable one delay cell early
        (``tests/faults/sense_enable_early_tap.patch``) leaves ``access_split`` at
-       186 and 250 mV at ss, -20 and 85 C, against 332 and 389 mV without it, so
-       the row is not failed and the fault is listed open.
+       185 and 249 mV at ss, -20 and 85 C, but fails ``sense_margin``.
    * - B1
      - An unswitched periphery alone leaks 1.5 to 2 uA at the fast corner.
      - blocks
@@ -129,8 +131,10 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - The checkerboard depends only on ADDR[1] xor ADDR[0], so a miswired
        predecoder or crossed data bits pass every read.
      - blocks
-     - A march pass that writes {~ADDR[2:0], ADDR[4:0]} to every word.
-     - ``address_alias`` at the typical corner.
+     - The power bench first writes {~ADDR[2:0], ADDR[4:0]} to every word,
+       then reads back the inverse words, which tell every DOUT bit apart.
+     - ``address_alias`` (every cell's storage nodes after those writes) and
+       ``data_bit_order`` (the ten reads) at the typical corner.
    * - S2
      - The retention window ended when the rail settled instead of starting
        there.

@@ -22,6 +22,7 @@ from readback import FALL, RISE, crossings  # noqa: E402
 DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in ("header", "array", "read", "wake")}
 MODEL_SOURCES = [ROOT / "rtl" / "devnap_sequencer.sv", ROOT / "model" / "devnap_model.sv",
                  ROOT / "model" / "devnap_model_tb.sv"]
+HEADER_SCHEMATIC = ROOT / "cells" / "devnap_header.spice"
 RECOVERED = 0.95           # VCELL share of VDD that ends the recovery, as in rails.py
 SEGMENTS = 4
 
@@ -31,6 +32,8 @@ LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|tim
                         r"too (few|many) parameters|undefined parameter|unknown subckt|"
                         r"singular matrix.*aborted|measure.*failed", re.I | re.M)
 VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
+LENGTH = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([fpnum]?)$", re.I)
+MICRONS = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
 
 
@@ -113,13 +116,7 @@ def simulate(name, folder, places, timings):
 
 def core_with_rails(text):
     """The devnap_core subcircuit with its header taken out and VCELL, VPERI and pd as ports."""
-    lines = []
-    for raw in text.split("\n"):
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line and not line.startswith("*"):
-            lines.append(line)
+    lines = spice_statements(text)
     try:
         start = next(index for index, line in enumerate(lines) if line.lower().startswith(".subckt devnap_core "))
         end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
@@ -132,6 +129,60 @@ def core_with_rails(text):
     ports = lines[start].split()[2:] + ["vcell", "vperi", "pd"]
     kept = [line for line in body if line not in headers]
     return "\n".join([f".subckt devnap_core_rails {' '.join(ports)}"] + kept + [".ends devnap_core_rails"]) + "\n"
+
+
+# SEGMENT WIDTHS
+
+def spice_statements(text):
+    """Lines of a SPICE file with continuations joined and comments left out."""
+    statements = []
+    for raw in text.split("\n"):
+        line = raw.strip()
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            statements.append(line)
+    return statements
+
+
+def microns(text):
+    match = LENGTH.match(text)
+    if not match:
+        raise BenchError(f"'{text}' is not a length")
+    return float(match[1]) * MICRONS[match[2].lower()]
+
+
+def segment_widths(text):
+    """Drawn width in um of each VCELL segment xmseg1 to xmseg4 of the header schematic."""
+    widths = {}
+    for statement in spice_statements(text):
+        fields = statement.split()
+        match = re.fullmatch(r"xmseg(\d+)", fields[0], re.I)
+        if not match:
+            continue
+        name = f"w_segment{int(match[1])}_um"
+        if name in widths:
+            raise BenchError(f"the header schematic holds {fields[0]} twice")
+        given = [field.split("=", 1)[1] for field in fields if field.lower().startswith("w=")]
+        if len(given) != 1:
+            raise BenchError(f"{fields[0]} of the header schematic has no single w=")
+        try:
+            widths[name] = microns(given[0])
+        except BenchError as error:
+            raise BenchError(f"{fields[0]} of the header schematic: {error}")
+        if not widths[name] > 0:
+            raise BenchError(f"{fields[0]} of the header schematic is not wider than 0")
+    wanted = [f"w_segment{index}_um" for index in range(1, SEGMENTS + 1)]
+    if sorted(widths) != sorted(wanted):
+        raise BenchError(f"the header schematic does not hold exactly the segments xmseg1 to xmseg{SEGMENTS}")
+    return {name: widths[name] for name in wanted}
+
+
+def unit_conductance(total_us, widths):
+    """On-conductance per um of drawn width, from the segments' summed conductance."""
+    if not total_us > 0:
+        raise BenchError(f"the header's segments conduct {total_us:.4g} uS with every gate on")
+    return total_us / sum(widths.values())
 
 
 # BLOCK FIGURES
@@ -310,9 +361,16 @@ def error_pct(model, transistor):
 
 def block_parameters(folder, places, timings):
     values = log_values(simulate("header", folder, places, timings))
-    names = [f"r_segment{index}_ohm" for index in range(1, SEGMENTS + 1)]
-    names += ["r_peri1_ohm", "r_peri2_ohm", "r_pull_down_ohm"]
+    names = ["r_peri1_ohm", "r_peri2_ohm", "r_pull_down_ohm"]
     parameters = {name: need(values, name, "header") for name in names}
+    try:
+        widths = segment_widths(HEADER_SCHEMATIC.read_text())
+    except OSError as error:
+        raise BenchError(f"cannot read {HEADER_SCHEMATIC}: {error.strerror}")
+    parameters |= widths
+    total = need(values, "g_segments_us", "header")
+    parameters["g_on_us_per_um"] = unit_conductance(total, widths)
+    table = [f"segments with every gate on: {total:.5g} uS over {sum(widths.values()):.4g} um"]
 
     (folder / "array").mkdir(parents=True, exist_ok=True)
     bench_stimulus.write_cell_conditions(folder / "array" / "cells.ic", "xarray")
@@ -323,8 +381,8 @@ def block_parameters(folder, places, timings):
     parameters |= {name: need(values, name, "array") for name in names}
     vcell, clamp, array = read_currents(folder / "array" / "currents.dat")
     parameters |= clamp_fit(vcell, clamp, array)
-    table = [f"clamp and array current at {volts:.3f} V: {into * 1e9:.4g} and {out * 1e9:.4g} nA"
-             for volts, into, out in zip(vcell, clamp, array)]
+    table += [f"clamp and array current at {volts:.3f} V: {into * 1e9:.4g} and {out * 1e9:.4g} nA"
+              for volts, into, out in zip(vcell, clamp, array)]
 
     run = folder / "read"
     run.mkdir(parents=True, exist_ok=True)

@@ -3,10 +3,14 @@
 
 module devnap_model #(
     // VCELL SEGMENTS
-    parameter real r_segment1_ohm = 2450.0,
-    parameter real r_segment2_ohm = 1225.0,
-    parameter real r_segment3_ohm = 835.0,
-    parameter real r_segment4_ohm = 615.0,
+    // A segment conducts its drawn width times g_on_us_per_um. The widths are the
+    // schematic's and only the unit conductance comes from the extracted header, so
+    // a segment lost in the layout leaves the model on the design's intent.
+    parameter real w_segment1_um = 1.0,
+    parameter real w_segment2_um = 2.0,
+    parameter real w_segment3_um = 3.0,
+    parameter real w_segment4_um = 4.0,
+    parameter real g_on_us_per_um = 405.0,
 
     // GATE TIMING (HDR_EN at 50% to the gate at 80% and 20% of VDD)
     parameter real t_gate1_start_ns = 0.31,
@@ -96,10 +100,11 @@ module devnap_model #(
     endfunction
 
     function automatic real segment_siemens(input real since_ns);
-        segment_siemens = share_on(since_ns, t_gate1_start_ns, t_gate1_end_ns) / r_segment1_ohm
-                        + share_on(since_ns, t_gate2_start_ns, t_gate2_end_ns) / r_segment2_ohm
-                        + share_on(since_ns, t_gate3_start_ns, t_gate3_end_ns) / r_segment3_ohm
-                        + share_on(since_ns, t_gate4_start_ns, t_gate4_end_ns) / r_segment4_ohm;
+        segment_siemens = 1e-6 * g_on_us_per_um
+                        * (share_on(since_ns, t_gate1_start_ns, t_gate1_end_ns) * w_segment1_um
+                           + share_on(since_ns, t_gate2_start_ns, t_gate2_end_ns) * w_segment2_um
+                           + share_on(since_ns, t_gate3_start_ns, t_gate3_end_ns) * w_segment3_um
+                           + share_on(since_ns, t_gate4_start_ns, t_gate4_end_ns) * w_segment4_um);
     endfunction
 
     function automatic real switch_siemens(input real since_ns);

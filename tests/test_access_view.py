@@ -1,9 +1,11 @@
 import importlib.util
+import json
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -188,3 +190,182 @@ def test_log_without_points_or_analysis_fails():
         access_view.check_log(GOOD_LOG.replace("time_points = 1335", ""), "-20", "run.log")
     with pytest.raises(access_view.ViewError, match="no analysis"):
         access_view.check_log("time_points = 3\n", "-20", "run.log")
+
+
+# SENSE-ENABLE MARGIN
+
+VDD = 1.08
+PERIOD = 20.0
+SAE_RAMP_NS = 0.4
+SPLIT_SLOPE = 0.2           # V/ns on the falling side of a sense pair
+STEP_NS = 0.005
+
+
+class MarginBench:
+    """Reads 20 ns apart from 10 ns, each bit's split given by its 100 mV time after the edge."""
+
+    def __init__(self, data, split_ns=1.2, sae_ns=1.9):
+        self.data = list(data)
+        self.split_ns = {(read, bit): split_ns for read in range(len(data)) for bit in range(8)}
+        self.sae_ns = [sae_ns] * len(data)
+        self.depth = {}             # (read, bit) -> final split in volts, 0.3 unless given
+        self.no_sae = set()
+
+    def edge(self, read):
+        return 10.0 + PERIOD * read
+
+    def names(self):
+        return ["time", "sae"] + [f"sain{bit}" for bit in range(8)] + [f"sainb{bit}" for bit in range(8)]
+
+    def columns(self):
+        end = self.edge(len(self.data))
+        time = np.round(np.arange(0.0, end + STEP_NS / 2, STEP_NS), 6)
+        points = {name: [(0.0, VDD)] for name in self.names()[2:]}
+        points["sae"] = [(0.0, 0.0)]
+        for read, data in enumerate(self.data):
+            edge = self.edge(read)
+            if read not in self.no_sae:
+                fire = edge + self.sae_ns[read]
+                points["sae"] += [(fire - SAE_RAMP_NS / 2, 0.0), (fire + SAE_RAMP_NS / 2, VDD),
+                                  (edge + 5.0, VDD), (edge + 5.2, 0.0)]
+            for bit in range(8):
+                low = "sainb" if (data >> bit) & 1 else "sain"
+                depth = self.depth.get((read, bit), 0.3)
+                start = edge + self.split_ns[read, bit] - 0.1 / SPLIT_SLOPE
+                points[f"{low}{bit}"] += [(start, VDD), (start + depth / SPLIT_SLOPE, VDD - depth),
+                                          (edge + 10.0, VDD - depth), (edge + 10.5, VDD)]
+        values = []
+        for name in self.names()[1:]:
+            known = sorted(points[name])
+            values.append(np.interp(time, [t for t, _ in known], [v for _, v in known]))
+        return time, values
+
+    def waves(self):
+        time, values = self.columns()
+        return access_view.readback.Waves(self.names(), np.column_stack([time * 1e-9] + values))
+
+    def reads(self):
+        return [{"edge_ns": self.edge(read), "op": "read", "addr": 30 + read % 2, "row": 15,
+                 "data": data, "phase": "access"} for read, data in enumerate(self.data)]
+
+    def write(self, folder):
+        time, values = self.columns()
+        np.savetxt(folder / "waves.dat", np.column_stack([time * 1e-9] + values),
+                   header=" ".join(self.names()), comments="", fmt="%.9e")
+        (folder / "schedule.json").write_text(json.dumps({"period_ns": PERIOD, "accesses": self.reads()}))
+
+
+def margin(bench):
+    return access_view.sense_margin(bench.waves(), bench.reads(), PERIOD, VDD / 2)
+
+
+def test_margin_known_answer():
+    value, where = margin(MarginBench([0xA5]))
+    assert value == pytest.approx(0.7, abs=1e-6)
+    assert "split 100 mV at 11.200 ns, sae at 11.900 ns" in where
+
+
+def test_margin_follows_the_data_on_both_sides():
+    for data in (0x00, 0xFF, 0x5A):
+        value, _ = margin(MarginBench([data], split_ns=1.0, sae_ns=1.35))
+        assert value == pytest.approx(0.35, abs=1e-6)
+
+
+@pytest.mark.parametrize("first, second", [(0.7, 0.3), (0.3, 0.7)])
+def test_margin_takes_the_worst_read(first, second):
+    bench = MarginBench([0xFF, 0x00], sae_ns=2.0)
+    for bit in range(8):
+        bench.split_ns[0, bit] = 2.0 - first
+        bench.split_ns[1, bit] = 2.0 - second
+    value, where = margin(bench)
+    assert value == pytest.approx(0.3, abs=1e-6)
+    assert f"at {10.0 if first < second else 30.0:.3f} ns" in where
+
+
+@pytest.mark.parametrize("bit, other", [(2, 5), (5, 2)])
+def test_margin_takes_the_worst_bit(bit, other):
+    bench = MarginBench([0x3C])
+    bench.split_ns[0, bit] = 1.5
+    bench.split_ns[0, other] = 1.3
+    value, where = margin(bench)
+    assert value == pytest.approx(0.4, abs=1e-6)
+    assert where.startswith(f"smallest sense-enable margin: bit {bit},")
+
+
+def test_split_after_sense_enable_is_negative():
+    bench = MarginBench([0x0F, 0xF0])
+    bench.split_ns[1, 6] = 2.3
+    value, where = margin(bench)
+    assert value == pytest.approx(-0.4, abs=1e-6)
+    assert "bit 6, address 31 at 30.000 ns" in where
+
+
+def test_split_that_never_reaches_100_mv_runs_to_the_cycle_end():
+    bench = MarginBench([0xFF, 0xFF])
+    bench.depth[0, 3] = 0.08
+    value, where = margin(bench)
+    assert value == pytest.approx(1.9 - PERIOD, abs=1e-6)
+    assert "bit 3" in where and "split never 100 mV" in where
+
+
+def test_read_without_sense_enable_fails():
+    bench = MarginBench([0xFF, 0x00])
+    bench.no_sae.add(1)
+    with pytest.raises(access_view.readback.FigureError, match="sae does not rise"):
+        margin(bench)
+
+
+def test_split_left_from_the_last_cycle_fails():
+    bench = MarginBench([0xFF])
+    bench.split_ns[0, 4] = -0.5
+    with pytest.raises(access_view.readback.FigureError, match="already split"):
+        margin(bench)
+
+
+def test_margin_report_from_files(tmp_path, capsys):
+    MarginBench([0xFF, 0x00], sae_ns=1.75).write(tmp_path)
+    assert access_view.report_margin(tmp_path, VDD) == 0
+    assert "sae_margin_ns = 0.550" in capsys.readouterr().out
+
+
+def damaged(tmp_path, change):
+    MarginBench([0xFF, 0x00]).write(tmp_path)
+    path = tmp_path / change[0]
+    if change[1] is None:
+        path.unlink()
+    else:
+        lines = path.read_text().split("\n")
+        lines = change[1](lines)
+        path.write_text("\n".join(lines))
+    return tmp_path
+
+
+@pytest.mark.parametrize("change, message", [
+    (("waves.dat", None), "cannot read"),
+    (("schedule.json", None), "cannot read"),
+    (("waves.dat", lambda lines: lines[:300] + [lines[300].rsplit(" ", 1)[0]] + lines[301:]), "line 301 has 17 fields"),
+    (("waves.dat", lambda lines: [lines[0].replace("sainb3", "sainb33")] + lines[1:]), "lacks the columns sainb3"),
+    (("waves.dat", lambda lines: lines[:500] + [lines[500].replace("e", "x", 1)] + lines[501:]), "non-numeric"),
+    (("waves.dat", lambda lines: lines[:4000]), "outside the waveform"),
+    (("schedule.json", lambda lines: ['{"period_ns": 20.0, "accesses": []}']), "no reads"),
+])
+def test_margin_report_fails_on_bad_input(tmp_path, capsys, change, message):
+    assert access_view.report_margin(damaged(tmp_path, change), VDD) == 1
+    captured = capsys.readouterr()
+    assert message in captured.err
+    assert "sae_margin_ns =" not in captured.out
+
+
+def test_script_fails_when_the_margin_cannot_be_measured(tmp_path, monkeypatch, capsys):
+    damaged(tmp_path, ("waves.dat", lambda lines: [lines[0].replace("sae ", "sea ")] + lines[1:]))
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": "netlist", "SIGNOFF_HEADER": "header",
+                        "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "-20", "PDK_ROOT": "kit",
+                        "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    summary = {"whole_tiles": 0, "load_tiles": 0, "removed": 0, "parasitics": 0, "devices": 0,
+               "macro_devices": 0}
+    monkeypatch.setattr(access_view, "build", lambda settings: summary)
+    monkeypatch.setattr(access_view, "simulate", lambda folder, temperature: 1)
+    monkeypatch.setattr(access_view.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0))
+    assert access_view.main() == 1
+    assert "lacks the columns sae" in capsys.readouterr().err

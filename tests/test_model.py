@@ -62,6 +62,46 @@ def test_currents_that_step_up_fail(tmp_path):
         bench.read_currents(path)
 
 
+# SEGMENT WIDTHS
+
+def test_segment_widths_known_answer():
+    widths = bench.segment_widths((CASES / "header_segments.spice").read_text())
+    assert widths == pytest.approx({"w_segment1_um": 1.5, "w_segment2_um": 0.5,
+                                    "w_segment3_um": 3.0, "w_segment4_um": 4.0})
+    assert list(widths) == [f"w_segment{index}_um" for index in range(1, 5)]
+
+
+def test_segment_widths_of_the_header_schematic():
+    widths = bench.segment_widths(bench.HEADER_SCHEMATIC.read_text())
+    assert sum(widths.values()) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("xmseg4 vcell", "* xmseg4 vcell", "exactly the segments"),
+    ("w=0.5u l=0.15u ng=1\nxmseg4", "w=0.5u l=0.15u ng=1\nxmseg2 a b c d p w=1u\nxmseg4", "twice"),
+    ("w=3000n", "w=3x", "not a length"),
+    ("w=1.5u ", "", "no single w="),
+    ("w=4e-6", "w=0", "wider than 0"),
+])
+def test_garbled_segment_widths_fail(old, new, message):
+    text = (CASES / "header_segments.spice").read_text()
+    assert old in text
+    with pytest.raises(bench.BenchError, match=message):
+        bench.segment_widths(text.replace(old, new, 1))
+
+
+def test_unit_conductance_shares_the_total_by_width():
+    widths = {"w_segment1_um": 1.0, "w_segment2_um": 2.0, "w_segment3_um": 3.0, "w_segment4_um": 4.0}
+    assert bench.unit_conductance(4080.0, widths) == pytest.approx(408.0)
+    assert bench.unit_conductance(3672.0, widths) == pytest.approx(367.2)
+
+
+@pytest.mark.parametrize("total", [0.0, -12.0])
+def test_header_without_segment_current_fails(total):
+    with pytest.raises(bench.BenchError, match="conduct"):
+        bench.unit_conductance(total, {"w_segment1_um": 1.0})
+
+
 # READ PATH
 
 def read_waves(delays, wrong=()):
@@ -220,8 +260,8 @@ def test_error_pct_of_zero_fails():
 
 
 def test_log_values_reads_figures_and_refuses_a_garbled_one():
-    assert bench.log_values("r_segment1_ohm = 2451.61\nnoise\nrail_cap_pf = 7.28e-01\n") == {
-        "r_segment1_ohm": 2451.61, "rail_cap_pf": 0.728}
+    assert bench.log_values("g_segments_us = 4080.5\nnoise\nrail_cap_pf = 7.28e-01\n") == {
+        "g_segments_us": 4080.5, "rail_cap_pf": 0.728}
     with pytest.raises(bench.BenchError, match="no number"):
         bench.log_values("t_pd_ns = failed\n")
 

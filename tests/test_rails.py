@@ -274,3 +274,69 @@ def test_pull_down_still_on_is_negative(tmp_path):
     code, figures = run(tmp_path)
     assert code == 0
     assert figures["pd_lead_ns"] == pytest.approx(-2.0, abs=0.01)
+
+
+# ADDRESS WORDS IN THE POWER BENCH
+
+def address_word(address):
+    # {~ADDR[2:0], ADDR[4:0]}
+    return ((~address & 7) << 5) | address
+
+
+def write_address_cells(folder, words=None, flipped=()):
+    # words: the word each address holds, by default its own
+    words = words or [address_word(address) for address in range(32)]
+    lines = ["check row column q_minus_qb"]
+    for r in range(16):
+        for c in range(16):
+            bit = (words[2 * r + (c & 1)] >> (c >> 1)) & 1
+            value = 0.6 if bit else -0.6
+            if (r, c) in flipped:
+                value = -value
+            lines.append(f"0 {r} {c} {value}")
+    (folder / "cells.dat").write_text("\n".join(lines) + "\n")
+    (folder / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "accesses": [], "sleeps": [],
+                                                      "checks": [{"time_ns": 710.0, "pattern": "alias"}]}))
+
+
+def test_address_words_held(tmp_path):
+    write_address_cells(tmp_path)
+    code, figures = run(tmp_path, "power")
+    assert code == 0
+    assert figures == {"alias_errors": 0, "alias_margin_mv": pytest.approx(600.0)}
+
+
+def test_known_cells_of_the_address_words(tmp_path):
+    # address 1 holds 0xC1: bit 7 in column 15 of row 0 is 1, bit 0 in column 1 is 1, bit 1 in column 3 is 0
+    write_address_cells(tmp_path)
+    lines = (tmp_path / "cells.dat").read_text().splitlines()
+    held = {tuple(int(field) for field in line.split()[1:3]): float(line.split()[3]) for line in lines[1:]}
+    assert held[(0, 15)] > 0 and held[(0, 1)] > 0 and held[(0, 3)] < 0
+    write_address_cells(tmp_path, flipped={(0, 15)})
+    code, figures = run(tmp_path, "power")
+    assert figures["alias_errors"] == 1
+
+
+def test_aliased_address_counts_its_differing_bits(tmp_path):
+    # address 5 overwritten by the word of address 4: 0x64 against 0x45 differ in two bits
+    words = [address_word(address) for address in range(32)]
+    words[5] = words[4]
+    write_address_cells(tmp_path, words)
+    code, figures = run(tmp_path, "power")
+    assert code == 0
+    assert figures["alias_errors"] == 2
+    assert figures["alias_margin_mv"] == pytest.approx(-600.0)
+
+
+def test_power_without_cell_check_fails(tmp_path):
+    write_address_cells(tmp_path)
+    (tmp_path / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "accesses": [], "sleeps": []}))
+    code, figures = run(tmp_path, "power")
+    assert code == 1 and figures == {}
+
+
+def test_power_without_cells_file_fails(tmp_path):
+    write_address_cells(tmp_path)
+    (tmp_path / "cells.dat").unlink()
+    code, figures = run(tmp_path, "power")
+    assert code == 1 and figures == {}

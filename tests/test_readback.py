@@ -309,7 +309,7 @@ def test_bit_without_edge_counts(tmp_path):
 def test_stuck_bit_counts_once_per_read(tmp_path):
     bench = Bench(march_schedule([0xFF, 0x00, 0xFF]))
     bench.stuck[3] = VDD
-    code, figures, out, err = run(bench.write(tmp_path), "alias")
+    code, figures, out, err = run(bench.write(tmp_path), "march")
     assert figures["errors"] == 3
     assert figures["reads"] == 3
 
@@ -327,14 +327,14 @@ def test_wrong_bit_counts(tmp_path):
 def test_selected_wordline_is_ignored(tmp_path):
     bench = Bench(march_schedule(CHECKERBOARD))
     bench.bumps += [(0, 68.0, 0.3), (5, 68.0, 0.07)]
-    code, figures, out, err = run(bench.write(tmp_path), "alias")
+    code, figures, out, err = run(bench.write(tmp_path), "march")
     assert figures["wl_glitch_mv"] == pytest.approx(70.0, abs=0.5)
 
 
 def test_wordline_counts_outside_its_cycles(tmp_path):
     bench = Bench(march_schedule(CHECKERBOARD))
     bench.bumps.append((0, 135.0, 0.06))
-    code, figures, out, err = run(bench.write(tmp_path), "alias")
+    code, figures, out, err = run(bench.write(tmp_path), "march")
     assert figures["wl_glitch_mv"] == pytest.approx(60.0, abs=0.5)
 
 
@@ -342,7 +342,7 @@ def test_wordline_counts_outside_its_cycles(tmp_path):
 def test_largest_glitch_in_both_orders(tmp_path, levels):
     bench = Bench(march_schedule(CHECKERBOARD))
     bench.bumps += [(3, 50.0, levels[0]), (9, 90.0, levels[1])]
-    code, figures, out, err = run(bench.write(tmp_path), "alias")
+    code, figures, out, err = run(bench.write(tmp_path), "march")
     assert figures["wl_glitch_mv"] == pytest.approx(90.0, abs=0.5)
 
 

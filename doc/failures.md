@@ -183,9 +183,9 @@ ss sample 1 VCELL then drifted 17 mV below its sleeping level (the next note). A
 the decks of ss samples 1 and 2 and sf sample 1 ran to their end in 1,385, 1,310 and 1,270 CPU
 seconds, about 1.4 times a run at 1e-3, with gaps of 0.00 to 0.03 mV. Taken by all ten sequence
 runs, that tolerance would add about 60 CPU minutes to CI, past its 400-minute budget, so the
-sequence bench sets reltol 2.5e-4 only at 1.08 V (the ss and sf corners, where all four stops of
-the march and the sequence at 1e-3 were seen) and keeps 1e-3 at tt, ff and fs, where none of the
-six runs of that CI run stopped. A tighter chgtol costs more, and the tolerance tightened across
+sequence bench sets reltol 2.5e-4 only at 1.08 V. That takes in fs (85 C) as well as ss and sf,
+where all four stops of the march and the sequence at 1e-3 were seen. tt and ff keep 1e-3, and
+none of their four runs in that CI run stopped. A tighter chgtol costs more, and the tolerance tightened across
 the wakes alone stopped in the wake itself (a later note).
 
 Three attempts are recorded for these stops: the solver, the Newton limit and the step bound
@@ -271,10 +271,20 @@ The runs at 2,465 to 2,570 s shared the cores with five others, so their CPU tim
   time points cut. At reltol 2.5e-4, the bench's tolerance at 1.08 V, xtrtol = 7 gives ss sample 2
   and sf sample 1 within 0.9% of trtol 1 at 5e-4 on every figure (recovery 2.880 and 2.081 ns,
   inrush 0.818 and 0.994 mA, pd_lead 0.3703 and 0.2459 ns, wake 82.478 and 82.033 ns, split 306.0
-  and 366.8 mV, gaps 0.02 and 0.03 mV). At tt, ff and fs the bench keeps 1e-3, where the three
-  fast-edge figures stay up to 7.6% off; 2.5e-4 there too would add about 35 CPU minutes to CI,
-  past its budget, so those corners are listed open. The inrush with trtol 1, 1.22 mA at tt, is
+  and 366.8 mV, gaps 0.02 and 0.03 mV). At tt and ff the bench keeps 1e-3, where the three
+  fast-edge figures stay up to 7.6% off at tt (ff was not compared); 2.5e-4 there too would add
+  about 26 CPU minutes to CI, past its budget, so those corners are listed open. The inrush with trtol 1, 1.22 mA at tt, is
   within the architecture's 2 mA.
+
+The march at tt and ff now runs at ngspice's default reltol of 1e-3, and at 5e-4 only at
+1.08 V (ss, sf and fs), which saves about 14 CPU minutes in CI. Against the CI run of commit
+5eb2f5d at 5e-4, one run each at 1e-3 (build/runs/march_1e3) gave 0 errors at both corners,
+wl_glitch_mv 12.365 and 18.479 against 12.449 and 18.452 (within 0.7%), split_mv 476.1 and 629.5
+against 475.4 and 636.1 (within 1.0%), access_ns 1.868 and 1.503 against 1.844 and 1.488 (1.3 and
+1.0%), and read_dip_pct 2.237 and 2.361 against 2.193 and 2.283 (2.0 and 3.4%, 0.5 and 0.9 mV),
+at 10,131 and 10,438 time points against 13,595 and 13,968. The read dip and, at tt, the access
+time move by more than 1%, so tt and ff stay listed open (sim_options). The run at fs, at 5e-4
+through the deck's supply test, gave the CI run's figures and its 13,029 time points exactly.
 
 ## Tolerances changed in the middle of a run
 
@@ -352,13 +362,43 @@ sharing the cores raised each run's CPU time (the fs sequence runs had taken ove
 minutes, against 15 alone, before they ended), so the wall time gained little and the CPU budget was lost. `.ci/run`
 is back to one run a core, and the overrun is listed in signoff/pending.
 
+## Sense enable one delay cell early
+
+tests/faults/sense_enable_early_tap.patch takes SAE from the second delay cell. At ss the split
+at sense enable still reads 184.6 and 248.9 mV at -20 and 85 C, against 330.9 and 388.0 mV
+without it, so access_split (at least 100 mV) stays met: one delay cell is within the split's
+margin. The access bench now also prints sae_margin_ns, the time from a 100 mV split at a
+sense-amplifier input pair to SAE at 50% of VDD, and the row sense_margin holds it to the 0.5 ns
+of the read-access budget. The fault brings it from 0.657 and 0.858 ns to 0.151 and 0.286 ns, so
+sense_margin fails and the patch has a [[fault]] entry (runs build/helper_sense/clean and
+build/helper_sense/fault of the access bench at ss, 428 and 480 CPU seconds for both
+temperatures).
+
+## A model that followed its own header
+
+The model took the on-resistance of each VCELL segment from the extracted header of the same
+run. A segment left open in the layout then went into the model as well, so neither model row
+could fail on it. The model now gives each segment its drawn width from the header schematic
+(w_segment1_um to w_segment4_um) times one on-conductance per micron (g_on_us_per_um), which the
+header bench measures with all four gates on at once, so an open segment only lowers the unit
+conductance. On the clean header the model bench at tt gives model_recovery 2.81% (model 1.868
+ns, transistors 1.922 ns), model_agreement 0.10% and model_clamp 0.013% (run
+build/helper_model/clean, 425 CPU seconds).
+
+tests/faults/header_segment_open.patch takes segment 1's drain to vddc in the schematic and the
+layout alike. The header still passes DRC, LVS and vcell_recovery (5.11 ns worst, at ss). At tt
+the model bench reads 364.7 uS/um against 405.5 uS/um, and the model's recovery of 1.965 ns
+against the transistors' 2.462 ns fails model_recovery at 20.2%, while the transistor wake stays
+at 81.72 ns (run build/helper_model/fault_seg1). Segment 2 opened the same way
+(tests/faults/header_segment2_open.patch) gave 2.087 against 2.406 ns, 13.3%, within the row,
+because the unit conductance then falls by a fifth and the model slows with the transistors (run
+build/helper_model/fault). It stays as a listed miss.
+
 ## Planted faults that the rows do not catch
 
-Three planted circuit faults were built on copies of the project and run at their rows' corners.
-None fails the row it was aimed at, so none has a [[fault]] entry, and each is listed open:
-- Sense enable one delay cell early (tests/faults/sense_enable_early_tap.patch): access_split
-  reads 186 and 250 mV at ss, -20 and 85 C, against 332 and 389 mV without it and a limit of
-  100 mV. One delay cell is within the split's margin.
+Three planted faults were built on copies of the project and run at their rows' corners. None
+fails the row it was aimed at, so none has a [[fault]] entry, and each is listed open:
+- Segment 2 of the header left open (tests/faults/header_segment2_open.patch), in the note above.
 - Sense enable gated with ADDR[0] (tests/faults/sense_enable_odd_only.patch): the access bench
   reads 32 bits wrong at ss, but benches/readback.py then stops without printing the access time
   or the split, so read_access and access_split give no value, which signoff does not count as a
@@ -368,8 +408,6 @@ None fails the row it was aimed at, so none has a [[fault]] entry, and each is l
   VCELL is within 0.28 mV of its sleeping level 2.4 us after the last edge, so
   sleep_current_settled stays at 0 mV. The sleep current reads 1.549 uA instead, because its
   20 us window then takes in the charge of sleep entry, so the cut fails sleep_current.
-- A header segment left open is not built: the model bench measures the segment resistances on
-  the extracted header of the same run, so the model follows the fault and its rows cannot fail.
 
 ## The model's read bench on the VPERI ramp
 
