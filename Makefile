@@ -7,7 +7,7 @@ KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell
 BENCHES := march sequence sleep power access rsnm drv sa_offset
 STIMULUS := march sequence sleep power access
 
-.PHONY: all sequencer stimulus array layout rules crossings test ci seq_bench seq_reset seq_flow $(BENCHES)
+.PHONY: all sequencer stimulus array layout rules crossings setup_hold settle test ci seq_bench seq_reset seq_flow $(BENCHES)
 
 all: sequencer
 
@@ -66,6 +66,22 @@ seq_flow:
 crossings: sequencer layout
 	signoff sim benches/crossings.toml rsnm drv sa_offset array_block header_block \
 	    -j $(JOBS) --out build/crossings
+
+# DATASHEET
+# Run once outside CI, on the extracted array and header at the corners of
+# benches/datasheet.toml, and the runs go to $(DATASHEET_OUT). setup_hold bisects the
+# input change against the CLK edge, setup at ss (-20 and 85 C) and hold at ff, in
+# about 47 CPU minutes. settle runs the transistor wake at each SETTLE setting at tt
+# and ss, in about 26 CPU minutes.
+DATASHEET := benches/datasheet.toml
+DATASHEET_OUT ?= build/datasheet
+
+setup_hold: sequencer layout
+	signoff sim $(DATASHEET) setup --corner ss --at temp=-20,85 --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)/setup
+	signoff sim $(DATASHEET) hold --corner ff --samples 0 -j 1 --out $(DATASHEET_OUT)/hold
+
+settle: sequencer layout
+	signoff sim $(DATASHEET) settle --corner tt,ss --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)/settle
 
 # TESTS
 test:

@@ -74,6 +74,21 @@ def deck_settings(folder):
     return float(match.group(1)), title
 
 
+def run_conditions(folder):
+    """Process, supply and temperature of a run, from the models and settings in its deck."""
+    deck = folder / "run.sp"
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise PlotError(f"cannot read {deck}: {error.strerror}")
+    process = re.search(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)", text, re.M | re.I)
+    supply = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
+    temperature = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, re.M | re.I)
+    if not (process and supply and temperature):
+        raise PlotError(f"{deck} does not set the MOS corner, vdd and .temp")
+    return f"{process.group(1)}, {float(supply.group(1)):g} V, {float(temperature.group(1)):g} C"
+
+
 def sample_folders(folder, marker):
     """Sample folders under folder (or folder itself) that hold a file named marker."""
     if (folder / marker).exists():
@@ -178,6 +193,7 @@ def plot_wake(folder, out):
 
 def plot_read(folder, out):
     vdd, title = deck_settings(folder)
+    conditions = run_conditions(folder)
     waves = read_waves(folder / "waves.dat", required_columns("access"))
     schedule = read_schedule(folder / "schedule.json", False)
     if not schedule.reads:
@@ -232,8 +248,8 @@ def plot_read(folder, out):
         axis.legend(loc="upper right", fontsize=7)
         axis.grid(alpha=0.3)
     axes[-1].set_xlabel("time after CLK rises (ns)")
-    axes[0].set_title(f"Slowest read of the access bench: address {read['addr']}, bit {bit} ({title})",
-                      fontsize=10)
+    axes[0].set_title(f"Slowest read of the access bench: address {read['addr']}, bit {bit} ({conditions})\n"
+                      f"{title}", fontsize=10)
     finish(figure, "read", folder, out)
 
 

@@ -71,3 +71,13 @@ def test_drv_run_without_figures(tmp_path):
     result = run("retention", tmp_path / "drv", "--out", tmp_path / "retention.png")
     assert result.returncode != 0
     assert "neither q0_v" in result.stderr
+
+
+def test_read_run_without_conditions(tmp_path):
+    folder = tmp_path / "ss_temp_-20"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* devnap access, reduced array view\n.param vdd=1.08\n")
+    result = run("read", folder, "--out", tmp_path / "read.png")
+    assert result.returncode != 0
+    assert "does not set the MOS corner" in result.stderr
+    assert not (tmp_path / "read.png").exists()

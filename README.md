@@ -122,7 +122,7 @@ models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow s
 | `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 15 CPU minutes each |
 | `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
-`make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
+`make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 26 CPU minutes), both outside CI and written into the datasheet. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
 measures our two layout rules on it, and `make crossings` runs each block's shortest bench at the
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
@@ -176,7 +176,7 @@ limit of the project, not a target.
 | layout/ | the layout script of the array and header, and our rule script for LU.b and wide-metal spacing |
 | rtl/ | the sequencer, its Yosys script, the netlister to kit-cell SPICE, its self-checking bench and reset test |
 | flow/ | the OpenROAD flow script of the sequencer |
-| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, and the crossings configuration |
+| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, the crossings configuration, and the datasheet configuration with its setup-and-hold and settle scripts |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list |
 | doc/ | the design review table, the crossings, the notes on design failures, the datasheet (first draft), and its plot script doc/plots.py with the plots under doc/img |
 | model/ | the real-number model, its Icarus testbench, and the model bench with its stimulus |

@@ -11,10 +11,11 @@ The main figure is wake-up. A stored checkerboard reads back correctly within 15
 falling at every corner. The worst wake of the ten sequence runs (five corners, two mismatch
 samples each) is 82.48 ns, at ss.
 
-Every figure in the tables is taken from the README's results and names the run that made it,
-and the captions of the plots quote the runs that made the plots. Figures from the macro benches
-come from the extracted array and header with the other blocks as schematics carrying estimated
-wire loads. The access bench uses a reduced view of the extracted array, in which row 15 and
+Every figure in the electrical tables is taken from the README's results and names the run that
+made it. The wake against SETTLE, setup and hold come from runs outside CI that their sections
+name, and the captions of the plots quote the runs that made the plots. Figures from the macro
+benches come from the extracted array and header with the other blocks as schematics carrying
+estimated wire loads. The access bench uses a reduced view of the extracted array, in which row 15 and
 columns 14 and 15 keep their cells and every other tile keeps its access devices and parasitics.
 The model rows compare the real-number model (model/devnap_model.sv) with the extracted
 transistors in one wake at tt. Rows that are open are listed at the end, as signoff/pending has
@@ -75,29 +76,70 @@ clock period T, the wake time is
 
 where t_read is clock to latched DOUT of that first read.
 
-| SETTLE[1:0] | N_s | READY rises | First read accepted | t_wake at 50 MHz, tt |
-| --- | --- | --- | --- | --- |
-| 0 | 1 | E2 | E3 | about 61.7 ns, not simulated on transistors |
-| 1 | 2 | E3 | E4 | 81.72 ns, simulated (82.48 ns worst corner) |
-| 2 | 3 | E4 | E5 | about 101.7 ns, not simulated on transistors |
-| 3 | 4 | E5 | E6 | about 121.7 ns, not simulated on transistors |
+| SETTLE[1:0] | N_s | READY rises | First read accepted | t_wake at 50 MHz, tt | t_wake at 50 MHz, ss |
+| --- | --- | --- | --- | --- | --- |
+| 0 | 1 | E2 | E3 | 61.71 ns | 62.48 ns |
+| 1 | 2 | E3 | E4 | 81.72 ns | 82.48 ns |
+| 2 | 3 | E4 | E5 | 101.72 ns | 102.48 ns |
+| 3 | 4 | E5 | E6 | 121.72 ns | 122.48 ns |
 
-Every transistor bench runs with SETTLE = 1. The RTL bench (`make seq_bench`) checks the
-sequencer at all four settings, but the rails have been simulated only for N_s = 2, so SETTLE = 1
-is the supported setting. The rows at 0, 2 and 3 are the formula above with the t_read of the
-tt wake (1.82 ns). If SLEEP rises again before READY, the sequencer returns to sleep at the
-next edge.
+`make settle` runs the transistor wake of the model bench (benches/model_wake.sp) at each
+setting, from the operating point of the sleeping macro holding the checkerboard, with SETTLE
+fed to the sequencer RTL and the first read at E1 + N_s + 1. The runs carry no mismatch, and the
+ss runs use the sequence bench's reltol of 2.5e-4 at 1.08 V. Every first read returns its word
+with no bit wrong, with at least 477 mV of bitline split at sense enable at tt and 326 mV at ss.
+The figures come from these runs, on the circuits of commit 3ada1ba:
+
+    signoff sim benches/datasheet.toml settle --corner tt --samples 0 -j 1 --out build/helper_sheet/settle_tt
+    signoff sim benches/datasheet.toml settle --corner ss --samples 0 -j 1 --out build/helper_sheet/settle_ss
+
+At SETTLE = 1 they agree with the model bench at tt (81.72 ns) and with the worst sequence run
+at ss (82.48 ns).
+
+The wake row and every other transistor bench run with SETTLE = 1, at every corner. The other
+settings have been simulated at tt and ss only. The RTL bench (`make seq_bench`) checks the
+sequencer at all four settings. If SLEEP rises again before READY, the sequencer returns to
+sleep at the next edge.
 
 ### Setup and hold at CLK
 
-Setup and hold at the pins have not been characterised by a sweep. Every bench moves each
-input source 0.1 ns after the rising edge of the bench clock source, which is the fast-corner
-clock-to-output delay of sg13g2_dfrbpq_1. Each input reaches its pin through its own
-sg13g2_buf_1, and CLK reaches the macro through an sg13g2_buf_8 (benches/stimulus.py and
-benches/host.inc). The macro therefore latches correctly with inputs that change right after
-the edge, as a kit flip-flop clocked by the same clock would launch them, and that settle about
-19.9 ns before the next edge. No bench launches an input later in the cycle, so a setup time
-shorter than one period less the input buffer delay is not shown.
+The input latches are transparent while CLK is low and close at its rising edge, so the window
+in which CS, WE, ADDR and DIN must be stable is narrow and sits at the edge. Setup is taken at the
+pins from an input's last crossing of VDD/2 to CLK rising through VDD/2, and hold from CLK rising
+to the input's first crossing after it.
+
+| Figure | Corner | Passes at | Fails at | Run |
+| --- | --- | --- | --- | --- |
+| setup | ss, 1.08 V, -20 C | 0.053 ns | 0.023 ns | build/helper_sheet/setup_ss |
+| setup | ss, 1.08 V, 85 C | 0.053 ns | 0.022 ns | build/helper_sheet/setup_ss85 |
+| hold | ff, 1.32 V, 85 C | 0.015 ns | -0.018 ns | build/helper_sheet/hold_ff |
+
+`make setup_hold` runs benches/setup_hold.py on the access bench's netlist, the extracted header
+and the reduced view of the extracted array. Each trial wakes the macro from reset, writes 0xFF
+to address 30 and 0x00 to address 31, and reads both back. Every input change from the first
+write on is moved to a fixed time before the edge that takes it in (setup) or after the edge
+before it (hold), and all inputs move together. A trial passes when both reads return the
+written words with a DOUT edge on every bit and no unselected wordline rises above 100 mV. Six
+steps of a bisection between 1.5 and -0.5 ns at the sources (setup) and between 1.0 and -1.0 ns
+(hold) give a resolution of 31 ps. The figure in the table is the largest pin margin of the last
+trial that passed, and the pins of one trial differ by at most 7 ps. The runs in the table were
+made on the circuits of commit 3ada1ba by these commands:
+
+    signoff sim benches/datasheet.toml setup --corner ss --samples 0 -j 1 --out build/helper_sheet/setup_ss
+    signoff sim benches/datasheet.toml setup --corner ss --at temp=85 --samples 0 -j 1 --out build/helper_sheet/setup_ss85
+    signoff sim benches/datasheet.toml hold --corner ff --samples 0 -j 1 --out build/helper_sheet/hold_ff
+
+At the setup limit the first write is lost, and CS falling late makes the idle edge after the
+last read an access of its own, which the wordline check sees on WL15. At the hold limit the
+first write is lost as well, because the latches take in the inputs of the next access. Note that only row 15 holds cells in the reduced
+view, so a write that lands on another row shows as a lost write rather than a changed cell,
+and ADDR[4:1] moves only at the first write.
+
+The benches launch every input 0.1 ns after the rising edge of the bench clock source, the
+fast-corner clock-to-output delay of sg13g2_dfrbpq_1, through its own sg13g2_buf_1, and CLK
+reaches the macro through an sg13g2_buf_8 (benches/stimulus.py and benches/host.inc). At ff that
+gives about 0.145 ns of hold at the pins, 0.13 ns more than the macro needs, and about 19.9 ns of
+setup.
 
 The OpenROAD flow of the sequencer (`make seq_flow`) reports the sequencer's own slack, which is
 a different figure: setup 15.09 ns and hold 0.198 ns at the slow corner, 15.62 and 0.136 ns at
@@ -190,10 +232,9 @@ the whole macro is not known yet.
 ## Plots
 
 Each plot is made by doc/plots.py from a run folder, and its footnote names the command. The run
-folders are under build/ and are not committed. They were made on the circuits and benches of
-commit 2afe6f7 by the commands given under each plot, which also give the figures quoted in the
-captions. The circuits have not changed since; the access bench has moved to the reduced array
-view, whose figures at ss and -20 C agree with the plotted run within 1 ps and 1 mV.
+folders are under build/ and are not committed. The read plot was made on the circuits and
+benches of commit 3ada1ba, and the others on those of commit 2afe6f7, whose circuits are the
+same. The commands under each plot made the runs and give the figures quoted in the captions.
 
 ### First wake at tt
 
@@ -212,15 +253,13 @@ measures it, is 81.71 ns with no bit wrong.
 ![Read at ss and -20 C](img/read.png)
 
 CLK, the selected wordline, SAE, the sense-amplifier inputs and DOUT of the slowest bit of the
-access bench at ss and -20 C. The script picks the read and bit whose DOUT moves last, which is
-address 30, bit 1, at 2.697 ns after CLK, with a 334 mV split at sense enable.
+access bench at ss and -20 C, on the extracted header and the reduced view of the extracted
+array that the read_access row uses. The script picks the read and bit whose DOUT moves last,
+which is address 30, bit 3, at 2.697 ns after CLK, with a 333 mV split at sense enable. The same
+run gives the read_access figure at -20 C in the tables, 2.697 ns, and 2.900 ns at 85 C.
 
-    git show 2afe6f7:signoff/devnap.toml > build/helper_datasheet/devnap_head.toml
-    signoff sim build/helper_datasheet/devnap_head.toml access --corner ss --at temp=-20 -j 1 --out build/helper_datasheet/access_ss_m20
-    python3 doc/plots.py read build/helper_datasheet/access_ss_m20/spec/access/ss_temp_-20.0
-
-The configuration of commit 2afe6f7 runs benches/access.sp on the whole extracted array, as the
-access figures in the tables do.
+    signoff sim signoff/devnap.toml access --corner ss --samples 0 -j 1 --out build/helper_sheet/access
+    python3 doc/plots.py read build/helper_sheet/access/spec/access/ss_temp_-20
 
 ### Read butterfly of the worst sample
 
