@@ -13,8 +13,8 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 * TOLERANCE
 * At ngspice's default reltol of 1e-3 the march at ss stops with 'timestep too
 * small' at 991.6 ns; at 5e-4 it runs to its end, at about 1.3 times the CPU.
-* Every stop of the macro benches was seen at 1.08 V, so the 1.08 V corners take
-* 5e-4 and tt and ff keep the default, for the CI budget. See the notes on
+* Every stop of the macro benches was seen at 1.08 V and -20 C, so ss and sf take
+* 5e-4 and tt, ff and fs keep the default, for the CI budget. See the notes on
 * design failures.
 .csparam vdd_run={vdd}
 
@@ -101,7 +101,9 @@ xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
 set wr_singlescale
 set wr_vecnames
 if vdd_run < 1.1
-  option reltol=5e-4
+  if $temp < 0
+    option reltol=5e-4
+  end
 end
 run
 

@@ -125,7 +125,9 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d ready cs we a4 a3 a2 a1 a0
 set wr_singlescale
 set wr_vecnames
 if vdd_run < 1.1
-  option reltol=2.5e-4
+  if $temp < 0
+    option reltol=2.5e-4
+  end
 end
 run
 

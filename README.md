@@ -41,7 +41,7 @@ checkerboard must read back correctly within 150 ns of SLEEP release at every co
 ## Results
 
 The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff. The
-march, alias, sequence, sleep and power benches simulate their extracted netlists, and the other
+march, sequence, sleep and power benches simulate their extracted netlists, and the other
 blocks as schematics with estimated wire loads. The access bench simulates the extracted header
 and a reduced view of the extracted array (benches/access_view.py): row 15 and columns 14 and 15,
 the columns of bit 7 at the far end of the wordlines, keep their cells, and every other tile
@@ -62,7 +62,8 @@ list.
 | function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of 5eb2f5d |
 | wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
 | read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
-| address_alias (own) | 0 bits | 0 bits in 32 reads | tt | alias at tt |
+| address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
+| data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
 | wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner, CI run of 5eb2f5d |
 | wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake |
 | retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake |
@@ -74,13 +75,14 @@ list.
 | sleep_current_settled (own) | 10 mV | 0 mV | ff | sleep at ff |
 | read_access | 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C (slowest bit 3) | ss | access at ss on the reduced array view, `--at temp=-20` and `temp=85` |
 | access_split (own) | 100 mV | 331 mV at -20 C (bit 1), 388 mV at 85 C (bit 0) | ss | as read_access |
-| active_power | 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | power at tt |
+| sense_margin (own) | 0.5 ns | 0.657 ns at -20 C (bit 7), 0.858 ns at 85 C (bit 0) | ss | as read_access |
+| active_power | 300 uW | 139.1 uW (2.78 pJ a cycle) | tt | power at tt |
 | read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm at every corner |
 | retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf (open) | all | drv at every corner |
 | sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | sa_offset at every corner |
 | sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset at every corner |
 | model_agreement | 15 % | 0.10 % (model 81.63 ns, extracted transistors 81.72 ns) | tt | model at tt |
-| model_recovery (own) | 15 % | 3.08 % (model 1.863 ns, transistors 1.922 ns, HDR_EN to VCELL at 95 %) | tt | as model_agreement |
+| model_recovery (own) | 15 % | 2.81 % (model 1.868 ns, transistors 1.922 ns, HDR_EN to VCELL at 95 %) | tt | as model_agreement |
 | model_clamp (own) | 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_agreement |
 | sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 17,465 checks | | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | | `make seq_reset` |
@@ -91,9 +93,9 @@ list.
 
 The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
 current: at most 2.97 ns (fs) and 1.76 mA (ff) over the ten runs, against the architecture's
-2 mA. At tt, ff and fs the bench runs at ngspice's default reltol with xtrtol = 7, where the
+2 mA. At tt and ff the bench runs at ngspice's default reltol with xtrtol = 7, where the
 inrush reads up to 7.6% low against XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt; see the
-failure notes); at ss and sf, at reltol 2.5e-4, it is within 0.9%. The sleeping macro's clamp
+failure notes); at 1.08 V (ss, sf and fs), at reltol 2.5e-4, it is within 0.9% at ss and sf. The sleeping macro's clamp
 holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.846 V at sf, 0.777 V at ss and 0.705 V at fs
 (sample 1; the sleep bench's 0.957 V at ff below comes from its own operating point, without
 mismatch). The crossings beyond the five corners are in doc/crossings.md.

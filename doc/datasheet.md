@@ -160,7 +160,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake | as wake |
 | sleep_current | at most 1.0 uA | 0.884 uA | ff | extracted, sequencer as kit cells | sleep at ff |
 | read_access | at most 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C | ss | extracted header, reduced extracted array, sequencer as kit cells | access at ss, `--at temp=-20` and `temp=85` |
-| active_power | at most 300 uW | 143.5 uW (2.87 pJ a cycle) | tt | extracted, sequencer as kit cells | power at tt |
+| active_power | at most 300 uW | 139.1 uW (2.78 pJ a cycle) | tt | extracted, sequencer as kit cells | power at tt |
 | read_stability_q0, q1 | at least 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | schematic half-cells | rsnm at every corner |
 | retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf | all | schematic cells | drv at every corner |
 | model_agreement | within 15 % | 0.10 % (model 81.63 ns, transistors 81.72 ns) | tt | model against extracted transistors | model at tt |
@@ -177,14 +177,16 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | --- | --- | --- | --- | --- | --- |
 | wordline_glitch | at most 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | extracted | march at each corner |
 | read_dip | at most 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | extracted | march at each corner |
-| address_alias | 0 bits | 0 bits in 32 reads | tt | extracted | alias at tt |
+| address_alias | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | extracted | power at tt |
+| data_bit_order | 0 bits | 0 bits in the ten reads of the inverse words | tt | extracted | power at tt |
 | retention_window_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
 | sleep_rails_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
 | first_read_split | at least 100 mV | worst 304 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 367 sf | all, 2 samples | extracted | as wake |
 | pull_down_release | at least 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.368 ss, 0.281 fs, 0.246 sf | all, 2 samples | extracted | as wake |
 | sleep_current_settled | at most 10 mV | 0 mV | ff | extracted | sleep at ff |
 | access_split | at least 100 mV | 331 mV at -20 C, 388 mV at 85 C | ss | as read_access | as read_access |
-| model_recovery | within 15 % | 3.08 % (model 1.863 ns, transistors 1.922 ns) | tt | model against extracted transistors | model at tt |
+| sense_margin | at least 0.5 ns | 0.657 ns at -20 C, 0.858 ns at 85 C | ss | as read_access | as read_access |
+| model_recovery | within 15 % | 2.81 % (model 1.868 ns, transistors 1.922 ns) | tt | model against extracted transistors | model at tt |
 | model_clamp | within 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_recovery | model at tt |
 | sense_offset_sigma | at most 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | schematic column and sense amplifier | sa_offset at every corner |
 | sense_resolve | at most 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | schematic column and sense amplifier | sa_offset at ss |
@@ -193,7 +195,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 The sequence runs also print the recovery from HDR_EN to VCELL at 95% of VDD and the peak VDD
 current of the wake. Over the ten runs, these are at most 2.97 ns (fs) and 1.76 mA (ff) against
-the 2 mA of the wake budget. At tt, ff and fs the inrush may read up to 7.6% low against
+the 2 mA of the wake budget. At tt and ff the inrush may read up to 7.6% low against
 XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt).
 
 The clamp holds the sleeping VCELL at these levels in the sequence runs:
@@ -301,17 +303,25 @@ that `make layout` writes.
 
 ## Open items
 
-These items are open in signoff/pending. No release is cut while one of them stands, except
-the stretch row, which is printed and gates nothing.
+The first four items are open in signoff/pending, and no release is cut while one of them
+stands, except the stretch row, which is printed and gates nothing. The last is a limit of this
+datasheet.
 
 - retention_voltage (stretch): 2 of 16 samples at ss and at sf stop with 'timestep too small'
   where the rail rises again from its lowest steps, between 16.95 and 20.35 ms in the run of the
   retention plot.
-- Planted circuit faults: sense enable one delay cell early leaves access_split met (186 mV), and
-  sense enable suppressed on even addresses leaves the read rows without a figure rather than
-  failing them. An open header segment is not built, because the model follows it, and the
-  short-sleep fault fails the sleep current rather than the settled gap.
-- At tt, ff and fs the sequence bench keeps xtrtol = 7 at reltol 1e-3, which moves pd_lead_ns,
-  the recovery and the inrush by up to 7.6% against trtol 1.
+- Planted faults that no row catches, kept as listed misses: segment 2 of the header left open
+  (model_recovery 13.3 %), sense enable suppressed on even addresses (the read rows give no
+  figure rather than failing), and the sleep bench cut to 20 us (the sleep current fails rather
+  than the settled gap). The faults with [[fault]] entries are caught in CI: segment 1 left open
+  (model_recovery), sense enable one delay cell early (sense_margin), a settle count off by one
+  (sequencer_bench) and a missing wordline contact in the array (LVS).
+- At tt, ff and fs the sequence bench runs at reltol 1e-3 with xtrtol = 7, which moves
+  pd_lead_ns, the recovery and the inrush by up to 7.6% against trtol 1 at tt, and the march
+  runs at 1e-3 there, which moves the read dip by up to 3.4% against 5e-4.
 - The LU.b and wide-metal rows of the array and header are judged by `make rules` in CI, because
   signoff gives our rule script, which reads the GDS, no figure.
+- Setup and hold are taken with all inputs moving together on the reduced array view, so the
+  pin that limits them is not known. The wake against SETTLE is simulated at tt and ss without
+  mismatch only, and the area of the whole macro is not known, because only the array and header
+  are drawn.

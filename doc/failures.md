@@ -183,9 +183,12 @@ ss sample 1 VCELL then drifted 17 mV below its sleeping level (the next note). A
 the decks of ss samples 1 and 2 and sf sample 1 ran to their end in 1,385, 1,310 and 1,270 CPU
 seconds, about 1.4 times a run at 1e-3, with gaps of 0.00 to 0.03 mV. Taken by all ten sequence
 runs, that tolerance would add about 60 CPU minutes to CI, past its 400-minute budget, so the
-sequence bench sets reltol 2.5e-4 only at 1.08 V. That takes in fs (85 C) as well as ss and sf,
-where all four stops of the march and the sequence at 1e-3 were seen. tt and ff keep 1e-3, and
-none of their four runs in that CI run stopped. A tighter chgtol costs more, and the tolerance tightened across
+sequence bench sets reltol 2.5e-4 only at 1.08 V and -20 C, the ss and sf corners, where all four
+stops of the march and the sequence at 1e-3 were seen. tt, ff and fs keep 1e-3, and none of
+their six runs in that CI run stopped. (From commit d17c2dc to 56732fd the deck tested the supply
+alone, which put fs at 2.5e-4 as well; in the CI run of 56732fd its two runs took 21.8 minutes
+each at 11,378 and 11,436 time points, against 6,277 and 6,220 at 1e-3 in the CI run of
+f377cdf.) A tighter chgtol costs more, and the tolerance tightened across
 the wakes alone stopped in the wake itself (a later note).
 
 Three attempts are recorded for these stops: the solver, the Newton limit and the step bound
@@ -271,9 +274,12 @@ The runs at 2,465 to 2,570 s shared the cores with five others, so their CPU tim
   time points cut. At reltol 2.5e-4, the bench's tolerance at 1.08 V, xtrtol = 7 gives ss sample 2
   and sf sample 1 within 0.9% of trtol 1 at 5e-4 on every figure (recovery 2.880 and 2.081 ns,
   inrush 0.818 and 0.994 mA, pd_lead 0.3703 and 0.2459 ns, wake 82.478 and 82.033 ns, split 306.0
-  and 366.8 mV, gaps 0.02 and 0.03 mV). At tt and ff the bench keeps 1e-3, where the three
-  fast-edge figures stay up to 7.6% off at tt (ff was not compared); 2.5e-4 there too would add
-  about 26 CPU minutes to CI, past its budget, so those corners are listed open. The inrush with trtol 1, 1.22 mA at tt, is
+  and 366.8 mV, gaps 0.02 and 0.03 mV). At tt, ff and fs the bench keeps 1e-3, where the three
+  fast-edge figures stay up to 7.6% off at tt (ff was not compared). At fs the CI runs of commit
+  f377cdf (1e-3) and 56732fd (2.5e-4), on the same circuits, differ by 6.6% on inrush_ma (0.836
+  against 0.895 mA), 3.4% on pd_lead_ns (0.2814 against 0.2913 ns) and under 1% on the other
+  figures. 2.5e-4 at all three would add about 45 CPU minutes to CI, past its budget, so those
+  corners are listed open. The inrush with trtol 1, 1.22 mA at tt, is
   within the architecture's 2 mA.
 
 The march at tt and ff now runs at ngspice's default reltol of 1e-3, and at 5e-4 only at
@@ -283,8 +289,12 @@ wl_glitch_mv 12.365 and 18.479 against 12.449 and 18.452 (within 0.7%), split_mv
 against 475.4 and 636.1 (within 1.0%), access_ns 1.868 and 1.503 against 1.844 and 1.488 (1.3 and
 1.0%), and read_dip_pct 2.237 and 2.361 against 2.193 and 2.283 (2.0 and 3.4%, 0.5 and 0.9 mV),
 at 10,131 and 10,438 time points against 13,595 and 13,968. The read dip and, at tt, the access
-time move by more than 1%, so tt and ff stay listed open (sim_options). The run at fs, at 5e-4
-through the deck's supply test, gave the CI run's figures and its 13,029 time points exactly.
+time move by more than 1%, so tt and ff stay listed open (sim_options). The run at fs, then at
+5e-4 through the deck's supply test, gave the CI run's figures and its 13,029 time points exactly.
+The decks now test the temperature as well, so fs (1.08 V, 85 C) keeps 1e-3 too. One run at fs at
+1e-3 (build/runs/march_fs_1e3) ran to its end with 0 errors at 9,420 time points: wl_glitch_mv
+10.214 against 10.232, split_mv 407.1 against 410.1, access_ns 2.403 against 2.397 (all within
+0.7%), and read_dip_pct 2.526 against 2.445 (3.3%, 0.87 mV), so fs is listed with tt and ff.
 
 ## Tolerances changed in the middle of a run
 
