@@ -26,10 +26,11 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d ready cs we a4 a3 a2 a1 a0
 + d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk devnap_rtl
 
 * TOLERANCE
-* At 1.08 V and ngspice's default reltol of 1e-3, two of the four runs stop with
-* 'timestep too small' 2 ns into the first wake. At 5e-4 they run to their end, but
-* one lets VCELL drift 17 mV off its sleeping level, which 1e-3, 2.5e-4 and 1e-4 hold.
-* 2.5e-4 costs 1.4 times 1e-3; the other corners keep the default for the CI budget.
+* At 1.08 V and -20 C (ss and sf) and ngspice's default reltol of 1e-3, two of the
+* four runs stop with 'timestep too small' 2 ns into the first wake. At 5e-4 they run
+* to their end, but one lets VCELL drift 17 mV off its sleeping level, which 1e-3,
+* 2.5e-4 and 1e-4 hold. 2.5e-4 costs 1.4 times 1e-3; tt, ff and fs keep the default
+* for the CI budget.
 .csparam vdd_run={vdd}
 
 * The run starts from the operating point of the sleeping macro holding the

@@ -51,7 +51,7 @@ schematic column and sense amplifier, and array_block and header_block the extra
 header alone. The real-number model (model/devnap_model.sv) takes its parameters from block
 benches of the extracted header and array, which the model bench runs at the same corner before
 it runs the model's wake in Icarus and the transistor wake. Each figure names its run: the CI
-run of commit 5eb2f5d, or a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
+run of commit 6bb5d4b, or a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
 `--samples 0` where the bench's rows have no samples) on the circuits, layout and benches of
 this commit. What is not met, or not built, is listed in signoff/pending, and CI prints that
 list.
@@ -59,12 +59,12 @@ list.
 | Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 | tt | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of 5eb2f5d |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of 6bb5d4b |
 | wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
-| read_dip (own) | 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | as function |
+| read_dip (own) | 25 % | 2.24 tt, 1.82 ss, 2.36 ff, 1.66 sf, 2.53 fs | all | as function |
 | address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
 | data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
-| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner, CI run of 5eb2f5d |
+| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner, CI run of 6bb5d4b |
 | wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake |
 | retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake |
 | retention_window_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
@@ -93,9 +93,9 @@ list.
 
 The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
 current: at most 2.97 ns (fs) and 1.76 mA (ff) over the ten runs, against the architecture's
-2 mA. At tt and ff the bench runs at ngspice's default reltol with xtrtol = 7, where the
+2 mA. At tt, ff and fs the bench runs at ngspice's default reltol with xtrtol = 7, where the
 inrush reads up to 7.6% low against XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt; see the
-failure notes); at 1.08 V (ss, sf and fs), at reltol 2.5e-4, it is within 0.9% at ss and sf. The sleeping macro's clamp
+failure notes); at ss and sf, at reltol 2.5e-4, it is within 0.9%. The sleeping macro's clamp
 holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.846 V at sf, 0.777 V at ss and 0.705 V at fs
 (sample 1; the sleep bench's 0.957 V at ff below comes from its own operating point, without
 mismatch). The crossings beyond the five corners are in doc/crossings.md.
@@ -129,42 +129,37 @@ measures our two layout rules on it, and `make crossings` runs each block's shor
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
-The CI run of commit 5eb2f5d, in a clean clone with an empty HOME, ended green: SIGNOFF PASS on
-devnap (33 of 33 rows met), SIGNOFF OPEN on devnap_array and devnap_header (their LU.b and
-wide-metal rows, listed in signoff/pending), and 240 tests passed. Every figure in the table
-above comes from that run or from the runs it names. It took 63.9 minutes of wall time and 480
-CPU minutes, over both budgets of 60 minutes and 400 CPU minutes. That run gave signoff about
-two and a half runs a core, to start the alias bench early, and the sharing raised each run's
-CPU time by about a fifth. `.ci/run` is back to one run a core, as in the CI run of commit
-f377cdf (62.9 minutes, 344 CPU minutes), where the alias bench starts late and runs on alone;
-see signoff/pending.
+The CI run of commit 6bb5d4b, in a clean clone with an empty HOME, ended green: SIGNOFF PASS on
+devnap (35 of 35 rows met, and its three planted faults caught), SIGNOFF OPEN on devnap_array and
+devnap_header (their LU.b and wide-metal rows, listed in signoff/pending), and 296 tests passed.
+Every figure in the table above comes from that run or from the runs it names. It took 52.4
+minutes of wall time and 359.7 CPU minutes (user and system time of `.ci/run`), within the
+budgets of 60 minutes and 400 CPU minutes, with signoff at one run a core.
 
 ## Benches
 
-CPU time is for one run on one core of this machine (ngspice with one thread), from the runs
-named in the results.
+CPU time is for one run, read as its duration in the CI run of commit 6bb5d4b, where signoff
+ran one run a core (ngspice with one thread), so each run had a core of its own.
 
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
-| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles, reltol 5e-4 | 5 corners | 27.3 (fs) to 31.9 min (ss) |
-| alias | as march at ngspice's default reltol, {~ADDR[2:0], ADDR[4:0]} written and read | tt | 24.1 min |
-| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps; reltol 2.5e-4 at 1.08 V (ss and sf), ngspice's default 1e-3 at tt, ff and fs | 5 corners x 2 samples | 15.2 min at tt (909 s a run); 21.2 to 23.1 min at ss and sf |
+| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles; reltol 5e-4 at ss and sf (1.08 V, -20 C), ngspice's default 1e-3 at tt, ff and fs | 5 corners | 18.9 (fs) to 21.5 min (tt) at 1e-3, 26.8 and 27.3 min at ss and sf |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps; reltol 2.5e-4 at ss and sf, 1e-3 at tt, ff and fs | 5 corners x 2 samples | 12.4 to 13.9 min at tt, ff and fs; 22.6 to 23.7 min at ss and sf |
 | sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep, trapezoidal integration | ff | 2.1 min |
-| power | whole macro, 23 cycles | tt | 9.9 min |
-| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 2.5 and 3.1 min |
-| model | header DC, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus, and the whole-macro wake from the sleeping operating point (7 cycles) | tt | 4.8 min (header 0.3 s, array 22 s, read 155 s, model 0.1 s, wake 109 s) |
-| rsnm | 32 half-cells, DC | 5 corners x 16 samples | 1.1 s |
-| drv | 32 cells, rail staircase | 5 corners x 16 samples | 10.7 s |
-| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | 6.8 s |
+| power | whole macro, 57 cycles: {~ADDR[2:0], ADDR[4:0]} written to all 32 words and checked on every cell's storage nodes, then ten write-read pairs of the inverse words | tt | 18.4 min |
+| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 2.6 and 2.7 min |
+| model | header DC, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus, and the whole-macro wake from the sleeping operating point (7 cycles) | tt | 5.2 min |
+| rsnm | 32 half-cells, DC | 5 corners x 16 samples | about 1 s |
+| drv | 32 cells, rail staircase | 5 corners x 16 samples | about 9 s |
+| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | about 6 s |
 | seq_bench, seq_reset | Icarus | once | under 1 s |
-| seq_flow | OpenROAD flow of the sequencer | once | 37 s |
-| array_block, header_block | extracted array, extracted header | 3 corners each | seconds |
+| seq_flow | OpenROAD flow of the sequencer | once | 38 s |
+| array_block, header_block | extracted array, extracted header | 3 corners each | 35 s and 3 s |
 
-Summed over the CI run of commit f377cdf these came to 344 CPU minutes, with the layout checks
-and the planted faults; two of its ten sequence runs stopped early. The sequence runs at 1.08 V,
-the reduced access view, the model bench and trapezoidal integration in the sleep bench add
-about 45 CPU minutes to that, estimated from the single runs above; the CI run of commit
-5eb2f5d, with its runs sharing the cores, took 480.
+The runs of the devnap configuration sum to 348 minutes. The planted faults take 5.2 minutes of
+wall time after them (the model bench on the header with segment 1 open, and the access bench at
+both temperatures with sense enable one delay cell early), and the layout, the two block
+configurations and the tests the rest of the 359.7 CPU minutes.
 
 A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
 ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known

@@ -155,7 +155,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wake | at most 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at each corner, CI run of 5eb2f5d |
+| wake | at most 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at each corner, CI run of 6bb5d4b |
 | wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake | as wake |
 | retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake | as wake |
 | sleep_current | at most 1.0 uA | 0.884 uA | ff | extracted, sequencer as kit cells | sleep at ff |
@@ -165,7 +165,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf | all | schematic cells | drv at every corner |
 | model_agreement | within 15 % | 0.10 % (model 81.63 ns, transistors 81.72 ns) | tt | model against extracted transistors | model at tt |
 | function_typical | 0 bits | 0 bits of 256 | tt | extracted, sequencer as kit cells | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner, CI run of 5eb2f5d |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner, CI run of 6bb5d4b |
 | sequencer_bench | 0 failures | 0 failures in 17,465 checks | none | RTL in Icarus | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | none | RTL in Icarus | `make seq_reset` |
 | sequencer_route, derate, setup and hold | 0 violations, 5 %, no negative slack | 0 violations, 5 % derate; setup slack 15.09 and hold slack 0.198 ns slow, 15.62 and 0.136 ns fast | slow and fast Liberty | routed kit cells | `make seq_flow` |
@@ -176,7 +176,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
 | wordline_glitch | at most 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | extracted | march at each corner |
-| read_dip | at most 25 % | 2.19 tt, 1.82 ss, 2.28 ff, 1.66 sf, 2.45 fs | all | extracted | march at each corner |
+| read_dip | at most 25 % | 2.24 tt, 1.82 ss, 2.36 ff, 1.66 sf, 2.53 fs | all | extracted | march at each corner |
 | address_alias | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | extracted | power at tt |
 | data_bit_order | 0 bits | 0 bits in the ten reads of the inverse words | tt | extracted | power at tt |
 | retention_window_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
@@ -195,7 +195,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 The sequence runs also print the recovery from HDR_EN to VCELL at 95% of VDD and the peak VDD
 current of the wake. Over the ten runs, these are at most 2.97 ns (fs) and 1.76 mA (ff) against
-the 2 mA of the wake budget. At tt and ff the inrush may read up to 7.6% low against
+the 2 mA of the wake budget. At tt, ff and fs the inrush may read up to 7.6% low against
 XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt).
 
 The clamp holds the sleeping VCELL at these levels in the sequence runs:

@@ -355,7 +355,7 @@ The first `make crossings` stopped at once: signoff wants every bench of a confi
 analog to instantiate one of its listed cells, and rsnm and drv use only the half-cell and cell.
 Those two are now listed in benches/crossings.toml with their schematic and no layout.
 
-## CI over its wall-time budget
+## CI over its time budgets
 
 The CI run of commit f377cdf took 62.9 minutes against the 60-minute budget, at 344 CPU minutes.
 signoff started the alias bench 35 minutes in, after every other macro run, and it ran on alone
@@ -370,7 +370,16 @@ the long benches' time-outs allow for that sharing (110 minutes). That CI run (c
 passed, with the alias bench started 20 minutes in, but it took 63.9 minutes and 480 CPU minutes:
 sharing the cores raised each run's CPU time (the fs sequence runs had taken over 22 CPU
 minutes, against 15 alone, before they ended), so the wall time gained little and the CPU budget was lost. `.ci/run`
-is back to one run a core, and the overrun is listed in signoff/pending.
+is back to one run a core.
+
+The alias bench is gone. The power bench, whose row is locked and so starts among the first runs,
+now writes {~ADDR[2:0], ADDR[4:0]} to all 32 words, checks every cell's storage nodes for it
+(address_alias), and then alternates ten writes and reads of the inverse words for the power
+window and for data_bit_order. That is 57 cycles against 23 and 67 for the two benches before.
+The tight tolerances also moved to the cold 1.08 V corners alone (the notes above). The CI run of
+commit 56732fd, with the march at 1e-3 at tt and ff only and the sequence bench at 2.5e-4 at fs
+too, took 59.95 minutes and 415.6 CPU minutes. The CI run of commit 6bb5d4b, with fs at 1e-3 in
+both, took 52.4 minutes and 359.7 CPU minutes, within both budgets.
 
 ## Sense enable one delay cell early
 
