@@ -291,12 +291,9 @@ def environment(names):
 
 def supply(text):
     try:
-        vdd = float(text)
-    except ValueError:
-        raise ViewError(f"SIGNOFF_VDD '{text}' is not a number")
-    if not vdd > 0:
-        raise ViewError(f"SIGNOFF_VDD {vdd} V is not positive")
-    return vdd
+        return readback.parse_supply(text)
+    except readback.InputError as error:
+        raise ViewError(f"SIGNOFF_VDD: {error}")
 
 
 def build(settings):

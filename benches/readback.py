@@ -548,13 +548,17 @@ def settings(arguments):
         raise InputError("no run folder (set SIGNOFF_DIR or give --dir)")
     if not supply:
         raise InputError("no supply (set SIGNOFF_VDD or give --vdd)")
+    return Path(folder), parse_supply(supply)
+
+
+def parse_supply(text):
     try:
-        vdd = float(supply)
+        vdd = float(text)
     except ValueError:
-        raise InputError(f"supply '{supply}' is not a number")
+        raise InputError(f"supply '{text}' is not a number")
     if not vdd > 0:
         raise InputError(f"supply {vdd} V is not positive")
-    return Path(folder), vdd
+    return vdd
 
 
 def main(argv=None):

@@ -63,20 +63,6 @@ def launch_times(timeline, mode, offset):
     return launches
 
 
-def pin_pwl(timeline, pin, launches):
-    edges = timeline.edges
-    level = edges[0][1][pin]
-    points = [(0.0, level)]
-    for index in range(1, len(edges)):
-        value = edges[index][1][pin]
-        if value == level:
-            continue
-        start = launches[index]
-        points += [(start, level), (start + host.DATA_EDGE_NS, value)]
-        level = value
-    return points
-
-
 def write_trial(folder, timeline, mode, offset):
     launches = launch_times(timeline, mode, offset)
     end = timeline.edges[-1][0] + timeline.tail_ns
@@ -87,7 +73,7 @@ def write_trial(folder, timeline, mode, offset):
     lines.append(f"vrst_source rst_source 0 pwl(0 0 2n 0 2.1n {{vdd}} {low}n {{vdd}} {low + 0.1}n 0 "
                  f"{high}n 0 {high + 0.1}n {{vdd}})")
     for pin in host.PINS:
-        lines.append(host.format_pwl(f"v{pin}_source", f"{pin}_source", pin_pwl(timeline, pin, launches)))
+        lines.append(host.format_pwl(f"v{pin}_source", f"{pin}_source", host.pin_pwl(timeline, pin, launches)))
     lines += host.initial_conditions(host.initial_words("access"))
     (folder / "trial.inc").write_text("\n".join(lines) + "\n")
     schedule = {"generated_by": "benches/setup_hold.py", "period_ns": host.PERIOD_NS,

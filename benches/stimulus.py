@@ -224,8 +224,9 @@ def clock_pwl(timeline):
     return points
 
 
-def pin_pwl(timeline, pin):
-    # The macro latches close at edge n on what the host launched just after edge n - 1.
+def pin_pwl(timeline, pin, launches=None):
+    # The macro latches close at edge n on what the host launched just after edge n - 1,
+    # unless launches gives the launch time of each edge's inputs.
     edges = timeline.edges
     level = edges[0][1][pin]
     points = [(0.0, level)]
@@ -233,7 +234,7 @@ def pin_pwl(timeline, pin):
         value = edges[index][1][pin]
         if value == level:
             continue
-        launch = edges[index - 1][0] + LAUNCH_AFTER_NS
+        launch = launches[index] if launches is not None else edges[index - 1][0] + LAUNCH_AFTER_NS
         points += [(launch, level), (launch + DATA_EDGE_NS, value)]
         level = value
     return points

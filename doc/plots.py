@@ -60,13 +60,17 @@ def run_folder(path):
     return folder
 
 
-def deck_settings(folder):
-    """Supply in volts and the title line of the deck that signoff wrote for the run."""
+def read_deck(folder):
     deck = folder / "run.sp"
     try:
-        text = deck.read_text()
+        return deck, deck.read_text()
     except OSError as error:
         raise PlotError(f"cannot read {deck}: {error.strerror}")
+
+
+def deck_settings(folder):
+    """Supply in volts and the title line of the deck that signoff wrote for the run."""
+    deck, text = read_deck(folder)
     match = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
     if not match:
         raise PlotError(f"{deck} sets no vdd")
@@ -76,11 +80,7 @@ def deck_settings(folder):
 
 def run_conditions(folder):
     """Process, supply and temperature of a run, from the models and settings in its deck."""
-    deck = folder / "run.sp"
-    try:
-        text = deck.read_text()
-    except OSError as error:
-        raise PlotError(f"cannot read {deck}: {error.strerror}")
+    deck, text = read_deck(folder)
     process = re.search(r"^\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)", text, re.M | re.I)
     supply = re.search(r"^\.param\s+vdd\s*=\s*([0-9.eE+-]+)", text, re.M | re.I)
     temperature = re.search(r"^\.temp\s+([0-9.eE+-]+)", text, re.M | re.I)
