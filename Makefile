@@ -19,7 +19,8 @@ build/devnap_sequencer.json: rtl/devnap_sequencer.sv rtl/synth.tcl
 	yosys -q -l build/devnap_sequencer.yosys.log -c rtl/synth.tcl
 
 build/devnap_sequencer.spice: build/devnap_sequencer.json rtl/spice_netlist.py
-	$(PYTHON) rtl/spice_netlist.py $< -o $@ --cells $(KIT_CELLS) --source rtl/devnap_sequencer.sv
+	$(PYTHON) rtl/spice_netlist.py $< -o $@ --cells $(KIT_CELLS) --source rtl/devnap_sequencer.sv \
+	    --port-order rtl/devnap_sequencer.sv
 
 build/devnap_sequencer.vvp: rtl/devnap_sequencer.sv
 	mkdir -p build

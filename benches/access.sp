@@ -10,7 +10,7 @@ devnap access: clock to DOUT in the critical row, both data values
 * MACRO
 vvdd vdd 0 {vdd}
 xdut vdd 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
-+ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 devnap
++ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 sd test_en 0 devnap
 
 * The run starts from the operating point of the macro held asleep by reset.
 .tran 50p {t_end} 0 2n

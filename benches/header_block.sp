@@ -24,7 +24,7 @@ rleak vcell 0 2.4meg
 cvperi vperi 0 8p
 cpd pd 0 40f
 
-xdut hdr_en vdd vddc vddp vcell vperi pd 0 devnap_header
+xdut hdr_en 0 0 vdd vddc vddp vcell vperi pd 0 0 devnap_header
 
 .tran 10p 40n
 .save v(hdr_en) v(vcell) v(vperi) v(vdd) i(vvddc)

@@ -34,6 +34,11 @@ xdrv_sleep sleep sleep_source vdd_host 0 sg13g2_buf_1
 xsettle1 settle1 vdd_host 0 sg13g2_tielo
 xsettle0 settle0 vdd_host 0 sg13g2_tiehi
 
+* MODES
+* Retention sleep only. The rail-test and sleep benches drive these pins themselves.
+xsd sd vdd_host 0 sg13g2_tielo
+xtest_en test_en vdd_host 0 sg13g2_tielo
+
 * DOUT LOADS
 xload0 load0 dout0 vdd_host 0 sg13g2_inv_1
 xload1 load1 dout1 vdd_host 0 sg13g2_inv_1

@@ -36,7 +36,7 @@ xben hdr_en en_in vdd 0 sg13g2_buf_1
 * Asleep, with every bitline at 0 V. pd carries the 32 bitline pull-downs with
 * their wire, as in the header block bench.
 cpd pd 0 40f
-xheader hdr_en vdd vddc vddp vcell vperi pd 0 devnap_header
+xheader hdr_en 0 0 vdd vddc vddp vcell vperi pd 0 0 devnap_header
 xarray 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vcell 0 devnap_array
 

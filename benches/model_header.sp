@@ -13,7 +13,7 @@ vvcell vcell 0 {vdd}
 vvperi vperi 0 0
 vhdr_en hdr_en 0 0
 
-xdut hdr_en vdd vddc vddp vcell vperi pd 0 devnap_header
+xdut hdr_en 0 0 vdd vddc vddp vcell vperi pd 0 0 devnap_header
 
 * GATE OVERRIDES
 * Each segment gate is held by a source on the extracted net, so the gates can be

@@ -23,7 +23,7 @@ vvdd vdd 0 {vdd}
 xpd pd pd_source vdd 0 sg13g2_buf_1
 xready ready ready_source vdd 0 sg13g2_buf_1
 xdut vdd vdd vdd 0 clk cs we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 0 ready ready vcell vperi pd devnap_core_rails
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 0 ready ready 0 0 0 vcell vperi pd devnap_core_rails
 
 * The run starts from the operating point with VPERI collapsed and the pull-downs on.
 .tran 50p {t_end} 0 2n

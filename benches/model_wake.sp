@@ -16,20 +16,21 @@ devnap model bench, transistor wake: the sleeping macro holding the checkerboard
 .include $RUN/wake.inc
 
 * MACRO WITH THE SEQUENCER RTL
-.subckt devnap_rtl vdd vss clk_d rst_n_d sleep_d settle1_d settle0_d ready cs we a4 a3 a2 a1 a0
-+ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk
-xsequencer clk_d rst_n_d sleep_d settle1_d settle0_d hdr_en iso_n ready vdd vss devnap_sequencer_cosim
+.subckt devnap_rtl vdd vss clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we a4 a3 a2 a1 a0
++ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk vcell_test
+xsequencer clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d hdr_en iso_n ready cut test vdd vss
++ devnap_sequencer_cosim
 xcore vdd vdd vdd vss clk cs we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 hdr_en iso_n ready devnap_core
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 hdr_en iso_n ready cut test vcell_test devnap_core
 .ends devnap_rtl
 
 * DIGITAL SOURCES
-ahost [clk_d rst_n_d sleep_d settle1_d settle0_d] host_events
+ahost [clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d] host_events
 .model host_events d_source(input_file="$RUN/wake.src")
 
 vvdd vdd 0 {vdd}
-xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d ready cs we a4 a3 a2 a1 a0
-+ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk devnap_rtl
+xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we a4 a3 a2 a1 a0
++ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 clk 0 devnap_rtl
 
 * As in the sequence bench, the run starts from the operating point of the sleeping
 * macro, which sets the settled levels of VCELL, VPERI and the bitlines.

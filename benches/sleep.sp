@@ -9,19 +9,19 @@ devnap sleep: supply current with the clock stopped and the rails settled
 * All four are the macro's VDD. vvddc feeds the cell rail through the header and
 * the clamp, vvddp the periphery through its switch, and vvdd and vvseq the
 * always-on gates and the sequencer.
-.subckt devnap_domains vdd vddc vddp vseq vss clk rst_n sleep settle1 settle0 ready cs we
-+ a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-xsequencer clk rst_n sleep settle1 settle0 hdr_en iso_n ready vseq vss devnap_sequencer
+.subckt devnap_domains vdd vddc vddp vseq vss clk rst_n sleep settle1 settle0 sd test_en ready cs we
++ a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 vcell_test
+xsequencer clk rst_n sleep settle1 settle0 sd test_en hdr_en iso_n ready cut test vseq vss devnap_sequencer
 xcore vdd vddc vddp vss clk cs we a4 a3 a2 a1 a0 d7 d6 d5 d4 d3 d2 d1 d0
-+ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 hdr_en iso_n ready devnap_core
++ dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 hdr_en iso_n ready cut test vcell_test devnap_core
 .ends devnap_domains
 
 vvdd vdd 0 {vdd}
 vvddc vddc 0 {vdd}
 vvddp vddp 0 {vdd}
 vvseq vseq 0 {vdd}
-xdut vdd vddc vddp vseq 0 clk rst_n sleep settle1 settle0 ready cs we a4 a3 a2 a1 a0
-+ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 devnap_domains
+xdut vdd vddc vddp vseq 0 clk rst_n sleep settle1 settle0 sd test_en ready cs we a4 a3 a2 a1 a0
++ d7 d6 d5 d4 d3 d2 d1 d0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 0 devnap_domains
 
 * INTEGRATION
 * Gear's damping put the rail charge of the wake 1.8% low at reltol 1e-3 against a

@@ -23,7 +23,7 @@ PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
 # bitlines are held at 0 V by then, so the steps grow to TMAX.
 SETTLE_SLEEP_US = 2000.0
 WINDOW_US = 5.0
-DIGITAL_PINS = ["clk", "rst_n", "sleep", "settle1", "settle0"]
+DIGITAL_PINS = ["clk", "rst_n", "sleep", "settle1", "settle0", "sd", "test_en"]
 SETTLE = 1                # N_s = 2
 # The sleep bench runs at the fast corner only, where the rails settle in microseconds.
 IDLE_SLEEP_US = 200.0
@@ -298,7 +298,7 @@ def digital_events(timeline):
 
 def initial_levels(timeline):
     levels = {"clk": 0, "rst_n": 1, "sleep": timeline.edges[0][1]["sleep"],
-              "settle1": (SETTLE >> 1) & 1, "settle0": SETTLE & 1}
+              "settle1": (SETTLE >> 1) & 1, "settle0": SETTLE & 1, "sd": 0, "test_en": 0}
     return levels
 
 

@@ -6,13 +6,13 @@
 * vddc feeds the cell rail and vddp the periphery, both through the header.
 .subckt devnap_core vdd vddc vddp vss clk cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ hdr_en iso_n ready
++ hdr_en iso_n ready cut test vcell_test
 
 * ISOLATION
 * Always on. It drives the sixteen wordline NORs and the eight DOUT gates.
 xiso iso iso_n vdd vss sg13g2_inv_4
 
-xheader hdr_en vdd vddc vddp vcell vperi pd vss devnap_header
+xheader hdr_en cut test vdd vddc vddp vcell vperi pd vcell_test vss devnap_header
 
 * ESTIMATED WIRE LOADS
 * the periphery's share of VPERI, with the pull-down enable run along the columns
@@ -53,8 +53,9 @@ xsense7 sain7 sainb7 sae iso dout7 vperi vdd vss devnap_senseamp
 * MACRO
 .subckt devnap vdd vss clk rst_n sleep settle1 settle0 ready cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-xsequencer clk rst_n sleep settle1 settle0 hdr_en iso_n ready vdd vss devnap_sequencer
++ sd test_en vcell_test
+xsequencer clk rst_n sleep settle1 settle0 sd test_en hdr_en iso_n ready cut test vdd vss devnap_sequencer
 xcore vdd vdd vdd vss clk cs we addr4 addr3 addr2 addr1 addr0
 + din7 din6 din5 din4 din3 din2 din1 din0 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ hdr_en iso_n ready devnap_core
++ hdr_en iso_n ready cut test vcell_test devnap_core
 .ends devnap

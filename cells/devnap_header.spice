@@ -2,7 +2,7 @@
 
 * The cell feed (vddc) and the periphery feed (vddp) are the macro's VDD. They
 * are ports of their own so that a bench can take each domain's current apart.
-.subckt devnap_header hdr_en vdd vddc vddp vcell vperi pd vss
+.subckt devnap_header hdr_en cut test vdd vddc vddp vcell vperi pd vcell_test vss
 
 * PULL-DOWN ENABLE
 * pd is high while HDR_EN is low. It drives the VPERI pull-down here and the 32
@@ -44,7 +44,25 @@ xmseg4 vcell gate4 vddc vddc sg13_lv_pmos w=4u l=0.15u ng=4 ad=0.76p as=1.36p pd
 * RETENTION CLAMP
 * Diode-connected PMOS. Its drop is set by the array leakage it carries, so
 * its size follows the worst retention corner (fs, 85 C).
-xmclamp vddc vcell vcell vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xmclamp clamp vcell vcell vddc sg13_lv_pmos w=0.5u l=0.5u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+* series switch, open in shutdown and rail test
+xmcut vddc cut_g clamp vddc sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* MODE GATE DRIVE
+* Always on. cut and test come from the sequencer, low while HDR_EN is high.
+xmcutp1 cut_b cut vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmcutn1 cut_b cut vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmcutp2 cut_g cut_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmcutn2 cut_g cut_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmtestp1 test_b test vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtestn1 test_b test vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xmtestp2 test_g test_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xmtestn2 test_g test_b vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* VCELL_TEST SWITCH
+* A transmission gate, since a PMOS alone stops passing the rail below its threshold.
+xmtestp vcell test_b vcell_test vdd sg13_lv_pmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
+xmtestn vcell test_g vcell_test vss sg13_lv_nmos w=2u l=0.13u ng=2 ad=0.38p as=0.68p pd=2.76u ps=5.36u
 
 * VPERI SWITCH
 * A small first segment charges the collapsed periphery, and the wide one

@@ -6,9 +6,13 @@ module devnap_sequencer (
     input  logic       RST_N,
     input  logic       SLEEP,
     input  logic [1:0] SETTLE,
+    input  logic       SD,
+    input  logic       TEST_EN,
     output logic       HDR_EN,
     output logic       ISO_N,
-    output logic       READY
+    output logic       READY,
+    output logic       CUT,      // opens the clamp's series switch
+    output logic       TEST      // closes the VCELL_TEST switch
 );
 
     // Gray cycle, so every transition moves exactly one state bit
@@ -66,5 +70,10 @@ module devnap_sequencer (
     assign HDR_EN = state[1] | state[0];
     assign ISO_N  = state[1];
     assign READY  = state[1] & state[0];
+
+    // MODES
+    // SD and TEST_EN reach the header only while HDR_EN is low.
+    assign CUT  = ~(state[1] | state[0]) & (SD | TEST_EN);
+    assign TEST = ~(state[1] | state[0]) & TEST_EN;
 
 endmodule

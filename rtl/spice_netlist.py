@@ -139,11 +139,48 @@ def net_of(bit, nets, taken, where):
     return nets[bit]
 
 
+# PORT ORDER
+# The slang front end does not keep the declaration order of the ports in the
+# JSON netlist, so the subcircuit takes it from the module header of the RTL.
+
+def declared_ports(path, top):
+    try:
+        with open(path, encoding="utf-8") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read RTL {path}: {error.strerror}")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S)
+    match = re.search(rf"\bmodule\s+{re.escape(top)}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S)
+    if not match:
+        raise NetlistError(f"{path} has no module header for {top}")
+    ports = []
+    for declaration in match.group(1).split(","):
+        identifiers = re.findall(r"[A-Za-z_][A-Za-z0-9_$]*", re.sub(r"\[.*?\]", " ", declaration))
+        if not identifiers:
+            raise NetlistError(f"{path} has an empty port declaration in {top}")
+        ports.append(identifiers[-1])
+    return ports
+
+
+def reorder(port_order, module, declared):
+    by_port = {}
+    for port, entry in module["ports"].items():
+        width = len(entry["bits"])
+        by_port[port] = [name for name in port_order
+                         if name == spice_name(port) or (width > 1 and name[:len(spice_name(port))] == spice_name(port)
+                                                         and name[len(spice_name(port)):].isdigit())][:width]
+    if sorted(declared) != sorted(by_port):
+        raise NetlistError(f"ports {sorted(by_port)} differ from the declared {declared}")
+    return [name for port in declared for name in by_port[port]]
+
+
 # CONVERSION
 
-def convert(netlist, subckt_pins, top=None, source=None):
+def convert(netlist, subckt_pins, top=None, source=None, port_order_from=None):
     top, module = find_top(netlist, top)
     names, port_order = port_nets(module)
+    if port_order_from is not None:
+        port_order = reorder(port_order, module, declared_ports(port_order_from, top))
     nets, taken = inner_nets(module, names)
 
     if source is None:
@@ -228,6 +265,7 @@ def main(argv=None):
                         "(default: the kit's sg13g2_stdcell.spice under $PDK_ROOT)")
     parser.add_argument("--top", help="module to convert (default: the top module)")
     parser.add_argument("--source", help="RTL file named in the first comment line")
+    parser.add_argument("--port-order", help="RTL file whose module header gives the port order")
     args = parser.parse_args(argv)
 
     try:
@@ -237,7 +275,7 @@ def main(argv=None):
                 raise NetlistError("PDK_ROOT is not set, give --cells")
             cells = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
         text = convert(read_json(args.netlist), read_subckt_pins(cells),
-                       top=args.top, source=args.source)
+                       top=args.top, source=args.source, port_order_from=args.port_order)
         # Write beside the target and rename, so a failed run leaves no partial file.
         partial = args.output + ".partial"
         with open(partial, "w", encoding="utf-8") as handle:

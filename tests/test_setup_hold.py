@@ -164,6 +164,7 @@ def test_first_read_at_e1_plus_ns_plus_one(setting):
 def test_digital_source_carries_the_setting_and_restores_the_module():
     kept = settle.host.SETTLE
     text = settle.digital_source(settle.wake_programme(2), 2)
-    first = text.splitlines()[2].split()
-    assert first[-2:] == ["1s", "0s"]
+    names = text.splitlines()[1].split()[2:]
+    first = dict(zip(names, text.splitlines()[2].split()[1:]))
+    assert (first["settle1"], first["settle0"]) == ("1s", "0s")
     assert settle.host.SETTLE == kept
