@@ -443,11 +443,25 @@ def main():
     print(f"devices = {summary['macro_devices']}")
     print(f"time_points = {points}")
     sys.stdout.flush()
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readback.py"), "access"], cwd=ROOT)
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "readback.py"), "access"], cwd=ROOT,
+                          capture_output=True, text=True)
+    sys.stdout.write(done.stdout or "")
+    sys.stderr.write(done.stderr or "")
     if done.returncode:
         print(f"access_view: readback failed with {done.returncode}", file=sys.stderr)
     margin = report_margin(Path(settings["SIGNOFF_DIR"]), vdd)
+
+    # As in readback, read errors that take the margin with them fail the error row.
+    errors = printed_errors(done.stdout or "")
+    if margin and errors:
+        print(f"access_view: sae_margin_ns left out, with {errors} read errors", file=sys.stderr)
+        margin = 0
     return done.returncode or margin
+
+
+def printed_errors(text):
+    found = re.findall(r"^errors = (\d+)$", text, re.M)
+    return int(found[-1]) if found else 0
 
 
 if __name__ == "__main__":

@@ -5,7 +5,11 @@
 vhost vdd_host 0 {vdd}
 
 * CLOCK AND RESET
-xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_8
+* The clock arrives as from the last buffer of a clock tree, with the wire and the
+* other sinks of its branch. A lone sg13g2_buf_8 on the pin fell in about 25 ps and
+* drove it 105 mV past VDD at ss.
+xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_4
+cclock_branch clk 0 100f
 xreset_buffer rst_n rst_source vdd_host 0 sg13g2_buf_2
 
 * INPUT DRIVERS
@@ -30,13 +34,14 @@ xdrv_d6 d6 d6_source vdd_host 0 sg13g2_buf_1
 xdrv_d7 d7 d7_source vdd_host 0 sg13g2_buf_1
 xdrv_sleep sleep sleep_source vdd_host 0 sg13g2_buf_1
 
-* SETTLE = 1, so N_s = 2
-xsettle1 settle1 vdd_host 0 sg13g2_tielo
-xsettle0 settle0 vdd_host 0 sg13g2_tiehi
+* SETTLE = 2, so N_s = 2
+xsettle1 settle1 vdd_host 0 sg13g2_tiehi
+xsettle0 settle0 vdd_host 0 sg13g2_tielo
 
 * MODES
-* Retention sleep only. The rail-test and sleep benches drive these pins themselves.
-xsd sd vdd_host 0 sg13g2_tielo
+* SD follows the stimulus, which holds it low but in the sleep bench's shutdown.
+* The rail-test bench drives the header's mode inputs itself.
+xdrv_sd sd sd_source vdd_host 0 sg13g2_buf_1
 xtest_en test_en vdd_host 0 sg13g2_tielo
 
 * DOUT LOADS

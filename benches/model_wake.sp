@@ -37,7 +37,7 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we 
 .tran 50p {t_end} 0 20u
 
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-.save v(xdut.hdr_en) v(xdut.xcore.vcell) v(xdut.xcore.vperi) v(xdut.xcore.pd) v(xdut.xcore.sae) i(vvdd)
+.save v(xdut.hdr_en) v(xdut.xcore.vcell) v(xdut.xcore.vperi) v(xdut.xcore.pd) v(xdut.xcore.iso) v(xdut.xcore.sae) i(vvdd)
 .save v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3)
 .save v(xdut.xcore.wl4) v(xdut.xcore.wl5) v(xdut.xcore.wl6) v(xdut.xcore.wl7)
 .save v(xdut.xcore.wl8) v(xdut.xcore.wl9) v(xdut.xcore.wl10) v(xdut.xcore.wl11)
@@ -133,6 +133,7 @@ let hdr_en = v(xdut.hdr_en)
 let vcell = v(xdut.xcore.vcell)
 let vperi = v(xdut.xcore.vperi)
 let pd = v(xdut.xcore.pd)
+let iso = v(xdut.xcore.iso)
 let idd = -i(vvdd)
 let index = 0
 while index < 8
@@ -148,7 +149,7 @@ while index < 16
   let blb{$&index} = v(xdut.xcore.blb{$&index})
   let index = index + 1
 end
-wrdata waves.dat clk sleep sae hdr_en vcell vperi pd idd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
+wrdata waves.dat clk sleep sae hdr_en vcell vperi pd iso idd dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + sain0 sain1 sain2 sain3 sain4 sain5 sain6 sain7
 + sainb0 sainb1 sainb2 sainb3 sainb4 sainb5 sainb6 sainb7

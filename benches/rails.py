@@ -12,10 +12,11 @@ from readback import FALL, RISE, InputError, crossings, read_waves  # noqa: E402
 from stimulus import alias_word  # noqa: E402
 
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
+WORDLINES = [f"wl{row}" for row in range(16)]
 ROWS = 16
 COLUMNS = 16
 RECOVERED = 0.95
-WAKE_CYCLES = 4            # E0 to the first read, where the inrush is taken
+SETTLE_LIMIT = 4
 RELEASE_SHARE = 0.1        # pd below and VPERI above this share of VDD
 PATTERNS = ("checkerboard", "inverse", "alias")
 
@@ -31,13 +32,16 @@ def read_schedule(path, need_checks):
         raise InputError(f"{path} is not JSON: {error}")
     try:
         period = float(schedule["period_ns"])
-        sleeps = [(float(sleep["stop_ns"]), float(sleep["fall_ns"]), float(sleep["window_start_ns"]))
-                  for sleep in schedule["sleeps"]]
+        sleeps = [(float(sleep["stop_ns"]), float(sleep["fall_ns"]), float(sleep["window_start_ns"]),
+                   int(sleep["settle"])) for sleep in schedule["sleeps"]]
         checks = [(float(check["time_ns"]), check["pattern"]) for check in schedule.get("checks", [])]
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"{path} is not a schedule with sleeps: {error}")
     if need_checks and not checks:
         raise InputError(f"{path} has no cell checks")
+    for *_, settle in sleeps:
+        if not 0 <= settle < SETTLE_LIMIT:
+            raise InputError(f"{path} has a sleep with settle {settle}")
     for _, pattern in checks:
         if pattern not in PATTERNS:
             raise InputError(f"{path} has a check of unknown pattern '{pattern}'")
@@ -143,9 +147,24 @@ def pull_down_lead(waves, fall, level):
     return powered - released
 
 
+def wake_cycles(settle):
+    """E0 to the first access: E1 + N_s + 1, or E2 with SETTLE = 0."""
+    return settle + 2 if settle else 2
+
+
+def fast_release(waves, fall, period, vdd):
+    """VPERI when ISO falls, and the lower of VCELL and VPERI at E2, both in % of VDD."""
+    released = first_crossing(waves, "iso", vdd / 2, fall, FALL)
+    if released is None or released > fall + 2 * period:
+        raise InputError(f"ISO does not fall before E2 after the sleep that ends at {fall:.0f} ns")
+    second = fall + 2 * period
+    rails = min(value_at(waves, "vcell", second), value_at(waves, "vperi", second))
+    return 100 * value_at(waves, "vperi", released) / vdd, 100 * rails / vdd
+
+
 def sequence(waves, period, sleeps, vdd):
-    samples, levels, recoveries, points, inrush, leads = [], [], [], [], [], []
-    for stop, fall, window in sleeps:
+    samples, levels, recoveries, points, inrush, leads, fast = [], [], [], [], [], [], []
+    for stop, fall, window, settle in sleeps:
         samples.append(gaps(waves, window))
         levels.append(value_at(waves, "vcell", window))
         points.append(int(np.count_nonzero((waves.time > stop) & (waves.time < fall))))
@@ -156,22 +175,48 @@ def sequence(waves, period, sleeps, vdd):
         if recovered is None:
             raise InputError(f"VCELL never reaches {RECOVERED:.0%} of VDD after {enable:.0f} ns")
         recoveries.append(recovered - enable)
-        end = fall + WAKE_CYCLES * period
+        end = fall + wake_cycles(settle) * period
         if end > waves.time[-1]:
             raise InputError(f"the waveform ends before the wake after {fall:.0f} ns does")
         wake = (waves.time >= fall) & (waves.time <= end)
         inrush.append(float(np.max(waves.columns["idd"][wake])))
         leads.append(pull_down_lead(waves, fall, RELEASE_SHARE * vdd))
+        if settle == 0:
+            fast.append(fast_release(waves, fall, period, vdd))
     print_gaps(samples, levels, waves)
     print(f"recovery_ns = {max(recoveries):.3f}")
     print(f"inrush_ma = {max(inrush) * 1e3:.3f}")
     print(f"pd_lead_ns = {min(leads):.4f}")
     print(f"sleep_points = {max(points)}")
+    if fast:
+        print(f"iso_vperi_pct = {min(share for share, _ in fast):.2f}")
+        print(f"e2_rail_pct = {min(share for _, share in fast):.2f}")
+
+    # Rails and wordlines above VDD over the whole run
+    highest = max(float(np.max(waves.columns[name])) for name in WORDLINES)
+    print(f"vcell_over_mv = {(float(np.max(waves.columns['vcell'])) - vdd) * 1e3:.2f}")
+    print(f"wl_over_mv = {(highest - vdd) * 1e3:.2f}")
 
 
-def sleep(waves):
-    end = waves.time[-1]
-    print_gaps([gaps(waves, end)], [waves.columns["vcell"][-1]], waves)
+def retention_end(path):
+    """End of the sleep bench's retention current window, in ns."""
+    try:
+        schedule = json.loads(Path(path).read_text())
+    except OSError as error:
+        raise InputError(f"cannot read {path}: {error.strerror}")
+    except ValueError as error:
+        raise InputError(f"{path} is not JSON: {error}")
+    try:
+        start, end = (float(value) for value in schedule["windows"]["retention"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"{path} has no retention window: {error}")
+    if not start < end:
+        raise InputError(f"{path} has a retention window from {start} to {end} ns")
+    return end
+
+
+def sleep(waves, end):
+    print_gaps([gaps(waves, end)], [value_at(waves, "vcell", end)], waves)
 
 
 def main(argv=None):
@@ -194,7 +239,7 @@ def main(argv=None):
             return 0
         needed = ["time", "vcell", "vperi"] + BITLINES
         if args.mode == "sequence":
-            needed += ["hdr_en", "pd", "idd"]
+            needed += ["hdr_en", "pd", "idd", "iso"] + WORDLINES
         waves = read_waves(folder / "waves.dat", needed)
         if args.mode == "sequence":
             period, sleeps, checks = read_schedule(folder / "schedule.json", need_checks=True)
@@ -207,7 +252,7 @@ def main(argv=None):
             print(f"retention_errors = {errors}")
             print(f"retention_margin_mv = {margin * 1e3:.1f}")
         else:
-            sleep(waves)
+            sleep(waves, retention_end(folder / "schedule.json"))
     except InputError as error:
         print(f"rails: {error}", file=sys.stderr)
         return 1

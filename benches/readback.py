@@ -22,7 +22,8 @@ SPLIT_MODES = ("march", "sequence", "access")
 ACCESS_MODES = ("march", "access")
 
 ACCESS_KEYS = ("edge_ns", "op", "addr", "row", "data", "phase")
-SLEEP_KEYS = ("fall_ns", "window_start_ns")
+SLEEP_KEYS = ("fall_ns", "window_start_ns", "settle")
+SETTLE_LIMIT = 4
 RISE = 1
 FALL = -1
 
@@ -232,7 +233,9 @@ def read_schedule(path, need_sleeps):
         for index, record in enumerate(content["sleeps"]):
             where = f"{path} sleep {index}"
             require_keys(record, SLEEP_KEYS, where)
-            sleeps.append({key: number(record, key, where) for key in SLEEP_KEYS})
+            sleeps.append({"fall_ns": number(record, "fall_ns", where),
+                           "window_start_ns": number(record, "window_start_ns", where),
+                           "settle": integer(record, "settle", where, SETTLE_LIMIT)})
         sleeps.sort(key=lambda sleep: sleep["fall_ns"])
     return Schedule(period, accesses, sleeps)
 
@@ -244,7 +247,7 @@ def required_columns(mode):
     if mode in ACCESS_MODES:
         names.append("clk")
     if mode == "sequence":
-        names.append("sleep")
+        names += ["sleep", "idd"]
     return names
 
 
@@ -395,12 +398,11 @@ def access_time(waves, results, level):
 # WAKE
 
 def wake_times(waves, schedule, results, level):
-    """Worst wake time and first-read offset over the sleeps, with one line per sleep."""
+    """Wake time and first-read offset of each sleep, as (settle, wake, offset), and one line each."""
     sleep_falls = waves.edges("sleep", level)
     sleep_falls = sleep_falls[0][sleep_falls[1] == FALL]
     falls = [sleep["fall_ns"] for sleep in schedule.sleeps] + [math.inf]
-    worst_wake = -math.inf
-    worst_offset = -math.inf
+    wakes = []
     lines = []
     for index, sleep in enumerate(schedule.sleeps):
         nominal = sleep["fall_ns"]
@@ -420,19 +422,44 @@ def wake_times(waves, schedule, results, level):
         # A failed first read has no valid latch time, so charge the whole cycle to it.
         if first.bad:
             wake = edge + schedule.period - released
-            lines.append(f"wake after {released:.3f} ns: the first read of {describe(first.access)} "
-                         f"has {len(first.bad)} bad bits, so the wake time runs to the end of its cycle")
+            lines.append(f"wake after {released:.3f} ns at SETTLE {sleep['settle']}: the first read of "
+                         f"{describe(first.access)} has {len(first.bad)} bad bits, so the wake time runs "
+                         "to the end of its cycle")
         elif first.last_edge:
             latched = max(time for time, _ in first.last_edge.values())
             wake = latched - released
-            lines.append(f"wake after {released:.3f} ns: data of {describe(first.access)} "
-                         f"latched at {latched:.3f} ns")
+            lines.append(f"wake after {released:.3f} ns at SETTLE {sleep['settle']}: data of "
+                         f"{describe(first.access)} latched at {latched:.3f} ns")
         else:
             raise FigureError(f"the first read of {describe(first.access)} moves no DOUT bit, "
                               "so its latch time is unknown")
-        worst_wake = max(worst_wake, wake)
-        worst_offset = max(worst_offset, edge - nominal)
-    return worst_wake, worst_offset, lines
+        wakes.append((sleep["settle"], wake, edge - nominal))
+    return wakes, lines
+
+
+def first_reads_after(results, schedule, settle):
+    """First reads that follow the sleeps woken at this SETTLE."""
+    falls = [sleep["fall_ns"] for sleep in schedule.sleeps] + [math.inf]
+    chosen = []
+    for index, sleep in enumerate(schedule.sleeps):
+        if sleep["settle"] == settle:
+            chosen += [result for result in results if result.access["phase"] == "first"
+                       and sleep["fall_ns"] < result.access["edge_ns"] < falls[index + 1]]
+    return chosen
+
+
+def read_peak(waves, reads, period):
+    """Largest VDD current in mA over the cycles of these reads, with its context."""
+    worst, where = -math.inf, ""
+    for read in reads:
+        edge = read["edge_ns"]
+        window = (waves.time >= edge) & (waves.time <= edge + period)
+        if not window.any():
+            raise FigureError(f"no current sample in the read of {describe(read)}")
+        peak = float(np.max(waves.columns["idd"][window]))
+        if peak > worst:
+            worst, where = peak, f"largest read current: {describe(read)}"
+    return worst * 1e3, where
 
 
 # READ DIP
@@ -524,14 +551,33 @@ def measure(mode, waves, schedule, level):
             failures.append(f"access_ns: {error}")
 
     if mode == "sequence":
+        # SETTLE = 0 wakes in two cycles and has rows of its own; the others keep wake_ns.
+        fast = first_reads_after(results, schedule, 0)
+        if fast:
+            figures.append(("fast_first_read_errors", count_errors(fast)))
         try:
-            wake, offset, wake_lines = wake_times(waves, schedule, results, level)
-            figures.append(("wake_ns", wake))
+            wakes, wake_lines = wake_times(waves, schedule, results, level)
+            lines += wake_lines
+            settled = [(wake, offset) for settle, wake, offset in wakes if settle > 0]
+            if not settled:
+                raise FigureError("no sleep wakes with SETTLE above 0")
+            figures.append(("wake_ns", max(wake for wake, _ in settled)))
+            offset = max(offset for _, offset in settled)
             figures.append(("first_read_edge_ns", offset))
             figures.append(("first_read_cycles", int(math.floor(offset / schedule.period + 0.5))))
-            lines += wake_lines
+            quick = [(wake, offset) for settle, wake, offset in wakes if settle == 0]
+            if quick:
+                figures.append(("fast_wake_ns", max(wake for wake, _ in quick)))
+                figures.append(("fast_first_read_cycles",
+                                int(math.floor(max(offset for _, offset in quick) / schedule.period + 0.5))))
         except FigureError as error:
             failures.append(f"wake_ns: {error}")
+        try:
+            peak, where = read_peak(waves, [result.access for result in results], schedule.period)
+            figures.append(("read_peak_ma", peak))
+            lines.append(where)
+        except FigureError as error:
+            failures.append(f"read_peak_ma: {error}")
     return figures, lines, failures
 
 
@@ -592,7 +638,20 @@ def main(argv=None):
         print(f"{name} = {format_value(value)}")
     for failure in failures:
         print(f"readback: {failure}", file=sys.stderr)
+
+    # A read that failed can take its own figures with it (no sense enable, no DOUT
+    # edge). The run then still gives its error count, whose row fails, so the
+    # figures left out are reported but do not void the run.
+    errors = read_errors(figures)
+    if failures and errors:
+        print(f"readback: figures left out above follow from {errors} read errors", file=sys.stderr)
+        return 0
     return 1 if failures else 0
+
+
+def read_errors(figures):
+    found = dict(figures)
+    return found.get("errors") or found.get("first_read_errors") or 0
 
 
 if __name__ == "__main__":

@@ -21,17 +21,9 @@ LOW_SUPPLY_RELTOL = 2.5e-4
 
 
 def wake_programme(settle):
-    """The model bench's wake with N_s = settle + 1 edges between E1 and the first read."""
+    """The model bench's wake at this SETTLE, from the same sleeping operating point."""
     timeline = host.Timeline()
-    timeline.pins["sleep"] = 1
-    window_ns = bench_stimulus.WINDOW_US * 1000.0
-    restart = host.FIRST_EDGE_NS + window_ns
-    timeline.edges.append((restart, dict(timeline.pins)))
-    timeline.pins["sleep"] = 0
-    timeline.sleeps.append({"stop_ns": 0.0, "fall_ns": round(restart, 3),
-                            "window_start_ns": round(restart - window_ns, 3)})
-    timeline.edge(sleep=0)
-    timeline.idle(settle + 1)
+    timeline.wake_from_window(bench_stimulus.WINDOW_US, settle=settle)
     timeline.check("checkerboard", timeline.sleeps[-1]["fall_ns"])
     host.first_reads(timeline, host.checkerboard)
     timeline.check("checkerboard")
@@ -40,14 +32,7 @@ def wake_programme(settle):
 
 
 def digital_source(timeline, settle):
-    # format_digital takes SETTLE from the stimulus module, which every other bench
-    # keeps at 1, so it is set here for this run alone and restored.
-    kept = host.SETTLE
-    host.SETTLE = settle
-    try:
-        return host.format_digital(timeline, GENERATOR, f"settle {settle}")
-    finally:
-        host.SETTLE = kept
+    return host.format_digital(timeline, GENERATOR, f"settle {settle}")
 
 
 def deck_text(places, vdd):

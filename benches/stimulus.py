@@ -15,7 +15,7 @@ CRITICAL_ROW = 15
 WORDS = 32
 BITS = 8
 PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
-        "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "sleep"]
+        "d0", "d1", "d2", "d3", "d4", "d5", "d6", "d7", "sleep", "sd"]
 
 # The sequence bench starts asleep from the operating point, so its first sleep is
 # the 5 us retention window alone. The second one must let VCELL fall back to the
@@ -24,9 +24,17 @@ PINS = ["cs", "we", "a0", "a1", "a2", "a3", "a4",
 SETTLE_SLEEP_US = 2000.0
 WINDOW_US = 5.0
 DIGITAL_PINS = ["clk", "rst_n", "sleep", "settle1", "settle0", "sd", "test_en"]
-SETTLE = 1                # N_s = 2
-# The sleep bench runs at the fast corner only, where the rails settle in microseconds.
-IDLE_SLEEP_US = 200.0
+SETTLE = 2                # N_s = SETTLE
+# The sequence bench's second wake runs at SETTLE = 0, where ISO falls at the falling
+# edge after E1, with the least CLK high time that the datasheet allows for it.
+FAST_SETTLE = 0
+FAST_HIGH_NS = 8.0
+# The sleep bench runs at the fast corner only. It starts asleep on the settled rails,
+# takes the retention current, cuts the clamp with SD and takes the shutdown current
+# once VCELL has fallen, then wakes from shutdown.
+RETENTION_US = 30.0
+SHUTDOWN_US = 100.0
+CURRENT_WINDOW_US = 20.0
 POWER_PAIRS = 10
 
 
@@ -61,9 +69,13 @@ class Timeline:
 
     def __init__(self):
         self.edges = []        # (time_ns, inputs at the macro pins before this edge)
+        self.high = {}         # time_ns of an edge -> its CLK high time, where not half the period
         self.accesses = []
         self.sleeps = []
         self.checks = []
+        self.changes = {}      # pin -> [(time_ns, level)] while the clock is stopped
+        self.initial = {}      # pin -> level at time 0, where not the first edge's
+        self.windows = {}      # name -> (from_ns, to_ns) of a current window
         self.pins = {pin: 0 for pin in PINS}
         self.tail_ns = PERIOD_NS
 
@@ -93,7 +105,7 @@ class Timeline:
         for _ in range(count):
             self.edge()
 
-    def sleep(self, sleep_us, window_us):
+    def sleep(self, sleep_us, window_us, settle=SETTLE, high_ns=None):
         # SLEEP is sampled high at the first edge and ISO rises at the second,
         # then the clock stops low until the edge that launches SLEEP low.
         self.edge(sleep=1)
@@ -103,25 +115,29 @@ class Timeline:
         # the restart edge E0 launches SLEEP low just after it
         self.edges.append((restart, dict(self.pins)))
         self.pins["sleep"] = 0
-        fall = restart
-        self.sleeps.append({"stop_ns": round(stop, 3), "fall_ns": round(fall, 3),
-                            "window_start_ns": round(fall - window_us * 1000.0, 3)})
-        # E1 samples SLEEP low, ISO falls at E1 + 2
-        self.edge(sleep=0)
-        self.edge()
-        self.edge()
+        self.sleeps.append({"stop_ns": round(stop, 3), "fall_ns": round(restart, 3),
+                            "window_start_ns": round(restart - window_us * 1000.0, 3),
+                            "settle": settle})
+        self.wake(settle, high_ns)
 
-    def wake_from_window(self, window_us):
+    def wake_from_window(self, window_us, settle=SETTLE, high_ns=None):
         # asleep from the operating point, clock stopped, until the restart edge E0
         self.pins["sleep"] = 1
         restart = FIRST_EDGE_NS + window_us * 1000.0
         self.edges.append((restart, dict(self.pins)))
         self.pins["sleep"] = 0
         self.sleeps.append({"stop_ns": 0.0, "fall_ns": round(restart, 3),
-                            "window_start_ns": round(restart - window_us * 1000.0, 3)})
-        self.edge(sleep=0)
-        self.edge()
-        self.edge()
+                            "window_start_ns": round(restart - window_us * 1000.0, 3),
+                            "settle": settle})
+        self.wake(settle, high_ns)
+
+    def wake(self, settle, high_ns):
+        # E1 samples SLEEP low; ISO falls at E1 + N_s, or at the falling edge after
+        # E1 with SETTLE = 0, and the first access follows at the next edge.
+        time = self.edge(sleep=0)
+        if high_ns is not None:
+            self.high[time] = high_ns
+        self.idle(settle)
 
     def check(self, pattern, time=None):
         # storage nodes of all 256 cells are compared with pattern at this time
@@ -162,10 +178,27 @@ def sequence_programme():
     first_reads(timeline, checkerboard)
     timeline.check("checkerboard")
     timeline.write_all(inverse, "write")
-    timeline.sleep(SETTLE_SLEEP_US, WINDOW_US)
+    timeline.sleep(SETTLE_SLEEP_US, WINDOW_US, settle=FAST_SETTLE, high_ns=FAST_HIGH_NS)
     timeline.check("inverse", timeline.sleeps[-1]["fall_ns"])
     first_reads(timeline, inverse)
     timeline.check("inverse")
+    timeline.idle(1)
+    return timeline
+
+
+def sleep_programme():
+    # SD rises while the clock is stopped; the sequencer passes it on only while
+    # HDR_EN is low, as it would for SD set before SLEEP.
+    timeline = Timeline()
+    start = FIRST_EDGE_NS
+    shutdown = start + RETENTION_US * 1000.0
+    release = shutdown + SHUTDOWN_US * 1000.0
+    timeline.initial["sd"] = 0
+    timeline.changes["sd"] = [(shutdown, 1)]
+    timeline.pins["sd"] = 1
+    timeline.windows["retention"] = (shutdown - CURRENT_WINDOW_US * 1000.0, shutdown)
+    timeline.windows["shutdown"] = (release - CURRENT_WINDOW_US * 1000.0, release)
+    timeline.wake_from_window(RETENTION_US + SHUTDOWN_US)
     timeline.idle(1)
     return timeline
 
@@ -181,15 +214,7 @@ def programme(bench):
     elif bench == "sequence":
         return sequence_programme()
     elif bench == "sleep":
-        timeline.edge("write", 0, 0xFF, "write")
-        timeline.edge("read", 0, 0xFF, "access")
-        timeline.edge(sleep=1)
-        timeline.edge(sleep=1)
-        # asleep to the end of the run
-        timeline.tail_ns = IDLE_SLEEP_US * 1000.0
-        timeline.sleeps.append({"stop_ns": timeline.edges[-1][0], "fall_ns": None,
-                                "window_start_ns": None})
-        return timeline
+        return sleep_programme()
     elif bench == "power":
         # Every address first gets its own word, which the storage nodes show
         # after the last write, then the power window alternates write and read.
@@ -218,9 +243,10 @@ def programme(bench):
 def clock_pwl(timeline):
     points = [(0.0, 0)]
     for time, _ in timeline.edges:
+        high = timeline.high.get(time, PERIOD_NS / 2)
         points += [(time - CLOCK_EDGE_NS / 2, 0), (time + CLOCK_EDGE_NS / 2, 1),
-                   (time + PERIOD_NS / 2 - CLOCK_EDGE_NS / 2, 1),
-                   (time + PERIOD_NS / 2 + CLOCK_EDGE_NS / 2, 0)]
+                   (time + high - CLOCK_EDGE_NS / 2, 1),
+                   (time + high + CLOCK_EDGE_NS / 2, 0)]
     return points
 
 
@@ -228,13 +254,16 @@ def pin_pwl(timeline, pin, launches=None):
     # The macro latches close at edge n on what the host launched just after edge n - 1,
     # unless launches gives the launch time of each edge's inputs.
     edges = timeline.edges
-    level = edges[0][1][pin]
-    points = [(0.0, level)]
+    level = timeline.initial.get(pin, edges[0][1][pin])
+    steps = []
     for index in range(1, len(edges)):
-        value = edges[index][1][pin]
+        launch = launches[index] if launches is not None else edges[index - 1][0] + LAUNCH_AFTER_NS
+        steps.append((launch, edges[index][1][pin]))
+    steps += timeline.changes.get(pin, [])
+    points = [(0.0, level)]
+    for launch, value in sorted(steps, key=lambda step: step[0]):
         if value == level:
             continue
-        launch = launches[index] if launches is not None else edges[index - 1][0] + LAUNCH_AFTER_NS
         points += [(launch, level), (launch + DATA_EDGE_NS, value)]
         level = value
     return points
@@ -288,17 +317,32 @@ def initial_conditions(words):
 def digital_events(timeline):
     events = {pin: [] for pin in DIGITAL_PINS}
     for time, _ in timeline.edges:
-        events["clk"] += [(time - CLOCK_EDGE_NS / 2, 1), (time + PERIOD_NS / 2 - CLOCK_EDGE_NS / 2, 0)]
+        high = timeline.high.get(time, PERIOD_NS / 2)
+        events["clk"] += [(time - CLOCK_EDGE_NS / 2, 1), (time + high - CLOCK_EDGE_NS / 2, 0)]
     low, high = RESET_LOW_NS
     events["rst_n"] = [(low, 0), (high, 1)]
     points = pin_pwl(timeline, "sleep")
     events["sleep"] = [(time, value) for (time, level), (_, value) in zip(points[1::2], points[2::2])]
+
+    # SETTLE moves only while the macro sleeps with its clock stopped
+    setting = first_setting(timeline)
+    for sleep in timeline.sleeps:
+        if sleep.get("settle", SETTLE) != setting:
+            setting = sleep["settle"]
+            change = sleep["stop_ns"] + PERIOD_NS
+            events["settle1"].append((change, (setting >> 1) & 1))
+            events["settle0"].append((change, setting & 1))
     return events
 
 
+def first_setting(timeline):
+    return timeline.sleeps[0].get("settle", SETTLE) if timeline.sleeps else SETTLE
+
+
 def initial_levels(timeline):
+    setting = first_setting(timeline)
     levels = {"clk": 0, "rst_n": 1, "sleep": timeline.edges[0][1]["sleep"],
-              "settle1": (SETTLE >> 1) & 1, "settle0": SETTLE & 1, "sd": 0, "test_en": 0}
+              "settle1": (setting >> 1) & 1, "settle0": setting & 1, "sd": 0, "test_en": 0}
     return levels
 
 
@@ -336,6 +380,8 @@ def write_include(bench, timeline, path, generator):
         first = window[0]["edge_ns"]
         last = window[-1]["edge_ns"] + PERIOD_NS
         lines.append(f".param t_power_from={first:.3f}n t_power_to={last:.3f}n")
+    for name, (start, end) in timeline.windows.items():
+        lines.append(f".param t_{name}_from={start:.3f}n t_{name}_to={end:.3f}n")
     for index, sleep in enumerate(timeline.sleeps):
         lines.append(f".param t_stop{index}={sleep['stop_ns']:.3f}n")
         if sleep["fall_ns"] is not None:
@@ -382,6 +428,8 @@ def write_schedule(bench, timeline, path, generator):
     }
     if timeline.checks:
         schedule["checks"] = timeline.checks
+    if timeline.windows:
+        schedule["windows"] = {name: list(window) for name, window in timeline.windows.items()}
     path.write_text(json.dumps(schedule, indent=1) + "\n")
 
 

@@ -152,7 +152,7 @@ def plot_wake(folder, out):
     # wake time of this sleep alone, as readback measures it
     first_wake = Schedule(schedule.period, reads, [sleep])
     results = check_reads(waves, first_wake, vdd / 2)
-    wake, _, _ = wake_times(waves, first_wake, results, vdd / 2)
+    (_, wake, _), = wake_times(waves, first_wake, results, vdd / 2)[0]
     errors = sum(len(result.bad) for result in results)
 
     released = waves.edges_between("sleep", vdd / 2, sleep["fall_ns"] - 2.0, reads[0]["edge_ns"], FALL)

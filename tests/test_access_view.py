@@ -369,3 +369,20 @@ def test_script_fails_when_the_margin_cannot_be_measured(tmp_path, monkeypatch, 
     monkeypatch.setattr(access_view.subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0))
     assert access_view.main() == 1
     assert "lacks the columns sae" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("printed, code", [("errors = 0\n", 1), ("errors = 32\n", 0), ("", 1)])
+def test_margin_left_out_only_with_read_errors(tmp_path, monkeypatch, capsys, printed, code):
+    damaged(tmp_path, ("waves.dat", lambda lines: [lines[0].replace("sae ", "sea ")] + lines[1:]))
+    for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_NETLIST": "netlist", "SIGNOFF_HEADER": "header",
+                        "SIGNOFF_VDD": str(VDD), "SIGNOFF_TEMP": "-20", "PDK_ROOT": "kit",
+                        "SPICE_USERINIT_DIR": str(tmp_path)}.items():
+        monkeypatch.setenv(name, value)
+    summary = {"whole_tiles": 0, "load_tiles": 0, "removed": 0, "parasitics": 0, "devices": 0,
+               "macro_devices": 0}
+    monkeypatch.setattr(access_view, "build", lambda settings: summary)
+    monkeypatch.setattr(access_view, "simulate", lambda folder, temperature: 1)
+    monkeypatch.setattr(access_view.subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout=printed, stderr=""))
+    assert access_view.main() == code
+    assert "sae_margin_ns =" not in capsys.readouterr().out

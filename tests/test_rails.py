@@ -8,7 +8,8 @@ import pytest
 SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "rails.py"
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
 VDD = 1.2
-NAMES = ["time", "hdr_en", "vcell", "vperi", "pd", "idd"] + BITLINES
+WORDLINES = [f"wl{row}" for row in range(16)]
+NAMES = ["time", "hdr_en", "vcell", "vperi", "pd", "idd", "iso"] + BITLINES + WORDLINES
 
 
 def write_waves(folder, rows, names=None):
@@ -19,13 +20,19 @@ def write_waves(folder, rows, names=None):
     (folder / "waves.dat").write_text("\n".join(lines) + "\n")
 
 
-def row(time, hdr_en, vcell, vperi, bitline=0.1, first_bitline=None, pd=None, idd=1e-4):
+def row(time, hdr_en, vcell, vperi, bitline=0.1, first_bitline=None, pd=None, idd=1e-4, iso=None,
+        wordline=0.0, last_wordline=None):
     bitlines = [bitline] * 32
     if first_bitline is not None:
         bitlines[0] = first_bitline
     if pd is None:
         pd = 0.0 if hdr_en > VDD / 2 else VDD
-    return [time, hdr_en, vcell, vperi, pd, idd] + bitlines
+    if iso is None:
+        iso = 0.0 if hdr_en > VDD / 2 else VDD
+    wordlines = [wordline] * 16
+    if last_wordline is not None:
+        wordlines[15] = last_wordline
+    return [time, hdr_en, vcell, vperi, pd, idd, iso] + bitlines + wordlines
 
 
 def write_cells(folder, checks, flipped=(), weak=None):
@@ -45,6 +52,7 @@ def write_cells(folder, checks, flipped=(), weak=None):
 
 
 def write_schedule(folder, sleeps, checks=("checkerboard", "inverse")):
+    sleeps = [{"settle": 2, **sleep} for sleep in sleeps]
     records = [{"time_ns": 10.0 * (index + 1), "pattern": pattern} for index, pattern in enumerate(checks)]
     (folder / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "accesses": [], "sleeps": sleeps,
                                                       "checks": records}))
@@ -136,12 +144,30 @@ def test_worst_of_two_sleeps(tmp_path, order):
     assert figures["vcell_sleep_v"] == pytest.approx(0.703, abs=1e-4)
 
 
-def test_sleep_mode_takes_the_last_sample(tmp_path):
-    write_waves(tmp_path, [row(0.0, 0.0, 0.700, 0.05), row(1e-6, 0.0, 1.0, 1.0), row(2e-6, 0.0, 0.708, 0.047)])
+def sleep_run(folder, window=(1000.0, 2000.0)):
+    write_waves(folder, [row(0.0, 0.0, 0.700, 0.05), row(1e-6, 0.0, 1.0, 1.0), row(2e-6, 0.0, 0.708, 0.047),
+                         row(3e-6, 0.0, 0.2, 0.0)])
+    (folder / "schedule.json").write_text(json.dumps({"period_ns": 20.0, "windows": {"retention": window}}))
+
+
+def test_sleep_mode_takes_the_end_of_the_retention_window(tmp_path):
+    sleep_run(tmp_path)
     code, figures = run(tmp_path, "sleep")
     assert code == 0
     assert figures["vcell_gap_mv"] == pytest.approx(8.0, abs=0.01)
     assert figures["vperi_gap_mv"] == pytest.approx(3.0, abs=0.01)
+    assert figures["vcell_sleep_v"] == pytest.approx(0.708)
+
+
+@pytest.mark.parametrize("window", [None, (2000.0, 1000.0), (1000.0, "late")])
+def test_sleep_mode_needs_its_window(tmp_path, window):
+    sleep_run(tmp_path)
+    if window is None:
+        (tmp_path / "schedule.json").write_text(json.dumps({"period_ns": 20.0}))
+    else:
+        sleep_run(tmp_path, window)
+    code, figures = run(tmp_path, "sleep")
+    assert code == 1 and figures == {}
 
 
 def test_no_recovery_fails(tmp_path):
@@ -340,3 +366,67 @@ def test_power_without_cells_file_fails(tmp_path):
     (tmp_path / "cells.dat").unlink()
     code, figures = run(tmp_path, "power")
     assert code == 1 and figures == {}
+
+
+# TWO-CYCLE WAKE AND LEVELS ABOVE VDD
+
+def fast_wake(folder, iso_at=2.0185e-6, vperi_at_iso=1.02, rails_at_e2=(1.17, 1.15), settle=0):
+    # E0 at 2.010 us, HDR_EN at 2.0105 us, ISO falls through 0.6 V at iso_at, E2 at 2.050 us
+    rows = [row(0.0, 0.0, 0.7, 0.0, 0.0), row(2.0104e-6, 0.0, 0.7, 0.0, 0.0),
+            row(2.0106e-6, 1.2, 0.8, 0.1, 0.0, iso=1.2),
+            row(iso_at - 0.1e-9, 1.2, 1.1, vperi_at_iso - 0.01, 0.0, iso=0.7),
+            row(iso_at + 0.1e-9, 1.2, 1.1, vperi_at_iso + 0.01, 0.0, iso=0.5),
+            row(2.05e-6, 1.2, rails_at_e2[0], rails_at_e2[1], 1.2),
+            row(2.2e-6, 1.2, 1.2, 1.2, 1.2)]
+    write_waves(folder, rows)
+    write_schedule(folder, [{"stop_ns": 100.0, "fall_ns": 2010.0, "window_start_ns": 1000.0, "settle": settle}])
+
+
+def test_fast_wake_release_levels(tmp_path):
+    fast_wake(tmp_path)
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["iso_vperi_pct"] == pytest.approx(85.0, abs=0.01)
+    assert figures["e2_rail_pct"] == pytest.approx(1.15 / 1.2 * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("rails, lower", [((1.17, 1.15), 1.15), ((1.13, 1.16), 1.13)])
+def test_fast_wake_takes_the_lower_rail(tmp_path, rails, lower):
+    fast_wake(tmp_path, rails_at_e2=rails)
+    code, figures = run(tmp_path)
+    assert figures["e2_rail_pct"] == pytest.approx(lower / 1.2 * 100, abs=0.01)
+
+
+def test_settled_wake_gives_no_fast_figures(tmp_path):
+    fast_wake(tmp_path, settle=2)
+    (tmp_path / "waves.dat").write_text((tmp_path / "waves.dat").read_text()
+                                        + " ".join(["3.0e-06"] + ["1.2"] * (len(NAMES) - 1)) + "\n")
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert "iso_vperi_pct" not in figures
+
+
+def test_iso_that_stays_high_fails(tmp_path):
+    fast_wake(tmp_path, iso_at=2.06e-6)
+    code, figures = run(tmp_path)
+    assert code == 1 and figures == {}
+
+
+@pytest.mark.parametrize("settle", [4, -1])
+def test_bad_settle_fails(tmp_path, settle):
+    fast_wake(tmp_path, settle=settle)
+    code, figures = run(tmp_path)
+    assert code == 1 and figures == {}
+
+
+@pytest.mark.parametrize("peaks", [(1.236, 1.21), (1.21, 1.236)])
+def test_levels_over_vdd(tmp_path, peaks):
+    one_sleep(tmp_path)
+    lines = (tmp_path / "waves.dat").read_text().splitlines()
+    vcell, wordline = peaks
+    lines.append(" ".join(f"{value:.9e}" for value in row(2.3e-6, 1.2, vcell, 1.2, 1.2, last_wordline=wordline)))
+    (tmp_path / "waves.dat").write_text("\n".join(lines) + "\n")
+    code, figures = run(tmp_path)
+    assert code == 0
+    assert figures["vcell_over_mv"] == pytest.approx((vcell - VDD) * 1e3, abs=0.01)
+    assert figures["wl_over_mv"] == pytest.approx((wordline - VDD) * 1e3, abs=0.01)

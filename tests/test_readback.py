@@ -19,6 +19,7 @@ RAMP_NS = 0.1
 ACCESS_NS = 1.3
 SPLIT_V = 0.2
 DIP_V = 0.1
+READ_CURRENT_A = 1e-3
 
 spec = importlib.util.spec_from_file_location("readback", SCRIPT)
 readback = importlib.util.module_from_spec(spec)
@@ -47,9 +48,10 @@ class Bench:
         self.points = {}
         self.dip = {}             # (read index, bit) -> fall of the high storage node in volts
         self.dip_lines = None     # replaces the lines of dips.dat
+        self.current = {}         # read index -> peak VDD current in its cycle, in A
 
     def names(self):
-        names = ["clk", "sleep", "sae", "hdr_en", "vcell"]
+        names = ["clk", "sleep", "sae", "hdr_en", "vcell", "idd"]
         names += [f"dout{bit}" for bit in range(8)]
         names += [f"wl{row}" for row in range(16)]
         names += [f"sain{bit}" for bit in range(8)] + [f"sainb{bit}" for bit in range(8)]
@@ -100,6 +102,7 @@ class Bench:
     def add_read(self, index, edge, data, dout):
         if index not in self.no_sae:
             self.pulse("sae", edge + 0.8, edge + 3.0, VDD)
+        self.pulse("idd", edge + 0.5, edge + 1.5, self.current.get(index, READ_CURRENT_A))
         for bit in range(8):
             expected = (data >> bit) & 1
             split = self.split.get((index, bit), SPLIT_V)
@@ -286,6 +289,19 @@ def test_missing_sense_enable_fails(tmp_path):
     assert "sae" in err
 
 
+@pytest.mark.parametrize("mode", ["march", "access"])
+def test_failed_read_without_sense_enable_gives_its_errors(tmp_path, mode):
+    bench = Bench(march_schedule(CHECKERBOARD))
+    bench.no_sae.add(2)
+    bench.wrong |= {(2, bit) for bit in range(8)}
+    code, figures, out, err = run(bench.write(tmp_path), mode)
+    assert code == 0, err
+    # the next read wants the level that DOUT already holds, so it shows no edge
+    assert figures["errors"] == 16
+    assert "split_mv" not in figures
+    assert "16 read errors" in err
+
+
 # READ ERRORS
 
 def test_bit_latched_after_the_sample_counts(tmp_path):
@@ -421,6 +437,59 @@ def test_largest_wake_in_both_orders(tmp_path, slow_read):
     code, figures, out, err = run(bench.write(tmp_path), "sequence")
     assert code == 0, err
     assert figures["wake_ns"] == pytest.approx(63.0, abs=0.01)
+
+
+def fast_second_wake():
+    schedule = sequence_schedule()
+    schedule["sleeps"][1]["settle"] = 0
+    return schedule
+
+
+@pytest.mark.parametrize("slow_read, wake, fast", [(0, 63.0, 60.0 + ACCESS_NS), (3, 60.0 + ACCESS_NS, 63.0)])
+def test_settle_zero_wake_is_kept_apart(tmp_path, slow_read, wake, fast):
+    bench = Bench(fast_second_wake())
+    bench.access[(slow_read, 4)] = 3.0
+    code, figures, out, err = run(bench.write(tmp_path), "sequence")
+    assert code == 0, err
+    assert figures["wake_ns"] == pytest.approx(wake, abs=0.01)
+    assert figures["fast_wake_ns"] == pytest.approx(fast, abs=0.01)
+    assert figures["fast_first_read_cycles"] == 3
+    assert figures["fast_first_read_errors"] == 0
+
+
+def test_settle_zero_first_read_errors_counted_apart(tmp_path):
+    bench = Bench(fast_second_wake())
+    bench.wrong.add((4, 6))
+    code, figures, out, err = run(bench.write(tmp_path), "sequence")
+    assert figures["fast_first_read_errors"] == 1
+    assert figures["first_read_errors"] == 1
+
+
+def test_only_settle_zero_wakes_give_no_wake_time(tmp_path):
+    schedule = fast_second_wake()
+    schedule["sleeps"][0]["settle"] = 0
+    code, figures, out, err = run(Bench(schedule).write(tmp_path), "sequence")
+    assert code == 1
+    assert "wake_ns" not in figures
+    assert "SETTLE above 0" in err
+
+
+@pytest.mark.parametrize("settle", [-1, 4, 1.5, "2"])
+def test_bad_settle_fails(tmp_path, settle):
+    schedule = sequence_schedule()
+    schedule["sleeps"][1]["settle"] = settle
+    code, figures, out, err = run(Bench(schedule).write(tmp_path), "sequence")
+    assert code == 1
+    assert "settle" in err
+
+
+@pytest.mark.parametrize("peaks", [(2.8e-3, 1.9e-3), (1.9e-3, 2.8e-3)])
+def test_largest_read_current_in_both_orders(tmp_path, peaks):
+    bench = Bench(sequence_schedule())
+    bench.current[1], bench.current[4] = peaks
+    code, figures, out, err = run(bench.write(tmp_path), "sequence")
+    assert code == 0, err
+    assert figures["read_peak_ma"] == pytest.approx(2.8, abs=0.01)
 
 
 def test_wake_runs_from_the_sleep_pin(tmp_path):

@@ -145,26 +145,27 @@ def test_verdict_needs_no_errors_and_a_quiet_wordline():
 
 # SETTLE
 
-def test_settle_one_is_the_model_bench_wake():
+def test_settle_two_is_the_model_bench_wake():
     import bench_stimulus
-    ours, theirs = settle.wake_programme(1), bench_stimulus.wake_programme()
+    ours, theirs = settle.wake_programme(2), bench_stimulus.wake_programme()
     assert ours.edges == theirs.edges
     assert ours.accesses == theirs.accesses
 
 
-@pytest.mark.parametrize("setting", [0, 1, 2, 3])
-def test_first_read_at_e1_plus_ns_plus_one(setting):
+@pytest.mark.parametrize("setting, edges", [(0, 2), (1, 3), (2, 4), (3, 5)])
+def test_first_read_after_e1_plus_ns(setting, edges):
     timeline = settle.wake_programme(setting)
     released = timeline.sleeps[0]["fall_ns"]
     first = timeline.accesses[0]["edge_ns"]
-    # E0 launches SLEEP low, E1 samples it, N_s = SETTLE + 1
-    assert first - released == pytest.approx((setting + 3) * 20.0)
+    # E0 launches SLEEP low, E1 samples it, N_s = SETTLE, and SETTLE = 0 reads at E2
+    assert first - released == pytest.approx(edges * 20.0)
 
 
-def test_digital_source_carries_the_setting_and_restores_the_module():
+@pytest.mark.parametrize("setting, pins", [(0, ("0s", "0s")), (2, ("1s", "0s")), (3, ("1s", "1s"))])
+def test_digital_source_carries_the_setting_and_leaves_the_module(setting, pins):
     kept = settle.host.SETTLE
-    text = settle.digital_source(settle.wake_programme(2), 2)
+    text = settle.digital_source(settle.wake_programme(setting), setting)
     names = text.splitlines()[1].split()[2:]
     first = dict(zip(names, text.splitlines()[2].split()[1:]))
-    assert (first["settle1"], first["settle0"]) == ("1s", "0s")
+    assert (first["settle1"], first["settle0"]) == pins
     assert settle.host.SETTLE == kept

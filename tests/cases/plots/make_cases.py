@@ -40,7 +40,7 @@ schedule = {
         {"edge_ns": 130.0, "op": "read", "addr": 30, "row": 15, "data": 255, "phase": "first"},
         {"edge_ns": 150.0, "op": "read", "addr": 31, "row": 15, "data": 0, "phase": "first"},
     ],
-    "sleeps": [{"stop_ns": 0.0, "fall_ns": 50.0, "window_start_ns": 10.0}],
+    "sleeps": [{"stop_ns": 0.0, "fall_ns": 50.0, "window_start_ns": 10.0, "settle": 2}],
 }
 
 # CASES
