@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from readback import FALL, RISE, InputError, crossings, read_waves  # noqa: E402
-from stimulus import alias_word  # noqa: E402
+from stimulus import alias_word, wake_cycles  # noqa: E402
 
 BITLINES = [f"bl{column}" for column in range(16)] + [f"blb{column}" for column in range(16)]
 WORDLINES = [f"wl{row}" for row in range(16)]
@@ -145,11 +145,6 @@ def pull_down_lead(waves, fall, level):
     if powered is None:
         raise InputError(f"VPERI never rises after the sleep that ends at {fall:.0f} ns")
     return powered - released
-
-
-def wake_cycles(settle):
-    """E0 to the first access: E1 + N_s + 1, or E2 with SETTLE = 0."""
-    return settle + 2 if settle else 2
 
 
 def fast_release(waves, fall, period, vdd):

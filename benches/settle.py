@@ -65,9 +65,10 @@ def run_setting(folder, places, vdd, settle):
     values = bench.script_values([sys.executable, str(ROOT / "benches" / "readback.py"), "sequence",
                                   "--dir", str(run), "--vdd", str(vdd)], f"SETTLE = {settle}")
     cycles = bench.need(values, "first_read_cycles", f"SETTLE = {settle}")
-    if cycles != settle + 3:
+    wanted = host.wake_cycles(settle)
+    if cycles != wanted:
         raise bench.BenchError(f"the first read at SETTLE = {settle} lies {cycles:.0f} cycles after SLEEP, "
-                               f"not {settle + 3}")
+                               f"not {wanted}")
     return {"wake_ns": bench.need(values, "wake_ns", "wake"),
             "first_read_errors": bench.need(values, "first_read_errors", "wake"),
             "split_mv": bench.need(values, "split_mv", "wake"),

@@ -64,6 +64,11 @@ def read_order():
     return order
 
 
+def wake_cycles(settle):
+    """Clock edges from E0, which launches SLEEP low, to the first access."""
+    return settle + 2 if settle else 2
+
+
 class Timeline:
     """Rising clock edges with the access that each one accepts."""
 

@@ -75,8 +75,8 @@ module devnap_model #(
     real        enable_ns;         // time of the last HDR_EN edge
 
     devnap_sequencer sequencer (
-        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .SETTLE(SETTLE),
-        .HDR_EN(HDR_EN), .ISO_N(ISO_N), .READY(READY)
+        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .SETTLE(SETTLE), .SD(1'b0), .TEST_EN(1'b0),
+        .HDR_EN(HDR_EN), .ISO_N(ISO_N), .READY(READY), .CUT(), .TEST()
     );
 
     // CURRENTS INTO VCELL

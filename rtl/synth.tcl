@@ -8,7 +8,7 @@ read_slang rtl/devnap_sequencer.sv
 hierarchy -check -top devnap_sequencer
 
 # GENERIC SYNTHESIS
-# Keep the hand-picked Gray code, since fsm recoding would break the glitch-free decode.
+# Keep the hand-picked state encoding, since fsm recoding would break the glitch-free outputs.
 synth -top devnap_sequencer -nofsm -flatten
 
 # MAP TO KIT CELLS

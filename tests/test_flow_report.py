@@ -47,6 +47,12 @@ def test_session_derate_of_wrong_sign_is_negative():
     assert found["derate"] == pytest.approx(-5.0)
 
 
+
+def test_session_launch_edge_left_in_reads_low():
+    # Arrivals that still hold the 8 ns falling launch edge dilute the derate far below 5%.
+    found = run.parse_session(session(late=(8.0e-9 + 1.05e-9, 8.0e-9 + 1.0e-9)))
+    assert found["derate"] == pytest.approx(100 * 0.05e-9 / 9.0e-9)
+
 @pytest.mark.parametrize("text", [
     session().replace("worst slack min 0.1980\n", ""),
     session(setup="INF"),

@@ -1,4 +1,5 @@
 import copy
+import importlib.util
 import json
 import os
 import subprocess
@@ -7,7 +8,11 @@ from pathlib import Path
 
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "rtl" / "spice_netlist.py"
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "rtl" / "spice_netlist.py"
+SPEC = importlib.util.spec_from_file_location("spice_netlist", SCRIPT)
+netlister = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(netlister)
 
 # The flip-flop lists its pins as the kit does. The NAND puts its output
 # last and B before A, unlike its Liberty pins (A, B, Y) and the JSON.
@@ -133,6 +138,29 @@ def test_kit_flip_flop_order(tmp_path):
     assert "X1 OUT CLK D RST_N VDD VSS sg13g2_dfrbpq_1" in output.read_text().splitlines()
 
 
+
+def test_kit_falling_edge_flip_flop(tmp_path):
+    # Yosys maps a falling-edge flip-flop to the kit's rising-edge one behind an inverter.
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    netlist = broken(lambda top: None)
+    toy = netlist["modules"]["toy"]
+    toy["ports"] = {name: toy["ports"][name] for name in ("CLK", "RST_N", "OUT")}
+    toy["ports"]["D"] = {"direction": "input", "bits": [8]}
+    toy["cells"] = {
+        "$not": {"hide_name": 1, "type": "sg13g2_inv_1",
+                 "port_directions": {"A": "input", "Y": "output"},
+                 "connections": {"A": [2], "Y": [20]}},
+        "$ff": copy.deepcopy(toy["cells"]["$abc$2"]),
+    }
+    toy["cells"]["$ff"]["type"] = "sg13g2_dfrbpq_1"
+    toy["cells"]["$ff"]["connections"]["CLK"] = [20]
+    toy["netnames"]["$auto$rtlil.cc:3488:NotGate$123"] = {"hide_name": 1, "bits": [20]}
+    result, output = run(tmp_path, netlist, cells=kit.read_text())
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert "X1 n20 CLK VDD VSS sg13g2_inv_1" in lines
+    assert "X2 OUT n20 D RST_N VDD VSS sg13g2_dfrbpq_1" in lines
+
 def test_source_override(tmp_path):
     result, output = run(tmp_path, NETLIST, extra=("--source", "rtl/other.sv"))
     assert result.returncode == 0, result.stderr
@@ -247,3 +275,82 @@ def test_two_drivers(tmp_path):
         top["cells"]["$abc$4"]["connections"]["L_HI"] = [7]
     result, output = run(tmp_path, broken(short))
     assert_fails(result, output, "net n7 is driven by")
+
+
+# PORT ORDER FROM THE RTL
+
+TOY_RTL = """\
+// toy
+module toy #(parameter int WIDTH = 2) (
+    input  logic             RST_N,   // reset, active low
+    output logic             OUT,
+    input  logic [WIDTH-1:0] SEL,     /* select, MSB first */
+    input  logic             CLK
+);
+endmodule
+"""
+
+
+def run_with_header(tmp_path, text, netlist=NETLIST):
+    rtl = tmp_path / "toy.sv"
+    if text is not None:
+        rtl.write_text(text)
+    return run(tmp_path, netlist, extra=("--port-order", str(rtl)))
+
+
+def test_port_order_from_header(tmp_path):
+    result, output = run_with_header(tmp_path, TOY_RTL)
+    assert result.returncode == 0, result.stderr
+    lines = output.read_text().splitlines()
+    assert ".subckt toy RST_N OUT SEL1 SEL0 CLK VDD VSS" in lines
+    assert "X2 OUT CLK next RST_N VDD VSS tst_dff" in lines  # instances keep their pins
+
+
+def test_port_order_non_ansi_header(tmp_path):
+    text = "module toy (SEL, CLK, OUT, RST_N);\n  input CLK;\nendmodule\n"
+    result, output = run_with_header(tmp_path, text)
+    assert result.returncode == 0, result.stderr
+    assert ".subckt toy SEL1 SEL0 CLK OUT RST_N VDD VSS" in output.read_text().splitlines()
+
+
+def test_port_order_sequencer_header():
+    # The co-simulation wrapper and cells/devnap.spice wire the sequencer in this order.
+    ports = {name: {"direction": "input", "bits": [number]}
+             for number, name in enumerate(["TEST", "CUT", "READY", "ISO_N", "HDR_EN", "TEST_EN",
+                                            "SD", "SLEEP", "RST_N", "CLK"], start=2)}
+    ports["SETTLE"] = {"direction": "input", "bits": [20, 21]}
+    module = {"ports": ports}
+    _, order = netlister.port_nets(module)
+    declared = netlister.declared_ports(ROOT / "rtl" / "devnap_sequencer.sv", "devnap_sequencer")
+    assert netlister.reorder(order, module, declared) == [
+        "CLK", "RST_N", "SLEEP", "SETTLE1", "SETTLE0", "SD", "TEST_EN",
+        "HDR_EN", "ISO_N", "READY", "CUT", "TEST"]
+
+
+@pytest.mark.parametrize("text", [
+    TOY_RTL.replace("    input  logic             CLK\n", "    input  logic             CLOCK\n"),
+    TOY_RTL.replace("SEL,     /* select, MSB first */\n    input  logic             CLK\n",
+                    "SEL      /* select, MSB first */\n"),
+    TOY_RTL.replace("    input  logic             CLK\n", "    input  logic             CLK,\n    input logic SPARE\n"),
+])
+def test_port_order_missing_port(tmp_path, text):
+    assert text != TOY_RTL
+    result, output = run_with_header(tmp_path, text)
+    assert_fails(result, output, "differ from the declared")
+
+
+@pytest.mark.parametrize("text, message", [
+    (TOY_RTL.replace("module toy", "module other"), "has no module header for toy"),
+    (TOY_RTL.replace(");\nendmodule", "\nendmodule"), "has no module header for toy"),
+    (TOY_RTL.replace("    output logic             OUT,\n", "    ,\n"), "empty port declaration"),
+    ("", "has no module header for toy"),
+])
+def test_port_order_garbled_header(tmp_path, text, message):
+    assert text != TOY_RTL
+    result, output = run_with_header(tmp_path, text)
+    assert_fails(result, output, message)
+
+
+def test_port_order_missing_file(tmp_path):
+    result, output = run_with_header(tmp_path, None)
+    assert_fails(result, output, "cannot read RTL")

@@ -1,12 +1,17 @@
 current_design devnap_sequencer
 
+# CLOCK
+# 50 MHz with the least high time of the datasheet (8 ns) rather than the bench
+# clock's 10 ns, because the falling-edge flip-flop that releases ISO_N and
+# READY with SETTLE = 0 takes its input from the rising-edge state in that time.
 set clk_period 20.0
-create_clock -name CLK -period $clk_period [get_ports CLK]
+set clk_high 8.0
+create_clock -name CLK -period $clk_period -waveform [list 0.0 $clk_high] [get_ports CLK]
 
 # HOST INTERFACE
-# SLEEP, SETTLE and RST_N come from host flip-flops on the same clock through
-# a kit buffer. The least input delay is the fast-corner clock to Q of
-# sg13g2_dfrbpq_1.
+# SLEEP, SETTLE, SD, TEST_EN and RST_N come from host flip-flops on the same
+# clock through a kit buffer. The least input delay is the fast-corner clock to
+# Q of sg13g2_dfrbpq_1.
 set inputs [all_inputs -no_clocks]
 set_input_delay -clock CLK -max [expr {0.2 * $clk_period}] $inputs
 set_input_delay -clock CLK -min 0.1 $inputs
