@@ -5,9 +5,9 @@ PYTHON ?= python3
 KIT_CELLS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 BENCHES := march sequence sleep power access rsnm drv sa_offset
-STIMULUS := march sequence sleep power access
+STIMULUS := march sequence sleep power access screen
 
-.PHONY: all sequencer stimulus array layout rules crossings setup_hold settle test ci seq_bench seq_reset seq_flow $(BENCHES)
+.PHONY: all sequencer stimulus array layout rules crossings setup_hold settle screen test ci seq_bench seq_reset seq_flow $(BENCHES)
 
 all: sequencer
 
@@ -83,6 +83,22 @@ setup_hold: sequencer layout
 
 settle: sequencer layout
 	signoff sim $(DATASHEET) settle --corner tt,ss --samples 0 -j $(JOBS) --out $(DATASHEET_OUT)/settle
+
+# SCREEN
+# Run once outside CI: the rail-test screen of benches/screen.toml at the five
+# corners, eight fixed seeds and both patterns, then the drv bench's samples for
+# the same plot (doc/img/screen_cdf.png) and the table of levels for the datasheet.
+SCREEN := benches/screen.toml
+SCREEN_OUT ?= build/screen
+SCREEN_JOBS ?= 3
+
+screen: sequencer layout
+	signoff sim $(SCREEN) screen --corner tt,ss,ff,sf,fs --samples 8 --at inverse=0,1 \
+	    -j $(SCREEN_JOBS) --out $(SCREEN_OUT)/screen
+	signoff sim $(CONFIG) drv --corner tt,ss,ff,sf,fs --samples 16 -j $(SCREEN_JOBS) --out $(SCREEN_OUT)/drv
+	signoff sim $(SCREEN) screen_wake --corner tt --samples 0 -j 1 --out $(SCREEN_OUT)/wake
+	$(PYTHON) benches/railtest.py levels --dir $(SCREEN_OUT)/screen/spec/screen
+	$(PYTHON) doc/plots.py screen_cdf $(SCREEN_OUT)
 
 # TESTS
 test:

@@ -130,6 +130,25 @@ xc31 bl bl wl vcell31 0 devnap_bitcell
 * default tolerance, as the rail staircase was validated with it
 .option reltol=1e-3
 
+* LEAKAGE TOLERANCES
+* ABSTOL and CHGTOL are set below the current and charge of a storage node. On a
+* 0.25 V rail at -20 C a node is held by femtoamperes and carries about 0.1 fC,
+* which the defaults (1 pA, 10 fC) let the solver ignore. Storage nodes then
+* drifted, cells lost data that they keep, and runs at ss and sf stopped with
+* 'timestep too small' as the rail rose again. Tighter values give the same levels.
+.option abstol=1e-15 chgtol=1e-18
+
+* SHUNT
+* With those tolerances the configuration's 1 pS on every node is no longer hidden.
+* On a 0.17 V rail at ss and -20 C it draws 170 fA from a high node, while the
+* pull-up passes about 50 fA at a 10 mV drop, and one run at ss still stopped as
+* the rail rose from there. At 1e16 the shunt is out of the way.
+.option rshunt=1e16
+
+* The crossings configuration keeps the simulator's trapezoidal default, under which
+* one run at ss with bcs passives still stopped the same way, so Gear is set here.
+.option method=gear
+
 .control
 let rail = @vbl[dc]
 let timing = @vpulse[pulse]
@@ -141,6 +160,8 @@ let step = timing[1]
 let levels = floor((rail - 0.12) / step + 1e-6)
 let tstop = levels * period + 0.5u
 let finish = 0
+let q0_split_mv = 0
+let q1_split_mv = 0
 save v(xc0.q) v(xc0.qb)
 save v(xc1.q) v(xc1.qb)
 save v(xc2.q) v(xc2.qb)
@@ -175,6 +196,34 @@ save v(xc30.q) v(xc30.qb)
 save v(xc31.q) v(xc31.qb)
 tran $&period $&tstop 0 10u
 let const.finish = time[length(time) - 1]
+
+* SPLIT ON THE LOWEST LEVEL
+* The smallest q - qb of the right sign, at the end of the hold on the lowest
+* level. At the cold corners every cell keeps its data there, so the level alone
+* does not show the mismatch of a sample.
+let low_end = (levels - 1) * period + timing[2] + timing[3] + timing[5]
+let gap = abs(time - low_end)
+let at_low = gap eq vecmin(gap)
+let q0_split = 1
+let q1_split = 1
+let cell = 0
+while cell lt 32
+  set number = $&cell
+  let held = mean(at_low * (v(xc{$number}.q) - v(xc{$number}.qb))) / mean(at_low)
+  if cell lt 16
+    if -held lt q0_split
+      let q0_split = -held
+    end
+  else
+    if held lt q1_split
+      let q1_split = held
+    end
+  end
+  let cell = cell + 1
+end
+let const.q0_split_mv = 1000 * q0_split
+let const.q1_split_mv = 1000 * q1_split
+unlet low_end gap at_low q0_split q1_split held cell
 
 * DATA CHECK
 * Sample k of the linearized run is the check at full rail after level k. A
@@ -215,16 +264,17 @@ while cell ge 0
 end
 
 echo drv: 32 cells from $&rail V down in $&levels steps of 10 mV with wordlines at 0 and bitlines at vdd
-echo drv: cells 0 to 15 storing 0 keep data down to (V) $&kept0
-echo drv: cells 16 to 31 storing 1 keep data down to (V) $&kept1
-echo drv: worst cell storing 0 is cell $&worst0 and storing 1 is cell $&worst1
 
 * A run that stopped early, or checks off the period grid, would compare the
 * wrong samples, so no figure is printed then and the run fails.
 let samples = length(time)
 let last = time[samples - 1]
 if finish ge tstop - 1n and samples eq levels + 1 and abs(last - levels * period) lt 1n
+  echo drv: cells 0 to 15 storing 0 keep data down to (V) $&kept0
+  echo drv: cells 16 to 31 storing 1 keep data down to (V) $&kept1
+  echo drv: worst cell storing 0 is cell $&worst0 and storing 1 is cell $&worst1
   print q0_v q1_v
+  print q0_split_mv q1_split_mv
 else
   echo drv: error the run ended at $&finish s or its checks are off the period grid
 end

@@ -7,8 +7,10 @@ vhost vdd_host 0 {vdd}
 * CLOCK AND RESET
 * The clock arrives as from the last buffer of a clock tree, with the wire and the
 * other sinks of its branch. A lone sg13g2_buf_8 on the pin fell in about 25 ps and
-* drove it 105 mV past VDD at ss.
-xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_4
+* drove it 105 mV past VDD at ss. An sg13g2_buf_4 into the same branch was 0.26 ns
+* late at ss, after the inputs that the next edge takes, so the macro latched them
+* one cycle early.
+xclock_buffer clk clk_source vdd_host 0 sg13g2_buf_8
 cclock_branch clk 0 100f
 xreset_buffer rst_n rst_source vdd_host 0 sg13g2_buf_2
 

@@ -559,13 +559,14 @@ def measure(mode, waves, schedule, level):
             wakes, wake_lines = wake_times(waves, schedule, results, level)
             lines += wake_lines
             settled = [(wake, offset) for settle, wake, offset in wakes if settle > 0]
-            if not settled:
-                raise FigureError("no sleep wakes with SETTLE above 0")
-            figures.append(("wake_ns", max(wake for wake, _ in settled)))
-            offset = max(offset for _, offset in settled)
-            figures.append(("first_read_edge_ns", offset))
-            figures.append(("first_read_cycles", int(math.floor(offset / schedule.period + 0.5))))
             quick = [(wake, offset) for settle, wake, offset in wakes if settle == 0]
+            if not settled and not quick:
+                raise FigureError("no sleep wakes")
+            if settled:
+                figures.append(("wake_ns", max(wake for wake, _ in settled)))
+                offset = max(offset for _, offset in settled)
+                figures.append(("first_read_edge_ns", offset))
+                figures.append(("first_read_cycles", int(math.floor(offset / schedule.period + 0.5))))
             if quick:
                 figures.append(("fast_wake_ns", max(wake for wake, _ in quick)))
                 figures.append(("fast_first_read_cycles",

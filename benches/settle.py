@@ -21,7 +21,7 @@ LOW_SUPPLY_RELTOL = 2.5e-4
 
 
 def wake_programme(settle):
-    """The model bench's wake at this SETTLE, from the same sleeping operating point."""
+    """A single wake at this SETTLE from the model bench's sleeping operating point."""
     timeline = host.Timeline()
     timeline.wake_from_window(bench_stimulus.WINDOW_US, settle=settle)
     timeline.check("checkerboard", timeline.sleeps[-1]["fall_ns"])
@@ -64,13 +64,15 @@ def run_setting(folder, places, vdd, settle):
 
     values = bench.script_values([sys.executable, str(ROOT / "benches" / "readback.py"), "sequence",
                                   "--dir", str(run), "--vdd", str(vdd)], f"SETTLE = {settle}")
-    cycles = bench.need(values, "first_read_cycles", f"SETTLE = {settle}")
+    # SETTLE = 0 wakes in two cycles, and readback gives its figures their own names
+    prefix = "fast_" if settle == 0 else ""
+    cycles = bench.need(values, f"{prefix}first_read_cycles", f"SETTLE = {settle}")
     wanted = host.wake_cycles(settle)
     if cycles != wanted:
         raise bench.BenchError(f"the first read at SETTLE = {settle} lies {cycles:.0f} cycles after SLEEP, "
                                f"not {wanted}")
-    return {"wake_ns": bench.need(values, "wake_ns", "wake"),
-            "first_read_errors": bench.need(values, "first_read_errors", "wake"),
+    return {"wake_ns": bench.need(values, f"{prefix}wake_ns", "wake"),
+            "first_read_errors": bench.need(values, f"{prefix}first_read_errors", "wake"),
             "split_mv": bench.need(values, "split_mv", "wake"),
             "cpu_s": cpu}
 

@@ -36,6 +36,14 @@ RETENTION_US = 30.0
 SHUTDOWN_US = 100.0
 CURRENT_WINDOW_US = 20.0
 POWER_PAIRS = 10
+# The screen bench holds each pattern asleep at the screen level through VCELL_TEST.
+# TEST_EN rises once the sleep pull-downs have collapsed VPERI and the bitlines,
+# which takes about a microsecond, and both edges of TEST_EN find the port at VDD.
+SCREEN_LEVEL_V = 0.5      # the specification's retention voltage
+TEST_LEAD_US = 2.0
+SCREEN_RAMP_US = 1.0
+SCREEN_HOLD_US = 5.0
+TEST_SETTLE_US = 0.5
 
 
 def checkerboard(address, inverse=False):
@@ -81,6 +89,8 @@ class Timeline:
         self.changes = {}      # pin -> [(time_ns, level)] while the clock is stopped
         self.initial = {}      # pin -> level at time 0, where not the first edge's
         self.windows = {}      # name -> (from_ns, to_ns) of a current window
+        self.digital = {}      # digital pin -> [(time_ns, level)] beyond the clock, reset, SLEEP and SETTLE
+        self.analog = {}       # node -> [(time_ns, level expression)] of an analog source
         self.pins = {pin: 0 for pin in PINS}
         self.tail_ns = PERIOD_NS
 
@@ -125,10 +135,10 @@ class Timeline:
                             "settle": settle})
         self.wake(settle, high_ns)
 
-    def wake_from_window(self, window_us, settle=SETTLE, high_ns=None):
+    def wake_from_window(self, window_us, settle=SETTLE, high_ns=None, sleep_us=None):
         # asleep from the operating point, clock stopped, until the restart edge E0
         self.pins["sleep"] = 1
-        restart = FIRST_EDGE_NS + window_us * 1000.0
+        restart = FIRST_EDGE_NS + (window_us if sleep_us is None else sleep_us) * 1000.0
         self.edges.append((restart, dict(self.pins)))
         self.pins["sleep"] = 0
         self.sleeps.append({"stop_ns": 0.0, "fall_ns": round(restart, 3),
@@ -208,6 +218,58 @@ def sleep_programme():
     return timeline
 
 
+def screen_hold(timeline, start, pattern):
+    """TEST_EN and VCELL_TEST for one screen in a sleep whose clock stopped at start.
+
+    Returns the release time, at which the restart edge launches SLEEP low.
+    """
+    test_on = start + TEST_LEAD_US * 1000.0
+    down = test_on + TEST_SETTLE_US * 1000.0
+    held = down + SCREEN_RAMP_US * 1000.0
+    hold_end = held + SCREEN_HOLD_US * 1000.0
+    up = hold_end + SCREEN_RAMP_US * 1000.0
+    test_off = up + TEST_SETTLE_US * 1000.0
+    release = test_off + TEST_SETTLE_US * 1000.0
+    timeline.digital.setdefault("test_en", []).extend([(test_on, 1), (test_off, 0)])
+    channel = timeline.analog.setdefault("vcell_test", [(0.0, "{vdd}")])
+    channel += [(down, "{vdd}"), (held, "{screen_level}"), (hold_end, "{screen_level}"), (up, "{vdd}")]
+    index = len([name for name in timeline.windows if name.startswith("hold")])
+    timeline.windows[f"hold{index}"] = (held, hold_end)
+    timeline.check(pattern, hold_end)
+    return release
+
+
+def screen_programme():
+    # Each pattern is held at the screen level asleep, then woken, read in all 32
+    # words and checked on the storage nodes. The checkerboard comes from the
+    # operating point, and the inverse is written while awake.
+    timeline = Timeline()
+    sleep_us = (screen_hold(timeline, FIRST_EDGE_NS, "checkerboard") - FIRST_EDGE_NS) / 1000.0
+    window_us = sleep_us - TEST_LEAD_US
+    critical = (2 * CRITICAL_ROW, 2 * CRITICAL_ROW + 1)
+
+    def inverse(address):
+        return checkerboard(address, inverse=True)
+
+    timeline.wake_from_window(window_us, sleep_us=sleep_us)
+    timeline.check("checkerboard", timeline.sleeps[-1]["fall_ns"])
+    first_reads(timeline, checkerboard)
+    timeline.read_all(checkerboard, "retention", skip=critical)
+    timeline.check("checkerboard")
+    timeline.write_all(inverse, "write")
+
+    # The clock stops at the second edge of sleep entry.
+    stop = timeline.edges[-1][0] + 2 * PERIOD_NS
+    release = screen_hold(timeline, stop, "inverse")
+    timeline.sleep((release - stop) / 1000.0, window_us)
+    timeline.check("inverse", timeline.sleeps[-1]["fall_ns"])
+    first_reads(timeline, inverse)
+    timeline.read_all(inverse, "retention", skip=critical)
+    timeline.check("inverse")
+    timeline.idle(1)
+    return timeline
+
+
 def programme(bench):
     timeline = Timeline()
     wake_from_reset(timeline)
@@ -220,6 +282,8 @@ def programme(bench):
         return sequence_programme()
     elif bench == "sleep":
         return sleep_programme()
+    elif bench == "screen":
+        return screen_programme()
     elif bench == "power":
         # Every address first gets its own word, which the storage nodes show
         # after the last write, then the power window alternates write and read.
@@ -275,10 +339,12 @@ def pin_pwl(timeline, pin, launches=None):
 
 
 def format_pwl(name, node, points):
-    text = []
-    for time, level in points:
-        value = "{vdd}" if level else "0"
-        text.append(f"{time:.3f}n {value}")
+    return format_levels(name, node, [(time, "{vdd}" if level else "0") for time, level in points])
+
+
+def format_levels(name, node, points):
+    # levels are SPICE expressions, such as {vdd}
+    text = [f"{time:.3f}n {level}" for time, level in points]
     lines = [f"{name} {node} 0 pwl("]
     for start in range(0, len(text), 8):
         lines.append("+ " + " ".join(text[start:start + 8]))
@@ -296,7 +362,7 @@ def initial_words(bench):
     # at its metastable point.
     if bench == "power":
         return [alias_word(address) ^ 0xFF for address in range(WORDS)]
-    if bench in ("sleep", "sequence"):
+    if bench in ("sleep", "sequence", "screen"):
         return [checkerboard(address) for address in range(WORDS)]
     return [checkerboard(address, inverse=True) for address in range(WORDS)]
 
@@ -337,6 +403,8 @@ def digital_events(timeline):
             change = sleep["stop_ns"] + PERIOD_NS
             events["settle1"].append((change, (setting >> 1) & 1))
             events["settle0"].append((change, setting & 1))
+    for pin, changes in timeline.digital.items():
+        events[pin] += changes
     return events
 
 
@@ -418,6 +486,12 @@ def write_include(bench, timeline, path, generator):
     lines.append("* INPUT SOURCES")
     for pin in PINS:
         lines.append(format_pwl(f"v{pin}_source", f"{pin}_source", pin_pwl(timeline, pin)))
+    for node, points in timeline.analog.items():
+        lines.append("")
+        lines.append(f"* {node.upper()}")
+        if node == "vcell_test":
+            lines.append(f".param screen_level={SCREEN_LEVEL_V}")
+        lines.append(format_levels(f"v{node}", node, points))
     lines.append("")
     lines.append("* CELL DATA IN THE OPERATING POINT")
     lines += initial_conditions(initial_words(bench))
@@ -449,7 +523,7 @@ def main(argv=None):
         timeline = programme(bench)
         write_include(bench, timeline, out / f"{bench}.inc", "benches/stimulus.py")
         write_schedule(bench, timeline, out / f"{bench}.json", "benches/stimulus.py")
-        if bench == "sequence":
+        if bench in ("sequence", "screen"):
             (out / f"{bench}.src").write_text(format_digital(timeline, "benches/stimulus.py", bench))
     return 0
 

@@ -4,7 +4,8 @@ Design review
 The plan of devnap was reviewed by reading, before any circuit design, for ordinary
 operation, for limits, errors and mode changes, and for its budgets. A second reading
 of the plan added the cases marked S1 to S6, and a reading of the plan as revised after
-the first circuit added R6 to R12. Each finding is kept here with its
+the first circuit added R6 to R12, and a reading of the plan as revised for the modes and
+the drawn macro added R13 to R17. Each finding is kept here with its
 severity, the fix in the design and the bench or row that covers it. "Blocks" means
 that a binding row or CI would fail, and "margin" that a figure could pass while the
 macro misses it. A cover that names a part not built yet is on the pending list.
@@ -223,3 +224,58 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - Watch the selected cells through every read of the march.
      - ``read_dip`` at every corner, the largest fall of a selected cell's high
        storage node, at most a quarter of VDD.
+   * - R13
+     - The new runs did not fit the CI budget: a rail test of the whole macro
+       is about 100 cycles, and the drawn blocks add checks and extraction.
+     - blocks
+     - The rail test runs on the header and the extracted array with the
+       bitlines held at VSS and the clock stopped, from the sleeping operating
+       point. The screen over levels, corners and seeds is ``make screen``,
+       outside CI. The sleep samples start from the sleeping operating point.
+     - The README's bench table, with each bench's CPU time from the CI run,
+       and the CI run's wall and summed CPU time. The rail-test rows
+       (``rail_test_hold``, ``rail_test_tracking``, ``rail_test_floor_level``
+       and ``rail_test_floor``) run on the railtest bench at tt, ss and ff.
+   * - R14
+     - The flow's timing-driven placement removes the control block's delay
+       cells, which Liberty calls buffers, so sense enable fires early.
+     - blocks
+     - The pulse and sense-enable cells are marked dont-touch before floorplan,
+       and the flow script fails if their number or types change.
+     - Not built yet: the control block is still a schematic of kit cells and
+       goes through the flow with the drawn macro. Listed in signoff/pending
+       as ``control_flow_dont_touch``.
+   * - R15
+     - The two-cycle wake's window is the clock's high time, not its low time,
+       and a faster VPERI switch raises the inrush.
+     - margin
+     - The datasheet states a least CLK high time of 8 ns for SETTLE = 0. ISO
+       falls only once VPERI holds the row drivers' first stage, and VCELL and
+       VPERI are within 5% of VDD by E2. The peak wake current is held at 2 mA
+       for a normal wake and a wake from shutdown.
+     - The sequence bench's second wake runs at SETTLE = 0 with an 8 ns high
+       time at every corner and sample (``fast_wake``, ``fast_wake_read``,
+       ``fast_wake_iso_release``, ``fast_wake_rails``), ``row_driver_hold`` at
+       every corner, ``wake_inrush`` on the sequence bench and
+       ``shutdown_inrush`` on the shutdown wake bench, the sleep deck's run
+       continued into the wake from shutdown.
+   * - R16
+     - The stock flow's core margin and power ring make the two flow blocks
+       about 6,500 um2 and put VPERI where the chip's grid lands.
+     - margin
+     - A core margin near 1 um and Metal1 follow-pins only, joined by the
+       macro's straps.
+     - Not built yet: comes with the drawn macro and its area. Listed in
+       signoff/pending as ``flow_core_margin``.
+   * - R17
+     - The sleep current loses its margin over mismatch, and six of eight
+       samples stopped in the solver before the sleep began.
+     - margin
+     - The sleep bench starts from the sleeping operating point, so no active
+       cycle comes before its windows. The clamp sits deeper at the fast
+       corner, while it stays at least 100 mV above the worst retention voltage
+       at every corner.
+     - ``sleep_current_mismatch`` (worst of eight samples at ff), the clamp
+       levels of the sequence bench against the drv bench's worst samples in
+       the README, and ``rail_test_hold`` at tt, ss and ff, which holds the
+       array at the specification's retention voltage through the port.

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 from readback import (BITS, FALL, RISE, FigureError, InputError, Schedule, check_reads,  # noqa: E402
                       read_schedule, read_waves, required_columns, wake_times)
+import railtest  # noqa: E402
 import rsnm  # noqa: E402
 
 SCRIPT = "doc/plots.py"
@@ -24,6 +25,8 @@ SIZE_IN = (8.0, 5.0)
 DPI = 100
 CORNER_ORDER = ["tt", "ss", "ff", "sf", "fs"]
 RETENTION_LIMIT_V = 0.5
+CORNER_COLOURS = {"tt": "#1f77b4", "ss": "#d62728", "ff": "#2ca02c", "sf": "#9467bd", "fs": "#ff7f0e"}
+SCREEN_LOWEST_V = 0.1       # the screen's seventeenth level, so a seed that never fails reads 0.1 V
 LOWEST_STEP_V = 0.12        # the drv staircase stops here, so a cell that never fails reads 0.12 V
 ARRAY_GDS = "devnap_array.gds"
 HEADER_GDS = "devnap_header.gds"
@@ -352,6 +355,72 @@ def plot_retention(folder, out):
     finish(figure, "retention", folder, out)
 
 
+# SCREEN AGAINST DRV
+
+def drv_levels(folder):
+    """{corner: [worst of q0_v and q1_v of each sample, None where it stopped]}."""
+    levels = {}
+    for sample in sample_folders(folder, "run.sp"):
+        corner, number = corner_and_sample(sample)
+        figures = drv_figures(sample)
+        levels.setdefault(corner, []).append((number, None if figures is None else max(figures)))
+    return {corner: [level for _, level in sorted(pairs)] for corner, pairs in levels.items()}
+
+
+def cumulative(axes, values, colour, style, label):
+    values = sorted(values)
+    if not values:
+        return
+    steps = np.arange(1, len(values) + 1) / len(values)
+    axes.step([values[0]] + values, [0.0] + list(steps), where="post", color=colour, linestyle=style,
+              linewidth=1.4, label=label)
+
+
+def plot_screen_cdf(folder, out):
+    screen_folder = folder / "screen" / "spec" / "screen"
+    drv_folder = folder / "drv" / "spec" / "drv"
+    for path in (screen_folder, drv_folder):
+        if not path.is_dir():
+            raise PlotError(f"{path} is missing (make screen)")
+    screen = railtest.screen_runs(screen_folder)
+    bounds = railtest.stopped_bounds(screen_folder)
+    drv = drv_levels(drv_folder)
+    corners = [name for name in CORNER_ORDER if name in screen or name in drv]
+
+    figure, axes = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    notes = []
+    for corner in corners:
+        colour = CORNER_COLOURS.get(corner, "#444444")
+        seeds = {number: level for number, level in screen.get(corner, {}).items() if number > 0}
+        passed = [level for level in seeds.values() if level is not None and math.isfinite(level)]
+        retained = [level for level in drv.get(corner, []) if level is not None]
+        cumulative(axes, passed, colour, "-", f"{corner} screen, {len(passed)} of {len(seeds)} seeds")
+        cumulative(axes, retained, colour, ":", f"{corner} drv, {len(retained)} of {len(drv.get(corner, []))} samples")
+        held = sorted(level for number, level in bounds.get(corner, {}).items() if number > 0 and level is not None)
+        if held:
+            axes.scatter(held, np.arange(1, len(held) + 1) / (len(seeds) or 1), marker="x", s=20, color=colour,
+                         label=f"{corner} screen stopped, lowest level held before the stop")
+        screen_stops = len(seeds) - len(passed)
+        drv_stops = len(drv.get(corner, [])) - len(retained)
+        if screen_stops or drv_stops:
+            notes.append(f"{corner}: {screen_stops} screen and {drv_stops} drv runs gave no level")
+    axes.axvline(RETENTION_LIMIT_V, color="#444444", linestyle="--", linewidth=0.8,
+                 label=f"limit {RETENTION_LIMIT_V} V")
+    axes.axvline(SCREEN_LOWEST_V, color="#999999", linestyle=":", linewidth=0.8,
+                 label=f"lowest screen level, {SCREEN_LOWEST_V} V")
+    if notes:
+        axes.text(0.99, 0.02, "\n".join(notes), transform=axes.transAxes, ha="right", va="bottom",
+                  fontsize=7, color="#444444")
+    axes.set_xlim(0.0, 0.55)
+    axes.set_ylim(0.0, 1.02)
+    axes.set_xlabel("lowest passing VCELL_TEST level (screen) or retention voltage (drv) (V)")
+    axes.set_ylabel("cumulative share of seeds")
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper right", fontsize=6, ncol=1)
+    axes.set_title("Rail-test screen of the whole array against the drv bench", fontsize=10)
+    finish(figure, "screen_cdf", folder, out)
+
+
 # LAYOUT
 
 def layer_polygons(layout, top, layer):
@@ -418,6 +487,7 @@ PLOTS = {
     "butterfly": plot_butterfly,
     "retention": plot_retention,
     "layout": plot_layout,
+    "screen_cdf": plot_screen_cdf,
 }
 
 

@@ -165,14 +165,24 @@ label(array, 3, "vss", strip_x(8) + 1050, pair_y(0))
 # HEADER
 # A strip along the array's edge in four bays of four bitline pairs. Each bay holds
 # one VCELL segment and the driver stages that turn it on, so that every segment
-# feeds its own part of the array. Wells from the array side: vddc (segments and
-# clamp), vdd (driver PMOS), substrate (driver NMOS), vddp (VPERI switch). Metal3
-# runs along the strip and Metal2 across it. Positions are nm from the array side.
+# feeds its own part of the array. Wells from the array side: vddc (segments, clamp
+# and its cut switch), vdd (driver PMOS), substrate (driver NMOS), vddp (VPERI
+# switch). The mode gates and the VCELL_TEST switch sit beyond the VPERI switch at
+# the far end, in a vdd well and the substrate of their own, with local vdd and vss
+# tracks. Metal3 runs along the strip and Metal2 across it. Positions are nm from
+# the array side.
 VCELL_X, VDDC_X, VDD_X, VSS_X, VDDP_X, VPERI_X = 1200, 3150, 15150, 23150, 28650, 41000
 GATE_X = {1: 11000, 2: 11700, 3: 12400, 4: 13100}
 JUMP_X = (20500, 21200)
 SEGMENT, PMOS, NMOS, PERI = 3000, 15000, 23000, 28500
 LENGTH = COLUMNS * CELL_Y
+
+# mode block columns and its Metal2 runs to the rest of the header
+MODE_NMOS, MODE_PMOS = 26500, 32000
+MODE_VSS_X, MODE_VDD_X = MODE_NMOS + 150, MODE_PMOS + 150
+MODE_JUMP_X = (28800, 29600, 30400)
+PORT_VCELL_X = 34000
+VSS_LINK_Y, VCELL_LINK_Y, CUT_LINK_Y, VDD_LINK_Y = 37500, 52600, 53300, 54000
 
 header = layout.create_cell("devnap_header")
 reached = {}
@@ -229,15 +239,16 @@ def jump(track, start, end):
     wire(header, 3, track, start, track, end)
 
 
-def inverter(y, pmos_w, nmos_w, l):
+def inverter(y, pmos_w, nmos_w, l, pmos_l=None, columns=(PMOS, NMOS, VDD_X, VSS_X)):
     """A driver PMOS and NMOS side by side at y: the Metal2 points of input and output."""
+    pmos_x, nmos_x, vdd_x, vss_x = columns
     top = y + round(max(pmos_w, nmos_w, 0.3) * 1000)
-    up = mos("pmos", f"{pmos_w}u", l, 1, PMOS, y, top)
-    down = mos("nmos", f"{nmos_w}u", l, 1, NMOS, y, top)
+    up = mos("pmos", f"{pmos_w}u", pmos_l or l, 1, pmos_x, y, top)
+    down = mos("nmos", f"{nmos_w}u", l, 1, nmos_x, y, top)
     wire(header, 2, *up["gate"], *down["gate"])
     wire(header, 2, up["drain"][0], y + 150, down["drain"][1], y + 150)
-    via(header, 2, VDD_X, up["source"][1])
-    via(header, 2, VSS_X, down["source"][1])
+    via(header, 2, vdd_x, up["source"][1])
+    via(header, 2, vss_x, down["source"][1])
     return up["gate"], (up["drain"][0], y + 150)
 
 
@@ -249,10 +260,41 @@ def segment(w, ng, y, gate):
 
 
 def switch(w, ng, y, gate):
-    part = mos("pmos", w, "0.15u", ng, PERI, y)
+    part = mos("pmos", w, "0.18u", ng, PERI, y)
     via(header, 2, VDDP_X, part["source"][1])
     to_track(part["drain"][1], part["drain"][2], VPERI_X)
     to_track(*part["gate"], GATE_X[gate])
+
+
+def stack(w, l, x, y, upper, lower):
+    """Two NMOS in series on one two-finger PCell, the middle diffusion their shared node.
+
+    The first strip rises to a via at upper and the last falls to a via at lower. The
+    gate contact sits over the last gate, clear of the first strip's rise.
+    """
+    pcell = device("nmos", w=w, l=l, ng=2)
+    place(header, pcell, x, y)
+    strips = sorted({(shape.bbox().left, shape.bbox().right)
+                     for shape in pya.Region(pcell.begin_shapes_rec(layer(METAL[1]))).merged().each()})
+    gates = sorted({(shape.bbox().left, shape.bbox().right)
+                    for shape in pya.Region(pcell.begin_shapes_rec(layer(POLY))).merged().each()})
+    top = y + pya.Region(pcell.begin_shapes_rec(layer(ACTIV))).bbox().top
+
+    last = x + (gates[-1][0] + gates[-1][1]) // 2
+    box(header, POLY, x + gates[0][0], top + 80, max(x + gates[-1][1], last + 150), top + 480)
+    for left, right in gates:
+        box(header, POLY, x + left, top, x + right, top + 80)
+    box(header, CONT, last - 80, top + 240, last + 80, top + 400)
+    box(header, METAL[1], last - 130, top + 190, last + 130, top + 450)
+    via(header, 1, last, top + 420)
+
+    first, end = strips[0], strips[-1]
+    box(header, METAL[1], x + first[0], top - 20, x + first[1], upper)
+    via(header, 1, x + (first[0] + first[1]) // 2, upper)
+    box(header, METAL[1], x + end[0], lower, x + end[1], y + 20)
+    via(header, 1, x + (end[0] + end[1]) // 2, lower)
+    return {"gate": (last, top + 420), "upper": (x + (first[0] + first[1]) // 2, upper),
+            "lower": (x + (end[0] + end[1]) // 2, lower)}
 
 
 def tie(kind, x, y, track):
@@ -298,16 +340,6 @@ jump(JUMP_X[0], mid2[1], gate2_in[1])
 to_track(*gate2, GATE_X[2])
 segment("2u", 2, BAY + 400, 2)
 
-# The clamp's source and gate are vcell and its drain is vddc, the reverse of a segment.
-clamp = mos("pmos", "0.5u", "0.5u", 1, SEGMENT, BAY + 5400, source_via=False)
-x, y = clamp["source"]
-box(header, METAL[1], VCELL_X - 155, y - 155, x, y + 155)
-via(header, 1, VCELL_X, y)
-via(header, 2, VCELL_X, y)
-box(header, METAL[2], VCELL_X - 235, y - 155, VCELL_X + 235, y + 155)          # M2.d
-to_track(*clamp["gate"], VCELL_X)
-to_track(clamp["drain"][0], clamp["drain"][2], VDDC_X)
-
 # bay 2: third gate and the main VPERI switch
 mid3_in, mid3 = inverter(2 * BAY + 2000, 0.3, 0.15, "0.5u")
 gate3_in, gate3 = inverter(2 * BAY + 6000, 0.3, 0.15, "0.5u")
@@ -328,6 +360,62 @@ segment("4u", 4, 3 * BAY + 200, 4)
 for track in GATE_X.values():
     wire(header, 3, track, min(reached[track]), track, max(reached[track]))
 
+# clamp and its cut switch, at the far end of the vddc column
+# The clamp's source and gate are vcell, and its drain goes to the cut switch, whose
+# source is vddc. The clamp is 6 um long, so its well reaches past the column.
+box(header, NWELL, 2500, 49200, 10500, 51300)
+clamp = mos("pmos", "0.15u", "6u", 1, SEGMENT, 50000, source_via=False)
+x, y = clamp["source"]
+box(header, METAL[1], VCELL_X - 155, y - 155, x, y + 155)
+via(header, 1, VCELL_X, y)
+via(header, 2, VCELL_X, y)
+box(header, METAL[2], VCELL_X - 235, y - 155, VCELL_X + 235, y + 155)          # M2.d
+to_track(*clamp["gate"], VCELL_X)
+
+cut = mos("pmos", "1u", "0.5u", 1, SEGMENT, CUT_LINK_Y - 1420)
+via(header, 2, VDDC_X, cut["source"][1])
+drain_x, drain_y = clamp["drain"][1], clamp["drain"][2]
+wire(header, 2, drain_x, drain_y, drain_x, cut["drain"][2])
+wire(header, 2, cut["drain"][0], cut["drain"][2], drain_x, cut["drain"][2])
+
+# mode gates
+# Each chain is two inverters, input at the bottom, with hops on the mode block's
+# own Metal3 jumps.
+mode = (MODE_PMOS, MODE_NMOS, MODE_VDD_X, MODE_VSS_X)
+rows = (39000, 41000, 43000, 45000)
+cut_in, cut_b = inverter(rows[0], 0.15, 0.15, "0.13u", "0.5u", mode)
+cut_b_in, cut_g = inverter(rows[1], 0.15, 0.15, "0.13u", "0.5u", mode)
+test_in, test_b = inverter(rows[2], 0.15, 0.15, "0.13u", "0.5u", mode)
+test_b_in, test_g = inverter(rows[3], 0.15, 0.15, "0.13u", "0.5u", mode)
+box(header, NWELL, 31300, 38000, 37700, 50800)
+tie("ntap1", 36700, 49000, MODE_VDD_X)
+jump(MODE_JUMP_X[0], cut_b[1], cut_b_in[1])
+
+# VCELL_TEST switch
+port_n = stack("8u", "0.18u", MODE_NMOS, 47000, VCELL_LINK_Y, 46595)
+port_p = mos("pmos", "12u", "0.35u", 4, MODE_PMOS, 47000)
+wire(header, 2, *port_n["lower"], *port_p["source"])
+jump(MODE_JUMP_X[0], test_b[1], test_b_in[1])
+jump(MODE_JUMP_X[0], test_b_in[1], port_p["gate"][1])
+wire(header, 2, MODE_JUMP_X[0], port_p["gate"][1], *port_p["gate"])
+jump(MODE_JUMP_X[1], test_g[1], port_n["gate"][1])
+wire(header, 2, MODE_JUMP_X[1], port_n["gate"][1], *port_n["gate"])
+jump(PORT_VCELL_X, port_p["drain"][2], VCELL_LINK_Y)
+
+# runs to the rest of the header
+jump(MODE_JUMP_X[2], cut_g[1], CUT_LINK_Y)
+wire(header, 2, cut["gate"][0], CUT_LINK_Y, MODE_JUMP_X[2], CUT_LINK_Y)
+wire(header, 2, VCELL_X, VCELL_LINK_Y, PORT_VCELL_X, VCELL_LINK_Y)
+via(header, 2, VCELL_X, VCELL_LINK_Y)
+wire(header, 3, MODE_VSS_X, VSS_LINK_Y, MODE_VSS_X, rows[-1] - 405)
+wire(header, 2, VSS_X, VSS_LINK_Y, MODE_VSS_X, VSS_LINK_Y)
+via(header, 2, VSS_X, VSS_LINK_Y)
+via(header, 2, MODE_VSS_X, VSS_LINK_Y)
+wire(header, 3, MODE_VDD_X, VSS_LINK_Y + 500, MODE_VDD_X, VDD_LINK_Y)
+wire(header, 2, VDD_X, VDD_LINK_Y, MODE_VDD_X, VDD_LINK_Y)
+via(header, 2, VDD_X, VDD_LINK_Y)
+via(header, 2, MODE_VDD_X, VDD_LINK_Y)
+
 # ties, each well and the substrate in every bay
 for bay in range(4):
     tie("ntap1", 7000, bay * BAY + 8000, VDDC_X)
@@ -339,6 +427,9 @@ for y in (8000, 2 * BAY + 6800):
 # ports
 label(header, 2, "hdr_en", (enable[0] + NMOS) // 2, enable[1])
 label(header, 2, "pd", (PMOS + NMOS) // 2 + 1000, pulldown[1])
+label(header, 2, "cut", 30000, cut_in[1])
+label(header, 2, "test", 30000, test_in[1])
+label(header, 2, "vcell_test", 30000, port_p["source"][1])
 for name, x in (("vcell", VCELL_X), ("vddc", VDDC_X), ("vdd", VDD_X), ("vss", VSS_X),
                 ("vddp", VDDP_X), ("vperi", VPERI_X)):
     label(header, 3, name, x, -200)

@@ -16,15 +16,24 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import bench_stimulus  # noqa: E402
+import rails  # noqa: E402
+import railtest  # noqa: E402
 import readback  # noqa: E402
 from readback import FALL, RISE, crossings  # noqa: E402
 
 DECKS = {name: ROOT / "benches" / f"model_{name}.sp" for name in ("header", "array", "read", "wake")}
+DECKS |= {"port": ROOT / "model" / "port.sp", "drv": ROOT / "benches" / "drv.sp",
+          "railtest": ROOT / "benches" / "railtest.sp"}
+# decks written for signoff, which supplies their models and puts the extracted cells in
+# place of the schematics that they include
+BLOCK_DECKS = ("drv", "railtest")
 MODEL_SOURCES = [ROOT / "rtl" / "devnap_sequencer.sv", ROOT / "model" / "devnap_model.sv",
                  ROOT / "model" / "devnap_model_tb.sv"]
 HEADER_SCHEMATIC = ROOT / "cells" / "devnap_header.spice"
 RECOVERED = 0.95           # VCELL share of VDD that ends the recovery, as in rails.py
 SEGMENTS = 4
+PORT_LEVELS = (0.1, 0.5, "vdd")  # VCELL_TEST levels of the port deck
+PORT_MODEL_LEVEL = 0.5           # the specification's retention voltage, where the rows judge the port
 
 # ngspice reports these and may still exit with 0
 LOG_ERRORS = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timestep too small|"
@@ -35,6 +44,11 @@ VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
 LENGTH = re.compile(r"^([0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)([fpnum]?)$", re.I)
 MICRONS = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3, "": 1e6}
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.I | re.M)
+CELL_INCLUDE = re.compile(r"^\.include\s+\$ROOT/cells/(\w+)\.spice\s*$", re.I | re.M)
+KIT_CELL = re.compile(r"^x\S*\s.*\bsg13g2_\w+\s*$", re.I | re.M)
+KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.I | re.M)
+LEVEL = re.compile(r"\blevel([01])\s*=\s*([0-9.eE+-]+)(?=\s|$)")
 
 
 class BenchError(Exception):
@@ -43,15 +57,36 @@ class BenchError(Exception):
 
 # DECKS
 
-def compose(deck, places):
+def as_block_deck(text, extracted):
+    """A signoff deck with the corner's models and the extracted cells put in, as signoff
+    does for it: an include of a schematic whose subcircuit the extracted netlist holds
+    is dropped."""
+    lines = text.split("\n", 1)
+    body = lines[1] if len(lines) > 1 else ""
+    body = CELL_INCLUDE.sub(lambda match: f"* {match[1]}: extracted" if match[1].lower() in extracted
+                            else match[0], body)
+    return f"{lines[0]}\n.include $HEADER\n.include $NETLIST\n{body}"
+
+
+def extracted_cells(path):
+    try:
+        return {name.lower() for name in SUBCKT.findall(Path(path).read_text())}
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+
+
+def compose(deck, places, extracted=None):
     """Deck text with its placeholders filled and the project's own includes written in.
 
     Those files name $ROOT themselves (the d_cosim model), which ngspice would not expand.
+    With extracted, the deck is one of signoff's and gets its models and cells here.
     """
     try:
         text = deck.read_text()
     except OSError as error:
         raise BenchError(f"cannot read {deck}: {error.strerror}")
+    if extracted is not None:
+        text = as_block_deck(text, extracted)
 
     def inline(match):
         path = ROOT / match[1]
@@ -61,6 +96,9 @@ def compose(deck, places):
             raise BenchError(f"cannot read {path}, included by {deck.name}: {error.strerror}")
 
     text = INCLUDE.sub(inline, text)
+    if extracted is not None and KIT_CELL.search(text):
+        title, body = text.split("\n", 1)
+        text = f"{title}\n.include {KIT_CELLS}\n{body}"
     for name in sorted(places, key=len, reverse=True):
         text = text.replace(f"${name}", str(places[name]))
     left = sorted(set(re.findall(r"\$(ROOT|RUN|HEADER|NETLIST|PDK_ROOT)\b", text)))
@@ -100,7 +138,8 @@ def simulate(name, folder, places, timings):
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
     deck = run / "run.sp"
-    deck.write_text(compose(DECKS[name], places | {"RUN": run}))
+    extracted = extracted_cells(places["NETLIST"]) if name in BLOCK_DECKS else None
+    deck.write_text(compose(DECKS[name], places | {"RUN": run}, extracted))
     log = run / "run.log"
     started = child_cpu()
     with open(log, "w") as handle:
@@ -318,24 +357,17 @@ def first_change(trace, name, after, direction):
     return float(later[0])
 
 
-def model_figures(trace, schedule, vdd):
-    """Wake, recovery and settled clamp level of the model, as the transistor scripts take them."""
-    sleep = schedule["sleeps"][0]
+def wake_of(trace, schedule, index):
+    """SLEEP release to the latched data of the first read after sleep index, and the
+    bits wrong in that read."""
+    sleeps = schedule["sleeps"]
+    sleep = sleeps[index]
     released = first_change(trace, "sleep", sleep["window_start_ns"], FALL)
-    enabled = first_change(trace, "hdr_en", released, RISE)
-    rises = crossings(trace["time"], trace["vcell"], RECOVERED * vdd, RISE)
-    rises = rises[rises > enabled]
-    if not rises.size:
-        raise BenchError(f"the model's VCELL never reaches {RECOVERED:.0%} of VDD after HDR_EN")
-    window = sleep["window_start_ns"]
-    if not trace["time"][0] <= window <= trace["time"][-1]:
-        raise BenchError(f"the model trace has no sample at {window:.1f} ns")
-    clamp = float(np.interp(window, trace["time"], trace["vcell"]))
-
+    following = sleeps[index + 1]["window_start_ns"] if index + 1 < len(sleeps) else math.inf
     first = next((access for access in schedule["accesses"]
-                  if access["phase"] == "first" and access["edge_ns"] > released), None)
+                  if access["phase"] == "first" and released < access["edge_ns"] < following), None)
     if first is None:
-        raise BenchError("the schedule has no first read after the wake")
+        raise BenchError(f"the schedule has no first read after the wake at {released:.1f} ns")
     edge, period = first["edge_ns"], schedule["period_ns"]
     cycle = (trace["time"] > edge) & (trace["time"] <= edge + period)
     right = cycle & (trace["dout"] == first["data"])
@@ -347,8 +379,89 @@ def model_figures(trace, schedule, vdd):
         latched = edge + period
         last = trace["dout"][trace["time"] <= edge + period][-1]
         wrong_bits = 8 if last < 0 else bin(int(last) ^ first["data"]).count("1")
-    return {"wake_ns": latched - released, "recovery_ns": float(rises[0]) - enabled,
-            "clamp_v": clamp, "first_read_errors": wrong_bits}
+    return latched - released, wrong_bits, released
+
+
+def model_figures(trace, schedule, vdd):
+    """Wake of each SETTLE, recovery and settled clamp level of the model, as the
+    transistor scripts take them. Recovery and clamp level belong to the first sleep."""
+    figures = {}
+    for index, sleep in enumerate(schedule["sleeps"]):
+        wake, wrong_bits, released = wake_of(trace, schedule, index)
+        prefix = "fast_" if sleep.get("settle", bench_stimulus.host.SETTLE) == 0 else ""
+        figures[f"{prefix}wake_ns"] = max(wake, figures.get(f"{prefix}wake_ns", -math.inf))
+        figures[f"{prefix}first_read_errors"] = figures.get(f"{prefix}first_read_errors", 0) + wrong_bits
+        if index == 0:
+            enabled = first_change(trace, "hdr_en", released, RISE)
+            rises = crossings(trace["time"], trace["vcell"], RECOVERED * vdd, RISE)
+            rises = rises[rises > enabled]
+            if not rises.size:
+                raise BenchError(f"the model's VCELL never reaches {RECOVERED:.0%} of VDD after HDR_EN")
+            figures["recovery_ns"] = float(rises[0]) - enabled
+            window = sleep["window_start_ns"]
+            if not trace["time"][0] <= window <= trace["time"][-1]:
+                raise BenchError(f"the model trace has no sample at {window:.1f} ns")
+            figures["clamp_v"] = float(np.interp(window, trace["time"], trace["vcell"]))
+    return figures
+
+
+# RAIL TEST
+
+def read_words(path, marks):
+    """The 32 words of each marked vector, -1 where unknown, as an array [mark, address]."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"cannot read {path}: {error.strerror}")
+    if not lines or lines[0].split() != ["time", "vcell", "words"]:
+        raise BenchError(f"{path} does not start with 'time vcell words'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            fields = [int(field) for field in line.split()[2:]]
+        except ValueError:
+            raise BenchError(f"{path} line {number} holds a word that is not a number")
+        if len(fields) != bench_stimulus.host.WORDS or any(not -1 <= word <= 0xFF for word in fields):
+            raise BenchError(f"{path} line {number} is not {bench_stimulus.host.WORDS} words")
+        rows.append(fields)
+    if len(rows) != marks:
+        raise BenchError(f"{path} holds {len(rows)} sets of words, not {marks}")
+    return np.array(rows, dtype=int).reshape(marks, bench_stimulus.host.WORDS)
+
+
+def model_words_held(words):
+    """[mark][address] True where the model still holds the checkerboard."""
+    expected = np.array([bench_stimulus.host.checkerboard(address) for address in range(bench_stimulus.host.WORDS)])
+    return words == expected
+
+
+def cell_of(address, bit):
+    return address >> 1, 2 * bit + (address & 1)
+
+
+def transistor_words_held(held, checks, vdd):
+    """[check][address] True where every bit of the word is held, as the rail-test script
+    counts a bit: more than half of VDD across the cell the right way."""
+    right = railtest.signed(held, checks) > railtest.HELD_SHARE * vdd
+    words = np.zeros((len(checks), bench_stimulus.host.WORDS), dtype=bool)
+    for index in range(len(checks)):
+        for address in range(bench_stimulus.host.WORDS):
+            words[index, address] = all(right[index][cell_of(address, bit)] for bit in range(bench_stimulus.host.BITS))
+    return words
+
+
+def rail_levels(deck):
+    """The two port levels of the rail-test deck, in volts, in the order it holds them."""
+    try:
+        found = dict(LEVEL.findall(deck.read_text()))
+    except OSError as error:
+        raise BenchError(f"cannot read {deck}: {error.strerror}")
+    try:
+        return [float(found["0"]), float(found["1"])]
+    except (KeyError, ValueError):
+        raise BenchError(f"{deck.name} does not set level0 and level1 to numbers")
 
 
 def error_pct(model, transistor):
@@ -403,6 +516,17 @@ def block_parameters(folder, places, timings):
     delays = read_delays(waves, schedule, levels, float(places["VDD"]))
     parameters |= read_fit(delays)
     table += [f"read at {share:.0%} of VDD: {delay:.3f} ns, {errors} bits wrong" for share, delay, errors in delays]
+
+    values = log_values(simulate("port", folder, places, timings))
+    ports = [need(values, f"r_port{index}_ohm", "port") for index in range(len(PORT_LEVELS))]
+    if not all(resistance > 0 for resistance in ports):
+        raise BenchError("the port deck gives an on-resistance that is not positive")
+    parameters["r_port_ohm"] = ports[PORT_LEVELS.index(PORT_MODEL_LEVEL)]
+    table.append("port on-resistance at " + ", ".join(f"{level}: {resistance:.4g} Ohm"
+                                                      for level, resistance in zip(PORT_LEVELS, ports)))
+
+    values = log_values(simulate("drv", folder, places, timings))
+    parameters["retention_v"] = max(need(values, "q0_v", "drv"), need(values, "q1_v", "drv"))
     return parameters, table
 
 
@@ -412,29 +536,61 @@ def need(values, name, deck):
     return values[name]
 
 
-def run_model(folder, parameters, vdd, timings):
-    run = folder / "model"
-    run.mkdir(parents=True, exist_ok=True)
-    bench_stimulus.write_all(run)
-    overrides = ", ".join(f".{name}({value:.9g})" for name, value in sorted(parameters.items()))
-    (run / "parameters.svh").write_text("// Generated by model/bench.py from the block benches\n"
-                                        f"`define MODEL_PARAMETERS {overrides}\n")
-    started = child_cpu()
+def simulate_model(run, parameters, vdd, name):
+    """Compile the model with parameters and replay run/NAME.vec on it, writing
+    trace.dat and words.dat in run."""
+    overrides = ", ".join(f".{key}({value:.9g})" for key, value in sorted(parameters.items()))
+    header = run / "parameters.svh"
+    header.write_text("// Generated by model/bench.py from the block benches\n"
+                      f"`define MODEL_PARAMETERS {overrides}\n")
     commands = [
-        ["iverilog", "-g2012", "-o", str(run / "model.vvp"), str(run / "parameters.svh")] + [str(path) for path in MODEL_SOURCES],
-        ["vvp", "-n", str(run / "model.vvp"), f"+vectors={run / 'wake.vec'}", f"+trace={run / 'trace.dat'}",
-         f"+memory={run / 'wake.mem'}", f"+vdd={vdd}"],
+        ["iverilog", "-g2012", "-o", str(run / "model.vvp"), str(header)] + [str(path) for path in MODEL_SOURCES],
+        ["vvp", "-n", str(run / "model.vvp"), f"+vectors={run / f'{name}.vec'}", f"+trace={run / 'trace.dat'}",
+         f"+memory={run / f'{name}.mem'}", f"+words={run / 'words.dat'}", f"+vdd={vdd}"],
     ]
     with open(run / "run.log", "w") as handle:
         for command in commands:
             done = subprocess.run(command, cwd=run, stdout=handle, stderr=subprocess.STDOUT)
             if done.returncode != 0:
                 raise BenchError(f"{command[0]} failed with exit code {done.returncode} (see {run / 'run.log'})")
-    timings["model"] = child_cpu() - started
     if "model_tb: done" not in (run / "run.log").read_text():
         raise BenchError(f"the model bench did not reach its end (see {run / 'run.log'})")
-    schedule = json.loads((run / "schedule.json").read_text())
+    return json.loads((run / "schedule.json").read_text())
+
+
+def run_model(folder, parameters, vdd, timings):
+    run = folder / "model"
+    run.mkdir(parents=True, exist_ok=True)
+    bench_stimulus.write_all(run)
+    started = child_cpu()
+    schedule = simulate_model(run, parameters, vdd, "wake")
+    timings["model"] = child_cpu() - started
     return model_figures(read_trace(run / "trace.dat"), schedule, vdd)
+
+
+def model_rail_test(folder, parameters, vdd, levels, timings):
+    run = folder / "model_rail"
+    run.mkdir(parents=True, exist_ok=True)
+    bench_stimulus.write_rail_test(run, levels, vdd, wake=False)
+    started = child_cpu()
+    simulate_model(run, parameters, vdd, "rail")
+    timings["model_rail"] = child_cpu() - started
+    return model_words_held(read_words(run / "words.dat", len(levels)))
+
+
+def transistor_rail_test(folder, places, vdd, levels, timings):
+    simulate("railtest", folder, places, timings)
+    run = folder / "railtest"
+    try:
+        checks = railtest.read_checks(run / "checks.dat")
+        held = rails.read_cells(run / "cells.dat", checks)
+    except railtest.InputError as error:
+        raise BenchError(f"rail-test deck: {error}")
+    found = [level for level, _ in checks]
+    if (len(found) != len(levels) or not np.allclose(found, levels, rtol=1e-6)
+            or any(pattern != "checkerboard" for _, pattern in checks)):
+        raise BenchError(f"the rail-test deck checks {checks}, not the checkerboard at {levels}")
+    return transistor_words_held(held, checks, vdd)
 
 
 def script_values(command, deck):
@@ -448,15 +604,30 @@ def transistor_figures(folder, places, timings):
     run = folder / "wake"
     bench_stimulus.write_all(run)
     simulate("wake", folder, places, timings)
-    vdd = str(places["VDD"])
+    vdd = float(places["VDD"])
     values = script_values([sys.executable, str(ROOT / "benches" / "readback.py"), "sequence",
-                            "--dir", str(run), "--vdd", vdd], "wake")
-    values |= script_values([sys.executable, str(ROOT / "benches" / "rails.py"), "sequence",
-                             "--dir", str(run), "--vdd", vdd], "wake")
-    names = {"wake_ns": "wake_ns", "recovery_ns": "recovery_ns", "clamp_v": "vcell_sleep_v",
-             "first_read_errors": "first_read_errors", "split_mv": "split_mv",
-             "retention_errors": "retention_errors", "inrush_ma": "inrush_ma"}
-    return {ours: need(values, theirs, "wake") for ours, theirs in names.items()}
+                            "--dir", str(run), "--vdd", str(places["VDD"])], "wake")
+    names = {"wake_ns": "wake_ns", "fast_wake_ns": "fast_wake_ns", "first_read_errors": "first_read_errors",
+             "fast_first_read_errors": "fast_first_read_errors", "split_mv": "split_mv"}
+    figures = {ours: need(values, theirs, "wake") for ours, theirs in names.items()}
+
+    # Recovery and clamp level of the first wake, from the sleeping operating point, as
+    # rails.py takes them. The second wake follows a short sleep, so VCELL is still near
+    # VDD there and has no recovery to measure.
+    try:
+        waves = readback.read_waves(run / "waves.dat", ["time", "vcell", "hdr_en"])
+        _, sleeps, checks = rails.read_schedule(run / "schedule.json", need_checks=True)
+        _, fall, window, _ = sleeps[0]
+        enable = rails.first_crossing(waves, "hdr_en", vdd / 2, fall)
+        recovered = None if enable is None else rails.first_crossing(waves, "vcell", RECOVERED * vdd, enable)
+        if recovered is None:
+            raise BenchError(f"VCELL of the transistor wake never reaches {RECOVERED:.0%} of VDD after HDR_EN")
+        figures["recovery_ns"] = recovered - enable
+        figures["clamp_v"] = rails.value_at(waves, "vcell", window)
+        figures["retention_errors"] = rails.retention(rails.read_cells(run / "cells.dat", checks), checks)[0]
+    except readback.InputError as error:
+        raise BenchError(f"wake deck: {error}")
+    return figures
 
 
 def settings():
@@ -482,15 +653,19 @@ def settings():
 
 
 def main(argv=None):
-    argparse.ArgumentParser(description="devnap model bench: block parameters, the model's wake "
-                            "and the transistor wake at one corner").parse_args(argv)
+    argparse.ArgumentParser(description="devnap model bench: block parameters, the model's wakes "
+                            "and rail test, and the same on the transistors at one corner").parse_args(argv)
     timings = {}
     try:
         folder, places, vdd = settings()
         parameters, table = block_parameters(folder, places, timings)
         model = run_model(folder, parameters, vdd, timings)
+        levels = rail_levels(DECKS["railtest"])
+        model_held = model_rail_test(folder, parameters, vdd, levels, timings)
         transistor = transistor_figures(folder, places, timings)
-        errors = {name: error_pct(model[name], transistor[name]) for name in ("wake_ns", "recovery_ns", "clamp_v")}
+        transistor_held = transistor_rail_test(folder, places, vdd, levels, timings)
+        errors = {name: error_pct(model[name], transistor[name])
+                  for name in ("wake_ns", "fast_wake_ns", "recovery_ns", "clamp_v")}
     except BenchError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -507,7 +682,16 @@ def main(argv=None):
         print(f"model_{name} = {value:.6g}")
     for name, value in transistor.items():
         print(f"spice_{name} = {value:.6g}")
+    for index, level in enumerate(levels):
+        print(f"rail test at {level} V: the model holds {int(np.sum(model_held[index]))} words, "
+              f"the transistors {int(np.sum(transistor_held[index]))}")
+    print(f"model_rail_held_words = {int(np.sum(model_held[0]))}")
+    print(f"model_floor_held_words = {int(np.sum(model_held[1]))}")
+    print(f"spice_rail_held_words = {int(np.sum(transistor_held[0]))}")
+    print(f"spice_floor_held_words = {int(np.sum(transistor_held[1]))}")
+    print(f"rail_disagreements = {int(np.sum(model_held != transistor_held))}")
     print(f"wake_error_pct = {errors['wake_ns']:.3f}")
+    print(f"fast_wake_error_pct = {errors['fast_wake_ns']:.3f}")
     print(f"recovery_error_pct = {errors['recovery_ns']:.3f}")
     print(f"clamp_error_pct = {errors['clamp_v']:.3f}")
     return 0

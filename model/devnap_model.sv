@@ -40,6 +40,20 @@ module devnap_model #(
     parameter real clamp_slope_mv = 35.0,
     parameter real array_na = 6.1,
     parameter real array_slope_mv = 575.0,
+    parameter real thermal_mv = 25.85,  // kT/q, for the array current near 0 V
+    // The clamp's exponential holds only near its level. It is bounded here, so that
+    // a rail woken from VSS after shutdown does not take the fit's amperes. The bound
+    // is an estimate and only acts in the first nanoseconds of such a wake, where the
+    // segments carry far more.
+    parameter real clamp_limit_ua = 10.0,
+
+    // MODES
+    // In rail test VCELL_TEST reaches VCELL through the port switch, whose
+    // on-resistance is r_port_ohm = (VCELL_open - VCELL_loaded) / I_load with the
+    // port held at 0.5 V. Every word is lost once VCELL falls below retention_v =
+    // max(q0_v, q1_v), the worst cell of the drv bench at the corner.
+    parameter real r_port_ohm = 2000.0,
+    parameter real retention_v = 0.12,
 
     // READ PATH
     // Clock edge to DOUT at 50% is read_ns with both rails at VDD and grows by
@@ -65,27 +79,43 @@ module devnap_model #(
     input  logic       WE,
     input  logic [4:0] ADDR,
     input  logic [7:0] DIN,
-    output logic [7:0] DOUT
+    output logic [7:0] DOUT,
+    input  logic       SD,
+    input  logic       TEST_EN,
+    input  real        VCELL_TEST
 );
 
-    logic       HDR_EN, ISO_N;
+    logic       HDR_EN, ISO_N, CUT, TEST;
     logic [7:0] memory [0:31];
     logic [7:0] latched;
     real        vcell, vperi;      // rail nodes, in volts above VSS
     real        enable_ns;         // time of the last HDR_EN edge
+    logic       shut_down = 1'b0;  // clamp cut without the port, so the next wake is a power-up
 
     devnap_sequencer sequencer (
-        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .SETTLE(SETTLE), .SD(1'b0), .TEST_EN(1'b0),
-        .HDR_EN(HDR_EN), .ISO_N(ISO_N), .READY(READY), .CUT(), .TEST()
+        .CLK(CLK), .RST_N(RST_N), .SLEEP(SLEEP), .SETTLE(SETTLE), .SD(SD), .TEST_EN(TEST_EN),
+        .HDR_EN(HDR_EN), .ISO_N(ISO_N), .READY(READY), .CUT(CUT), .TEST(TEST)
     );
 
     // CURRENTS INTO VCELL
     function automatic real clamp_a(input real v);
-        clamp_a = 1e-9 * clamp_na * $exp((clamp_ref_v - v) / (1e-3 * clamp_slope_mv));
+        real exponent;
+        exponent = (clamp_ref_v - v) / (1e-3 * clamp_slope_mv);
+        if (exponent > $ln(1e3 * clamp_limit_ua / clamp_na))
+            clamp_a = 1e-6 * clamp_limit_ua;
+        else
+            clamp_a = 1e-9 * clamp_na * $exp(exponent);
     endfunction
 
+    // The fit holds near the clamp level. Its last factor takes the current to zero
+    // with the rail, as a subthreshold drain current goes, so that a rail left to
+    // the array in shutdown settles at VSS.
     function automatic real array_a(input real v);
-        array_a = 1e-9 * array_na * $exp((v - clamp_ref_v) / (1e-3 * array_slope_mv));
+        if (v <= 0.0)
+            array_a = 0.0;
+        else
+            array_a = 1e-9 * array_na * $exp((v - clamp_ref_v) / (1e-3 * array_slope_mv))
+                    * (1.0 - $exp(-v / (1e-3 * thermal_mv)));
     endfunction
 
     // GATE DRIVE
@@ -142,11 +172,24 @@ module devnap_model #(
         end
     endfunction
 
+    // DATA LOSS
+    task automatic lose_words;
+        for (int address = 0; address < 32; address++)
+            memory[address] = 8'bx;
+    endtask
+
     always @(HDR_EN)
         enable_ns = $realtime;
 
+    always @(posedge HDR_EN)
+        if (shut_down === 1'b1) begin
+            lose_words();
+            shut_down = 1'b0;
+        end
+
     initial begin : rails
-        real supply, since_ns, step_ns, cell_siemens, peri_siemens, pull_siemens;
+        real supply, since_ns, step_ns, cell_siemens, peri_siemens, pull_siemens, target, into_cell;
+        logic asleep, unknown;
         enable_ns = 0.0;
         wait (VDD - VSS > 0.0);
         vcell = settled_vcell(VDD - VSS);
@@ -157,7 +200,18 @@ module devnap_model #(
             #(step_ns);
             supply = VDD - VSS;
             since_ns = $realtime - enable_ns;
-            if (HDR_EN === 1'b1) begin
+            asleep = HDR_EN !== 1'b1;
+            unknown = asleep && (^{CUT, TEST} === 1'bx);
+
+            // Shutdown is taken from the settled mode bits at the step rather than
+            // at their edges, because CUT and TEST change in separate delta cycles
+            // when TEST_EN moves and would show a shutdown for a moment.
+            if (asleep && CUT === 1'b1 && TEST === 1'b0)
+                shut_down = 1'b1;
+
+            target = supply;
+            into_cell = (CUT === 1'b1 || unknown) ? 0.0 : clamp_a(vcell);
+            if (!asleep) begin
                 cell_siemens = segment_siemens(since_ns);
                 peri_siemens = switch_siemens(since_ns);
                 pull_siemens = (since_ns < t_pd_ns) ? 1.0 / r_pull_down_ohm : 0.0;
@@ -165,11 +219,20 @@ module devnap_model #(
                 cell_siemens = 0.0;
                 peri_siemens = 0.0;
                 pull_siemens = (since_ns < t_pd_ns) ? 0.0 : 1.0 / r_pull_down_ohm;
+                if (TEST === 1'b1) begin
+                    cell_siemens = 1.0 / r_port_ohm;
+                    target = VCELL_TEST - VSS;
+                end
             end
-            vcell = relax(vcell, supply, cell_siemens, clamp_a(vcell) - array_a(vcell),
+            vcell = relax(vcell, target, cell_siemens, into_cell - array_a(vcell),
                           1e-12 * rail_cap_pf, 1e-9 * step_ns);
             vperi = relax(vperi, supply * peri_siemens / (peri_siemens + pull_siemens + 1e-30),
                           peri_siemens + pull_siemens, 0.0, 1e-12 * peri_cap_pf, 1e-9 * step_ns);
+
+            // An unknown mode input while asleep leaves the rail unknown, so the
+            // words are lost as they would be below the retention voltage.
+            if (vcell < retention_v || unknown)
+                lose_words();
         end
     end
 

@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "model"
 sys.path.insert(0, str(ROOT / "model"))
 import bench  # noqa: E402
+import bench_stimulus  # noqa: E402
 import readback  # noqa: E402
 
 VDD = 1.2
@@ -296,13 +297,180 @@ def test_compose_fills_placeholders_and_refuses_leftovers(tmp_path):
         bench.compose(deck, {"HEADER": "/h", "RUN": "/r"})
 
 
+def vector_lines(path):
+    return [line.split() for line in path.read_text().split("\n") if line]
+
+
 def test_vectors_follow_the_schedule(tmp_path):
-    import bench_stimulus
     bench_stimulus.write_all(tmp_path)
     schedule = json.loads((tmp_path / "schedule.json").read_text())
-    lines = [line.split() for line in (tmp_path / "wake.vec").read_text().split("\n") if line]
-    assert all(len(fields) == 8 for fields in lines)
-    sleep_fall = next(float(fields[0]) for before, fields in zip(lines, lines[1:]) if before[3] == "1" and fields[3] == "0")
-    assert sleep_fall == pytest.approx(schedule["sleeps"][0]["fall_ns"] + 0.15)
-    reads = [(float(fields[0]), int(fields[6])) for fields in lines if fields[4] == "1"]
+    lines = vector_lines(tmp_path / "wake.vec")
+    assert all(len(fields) == len(bench_stimulus.VECTOR_PINS) + 1 for fields in lines)
+    falls = [float(fields[0]) for before, fields in zip(lines, lines[1:]) if before[3] == "1" and fields[3] == "0"]
+    assert falls == pytest.approx([sleep["fall_ns"] + 0.15 for sleep in schedule["sleeps"]])
+    reads = [(float(fields[0]), int(fields[9])) for fields in lines if fields[7] == "1"]
     assert {address for _, address in reads} == {30, 31}
+
+
+def test_wake_vectors_run_settle_0_then_settle_2(tmp_path):
+    bench_stimulus.write_all(tmp_path)
+    schedule = json.loads((tmp_path / "schedule.json").read_text())
+    assert [sleep["settle"] for sleep in schedule["sleeps"]] == [0, 2]
+    lines = vector_lines(tmp_path / "wake.vec")
+    settle_at = {float(fields[0]): int(fields[4]) for fields in lines}
+    first, second = (sleep["fall_ns"] for sleep in schedule["sleeps"])
+    assert settle_at[max(time for time in settle_at if time < first)] == 0
+    assert settle_at[max(time for time in settle_at if time < second)] == 2
+    # E1 of the first wake has the 8 ns high time
+    edge = first + PERIOD
+    fall = min(float(fields[0]) for fields in lines if float(fields[0]) > edge and fields[1] == "0")
+    assert fall - edge == pytest.approx(bench_stimulus.host.FAST_HIGH_NS)
+
+
+def test_port_and_mode_pins_in_the_rail_test_vectors(tmp_path):
+    bench_stimulus.write_rail_test(tmp_path, [0.5, 0.05], VDD)
+    lines = vector_lines(tmp_path / "rail.vec")
+    ports = [float(fields[11]) for fields in lines]
+    assert max(ports) == pytest.approx(VDD)
+    assert min(ports) == pytest.approx(0.05)
+    assert sum(1 for before, fields in zip(lines, lines[1:]) if before[12] == "0" and fields[12] == "1") == 2
+    test_en = [int(fields[6]) for fields in lines]
+    assert test_en[0] == 0 and 1 in test_en and test_en[-1] == 0
+    # the port is back at VDD and TEST_EN low before SLEEP falls
+    fall = next(index for index, fields in enumerate(lines) if index and fields[3] == "0" and lines[index - 1][3] == "1")
+    assert float(lines[fall][11]) == pytest.approx(VDD) and lines[fall][6] == "0"
+
+
+# MODEL IN ICARUS
+# The model with its default parameters, through the same testbench as the bench.
+
+def run_model(folder, name, parameters=None):
+    schedule = bench.simulate_model(folder, parameters or {}, VDD, name)
+    return schedule, bench.read_trace(folder / "trace.dat")
+
+
+def test_model_wakes_at_settle_0_in_two_cycles(tmp_path):
+    bench_stimulus.write_all(tmp_path)
+    schedule, trace = run_model(tmp_path, "wake")
+    figures = bench.model_figures(trace, schedule, VDD)
+    assert figures["fast_first_read_errors"] == 0 and figures["first_read_errors"] == 0
+    first = schedule["sleeps"][0]["fall_ns"]
+    # ISO and READY at the falling edge after E1, so the first read is taken at E2
+    ready = bench.first_change(trace, "ready", first, readback.RISE)
+    assert ready == pytest.approx(first + PERIOD + bench_stimulus.host.FAST_HIGH_NS, abs=0.1)
+    assert bench.first_change(trace, "iso_n", first, readback.RISE) == pytest.approx(ready, abs=0.1)
+    assert figures["fast_wake_ns"] < 2 * PERIOD + 3
+    assert figures["wake_ns"] == pytest.approx(figures["fast_wake_ns"] + 2 * PERIOD, abs=0.5)
+
+
+def test_model_rail_test_holds_at_a_passing_level_and_loses_at_a_failing_one(tmp_path):
+    bench_stimulus.write_rail_test(tmp_path, [0.5, 0.05], VDD)
+    schedule, trace = run_model(tmp_path, "rail")
+    held = bench.model_words_held(bench.read_words(tmp_path / "words.dat", 2))
+    assert held[0].all()
+    assert not held[1].any()
+    # VCELL follows the port through the hold at 0.5 V
+    hold = bench_stimulus.RAIL_FIRST_DOWN_NS + bench_stimulus.RAIL_RAMP_NS + bench_stimulus.RAIL_HOLD_NS / 2
+    assert float(np.interp(hold, trace["time"], trace["vcell"])) == pytest.approx(0.5, abs=0.01)
+    # the words read after the wake are unknown
+    wake, wrong, _ = bench.wake_of(trace, schedule, 0)
+    assert wrong == 8
+
+
+def test_model_rail_test_fails_where_the_retention_voltage_is_above_the_level(tmp_path):
+    bench_stimulus.write_rail_test(tmp_path, [0.5, 0.3], VDD, wake=False)
+    run_model(tmp_path, "rail", {"retention_v": 0.4})
+    held = bench.model_words_held(bench.read_words(tmp_path / "words.dat", 2))
+    assert held[0].all()
+    assert not held[1].any()
+
+
+def test_model_shutdown_falls_to_vss_and_wakes_with_unknown_data(tmp_path):
+    # a small rail capacitance lets the rail fall within the run
+    bench_stimulus.write_shutdown(tmp_path, VDD, shutdown_us=10.0, sleep_us=12.0)
+    schedule, trace = run_model(tmp_path, "shutdown", {"rail_cap_pf": 0.01})
+    words = bench.read_words(tmp_path / "words.dat", 1)
+    assert (words == -1).all()
+    fall = schedule["sleeps"][0]["fall_ns"]
+    assert float(np.interp(fall - 1.0, trace["time"], trace["vcell"])) < 0.01
+    _, wrong, _ = bench.wake_of(trace, schedule, 0)
+    assert wrong == 8
+    assert trace["dout"][-1] == 0x5A
+
+
+def test_model_wake_from_a_short_shutdown_is_still_a_power_up(tmp_path):
+    # the rail has not fallen, but the clamp was cut, so the data is lost all the same
+    bench_stimulus.write_shutdown(tmp_path, VDD, shutdown_us=1.0, sleep_us=3.0)
+    schedule, trace = run_model(tmp_path, "shutdown")
+    assert (bench.read_words(tmp_path / "words.dat", 1) != -1).all()
+    _, wrong, _ = bench.wake_of(trace, schedule, 0)
+    assert wrong == 8
+    assert trace["dout"][-1] == 0x5A
+
+
+# RAIL-TEST COMPARISON
+
+def write_words(path, rows):
+    lines = ["time vcell words"] + [f"{1000.0 * index:.4f} 1.2 " + " ".join(str(word) for word in row)
+                                    for index, row in enumerate(rows)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_words_known_answer(tmp_path):
+    board = [bench_stimulus.host.checkerboard(address) for address in range(32)]
+    second = list(board)
+    second[5] = -1
+    second[6] ^= 0x10
+    held = bench.model_words_held(bench.read_words(write_words(tmp_path / "words.dat", [board, second]), 2))
+    assert held[0].all()
+    assert [address for address in range(32) if not held[1][address]] == [5, 6]
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0] * 31], "not 32 words"),
+    ([[0] * 31 + ["x"]], "not a number"),
+    ([[0] * 31 + [256]], "not 32 words"),
+    ([[0] * 32, [0] * 32, [0] * 32], "not 2"),
+])
+def test_garbled_words_fail(tmp_path, rows, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_words(write_words(tmp_path / "words.dat", rows), 2)
+
+
+def test_transistor_words_held_needs_every_bit_over_half_vdd():
+    checks = [(0.5, "checkerboard"), (0.05, "checkerboard")]
+    signs = np.array([[1.0 if (row + column) % 2 else -1.0 for column in range(16)] for row in range(16)])
+    held = np.stack([signs * VDD, signs * VDD])
+    # address 7 is row 3, columns 1, 3 ... 15; one of its cells is left at half VDD
+    held[1, 3, 5] = signs[3, 5] * 0.5 * VDD
+    # address 8 is row 4, columns 0, 2 ... 14; one of its cells has flipped
+    held[1, 4, 14] = -held[1, 4, 14]
+    words = bench.transistor_words_held(held, checks, VDD)
+    assert words[0].all()
+    assert [address for address in range(32) if not words[1][address]] == [7, 8]
+
+
+def test_rail_levels_of_the_rail_test_deck(tmp_path):
+    deck = tmp_path / "railtest.sp"
+    deck.write_text("title\n.param level0=0.5 level1=50m\n")
+    with pytest.raises(bench.BenchError, match="level0 and level1"):
+        bench.rail_levels(deck)
+    deck.write_text("title\n.param level0=0.5 level1=0.05\n")
+    assert bench.rail_levels(deck) == [0.5, 0.05]
+
+
+def test_block_deck_takes_the_extracted_cells_and_keeps_the_others():
+    text = ("title\n.include $ROOT/cells/devnap_header.spice\n.include $ROOT/cells/devnap_array.spice\n"
+            ".include $ROOT/cells/devnap_column.spice\nxa a b devnap_array\n")
+    deck = bench.as_block_deck(text, {"devnap_header", "devnap_array"})
+    lines = deck.split("\n")
+    assert lines[:3] == ["title", ".include $HEADER", ".include $NETLIST"]
+    assert ".include $ROOT/cells/devnap_column.spice" in lines
+    assert not any("devnap_header.spice" in line or "devnap_array.spice" in line for line in lines)
+
+
+def test_extracted_cells_names_the_subcircuits(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt devnap_header a b\n.ends\n.SUBCKT devnap_array c\n.ends\n")
+    assert bench.extracted_cells(netlist) == {"devnap_header", "devnap_array"}

@@ -465,13 +465,14 @@ def test_settle_zero_first_read_errors_counted_apart(tmp_path):
     assert figures["first_read_errors"] == 1
 
 
-def test_only_settle_zero_wakes_give_no_wake_time(tmp_path):
+def test_only_settle_zero_wakes_give_only_fast_wake_figures(tmp_path):
     schedule = fast_second_wake()
     schedule["sleeps"][0]["settle"] = 0
     code, figures, out, err = run(Bench(schedule).write(tmp_path), "sequence")
-    assert code == 1
+    assert code == 0, err
     assert "wake_ns" not in figures
-    assert "SETTLE above 0" in err
+    assert "first_read_cycles" not in figures
+    assert "fast_wake_ns" in figures
 
 
 @pytest.mark.parametrize("settle", [-1, 4, 1.5, "2"])

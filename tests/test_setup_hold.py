@@ -145,7 +145,7 @@ def test_verdict_needs_no_errors_and_a_quiet_wordline():
 
 # SETTLE
 
-def test_settle_two_is_the_model_bench_wake():
+def test_settle_two_is_the_single_wake_of_the_model_stimulus():
     import bench_stimulus
     ours, theirs = settle.wake_programme(2), bench_stimulus.wake_programme()
     assert ours.edges == theirs.edges

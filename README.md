@@ -8,16 +8,25 @@ NMOS devices pull the periphery rail (VPERI) and every bitline to VSS, and the a
 sequencer holds the wordlines and DOUT low with ISO. Its main figure is wake-up: a stored
 checkerboard must read back correctly within 150 ns of SLEEP release at every corner.
 
+Three sleep modes share the header. In retention sleep the clamp holds VCELL. With SD high
+as well, the clamp's series switch opens and VCELL falls to VSS (shutdown, data lost). With
+TEST_EN high, the clamp is cut and a switch connects VCELL to the VCELL_TEST pin, so that a
+tester can hold the cell rail at a screen level (rail test). SD and TEST_EN act only while
+HDR_EN is low. SETTLE sets the settle edges after wake (N_s = SETTLE), and SETTLE = 0 releases
+ISO and READY at the falling edge after E1, so the first read is accepted at E2.
+
 ```
  VDD (always on) --+--------------------------------------------------------------
                    |
    +---------------+------------+  HDR_EN  +---------------------------+
    | header                     |<---------| sequencer (kit cells)     |<-- SLEEP, RST_N,
-   | VCELL: 4 PMOS segments,    |          | sleep entry, settle count |    SETTLE[1:0], CLK
-   |   diode PMOS clamp         |  ISO_N   | HDR_EN, ISO_N, READY      |--> READY
-   | VPERI: PMOS switch and     |<---------+-------------+-------------+
-   |   sleep pull-down (PD)     |                        | ISO (always-on inverter), READY
-   +------+--------------+------+                        v
+   | VCELL: 4 PMOS segments,    |  CUT     | sleep entry, settle count |    SETTLE[1:0], CLK,
+   |   diode PMOS clamp and     |<---------| HDR_EN, ISO_N, READY,     |    SD, TEST_EN
+   |   its cut switch, the      |  TEST    | CUT, TEST                 |--> READY
+   |   VCELL_TEST switch        |<---------+-------------+-------------+
+   | VPERI: PMOS switch and     |  ISO_N                 | ISO (always-on inverter), READY
+   |   sleep pull-down (PD)     |<-- VCELL_TEST          v
+   +------+--------------+------+
           | VCELL        | VPERI, PD
    +------+---------------+  +---------------+   +-----------------+
    | rowdec (VPERI)       |  | array 16 x 16 |   | control (VPERI) |<-- CLK, CS, WE,
@@ -37,7 +46,6 @@ checkerboard must read back correctly within 150 ns of SLEEP release at every co
                    | output latch cleared by ISO                 |    always-on NOR, low while ISO
                    +---------------------------------------------+
 ```
-
 ## Results
 
 The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff. The
@@ -102,15 +110,23 @@ mismatch). The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain
 
-The sleep bench at ff (1.32 V, 85 C; run `sleep --corner ff`) splits the 0.884 uA as follows.
-The clamp holds VCELL at 0.957 V there, and VPERI and the bitlines sit at 0 V.
+The sleep bench at ff (1.32 V, 85 C) feeds each domain from its own source, starting from the
+operating point of the sleeping macro. Its retention window takes 10 to 30 us of sleep on the
+clamp, and its shutdown window the last 20 us of a 100 us shutdown. The clamp holds VCELL at
+0.486 V in retention, VCELL falls to 7 mV in shutdown, and VPERI and the bitlines sit at 0 V in
+both (CI run of commit COMMIT).
 
-| Domain | Source in the bench | Current |
-| --- | --- | --- |
-| array on the clamped rail | cell feed of the header | 0.565 uA |
-| periphery through the off VPERI switch | periphery feed | 0.086 uA |
-| always on: sequencer | its own supply | 0.144 uA |
-| always on: header drivers, pull-down enable, ISO and DOUT gates | VDD | 0.089 uA |
+| Domain | Source in the bench | Retention | Shutdown |
+| --- | --- | --- | --- |
+| array on VCELL, through the clamp or the off segments | cell feed of the header | 0.402 uA | 0.022 uA |
+| periphery through the off VPERI switch | periphery feed | 0.049 uA | 0.049 uA |
+| always on: sequencer | its own supply | 0.159 uA | 0.159 uA |
+| always on: header and mode drivers, pull-down enable, ISO and DOUT gates | VDD | 0.090 uA | 0.090 uA |
+| total | | 0.701 uA | 0.321 uA |
+
+Over eight fixed-seed mismatch samples the retention current ranges from 0.723 to 0.754 uA
+(sample 6), against the architecture's 0.85 uA. The off VCELL_TEST switch, with VCELL_TEST at
+VSS, is in the cell feed's share; the header bench puts it at 9.5 nA at ff.
 
 ## Set-up
 
@@ -124,7 +140,7 @@ models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow s
 | `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 15 CPU minutes each |
 | `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
-`make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 26 CPU minutes), both outside CI and written into the datasheet. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
+`make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 27 CPU minutes), both outside CI and written into the datasheet. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
 measures our two layout rules on it, and `make crossings` runs each block's shortest bench at the
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.

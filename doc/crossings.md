@@ -25,15 +25,18 @@ no kit resistor or capacitor.
 | --- | --- | --- | --- | --- | --- | --- |
 | rsnm q0_mv, worst of 16 | at least 90 | 212.39 | 178.59 | 198.57 | 225.41 | 178.59 |
 | rsnm q1_mv, worst of 16 | at least 90 | 210.07 | 176.43 | 197.01 | 224.69 | 176.43 |
-| drv q0_v, worst of 16 (stretch) | at most 0.5 | 0.17 | 0.15 | 0.15 | 1 run stopped | 0.15 |
-| drv q1_v, worst of 16 (stretch) | at most 0.5 | 0.17 | 0.15 | 0.15 | 1 run stopped | 0.15 |
+| drv q0_v, worst of 16 (stretch) | at most 0.5 | 0.15 | 0.15 | 0.12 | 0.12 | 0.15 |
+| drv q1_v, worst of 16 (stretch) | at most 0.5 | 0.16 | 0.15 | 0.13 | 0.12 | 0.15 |
 | sa_offset offset sigma, 30 samples (mV) | at most 10 | 4.67 | 5.50 | 5.43 | 4.91 | 6.83 |
 | sa_offset resolve_ns | at most 0.9 | 0.735 | 0.504 | 0.315 | 0.715 | 0.369 |
 | array_block split_ns | at most 0.4 | 0.082 | 0.048 | 0.027 | 0.080 | 0.030 |
 | header_block recovery_ns | at most 15 | 4.10 | 2.45 | 1.64 | 3.89 | 1.78 |
 | header_block clamp_v (no limit) | | 0.655 | 0.758 | 0.924 | 0.600 | 0.981 |
 
-Every row holds at every crossing, and no block stopped working. One miss: at ss_bcs, sample 15
-of the retention-voltage staircase stopped with 'timestep too small' at 17.59 ms, where the
-rail rises again from its lowest steps; the same stop hits 2 of 16 samples at ss and at sf in the
-corner runs. The row is a stretch row and gates nothing; the stop is listed in signoff/pending.
+Every row holds at every crossing, and no block stopped working. The drv rows come from a later
+run of the drv bench alone with its tightened solver tolerances (`signoff sim
+benches/crossings.toml drv --corner ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs --samples 16`, run
+build/h_drv/final_crossings), in which every sample finishes; at ss_bcs every sample keeps its
+data down to the staircase's lowest step of 0.12 V. The header rows are those of commit 10a3a5f's
+header, before its clamp was lengthened and its VPERI switch made 0.18 um long, and have not been
+rerun at the crossings.

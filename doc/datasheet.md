@@ -32,7 +32,10 @@ rising edge of CLK.
 | CLK | input | clock, 50 MHz in every bench |
 | RST_N | input | sequencer reset, asynchronous, active low, puts the macro in sleep |
 | SLEEP | input | sleep request, synchronous to CLK |
-| SETTLE[1:0] | input | settle edges after wake, minus one (N_s = SETTLE + 1), static |
+| SETTLE[1:0] | input | settle edges after wake (N_s = SETTLE); 0 releases at the falling edge after E1; static |
+| SD | input | shutdown: while asleep, the clamp is cut and the data is lost; set before SLEEP rises and held until it falls |
+| TEST_EN | input | rail test: while asleep, VCELL follows VCELL_TEST and the clamp is cut; takes precedence over SD; set and held as SD |
+| VCELL_TEST | analog input | cell rail in rail test, 0.1 V to VDD; tie to VSS in use |
 | READY | output | high while accesses are accepted |
 | CS | input | access at this edge when high |
 | WE | input | write when high, read when low |
@@ -51,55 +54,78 @@ at its rising edge, which ends precharge and starts a self-timed wordline pulse.
 sense enable (SAE) fires inside the pulse and ends it, and the data is held in the output latch
 until the next read. An access is accepted only at a rising edge at which READY is already high.
 
-The sequencer (rtl/devnap_sequencer.sv) has four states and moves one state bit per edge.
+The sequencer (rtl/devnap_sequencer.sv) holds three bits that change at the rising edge of CLK
+(header, and two that count the settle edges) and one that changes at the falling edge
+(released). ISO_N and READY are each the AND of one rising-edge bit and released, so neither can
+glitch, and the four flip-flops are reset low, which is sleep.
 
-| State | HDR_EN | ISO | READY | Next state at a rising edge |
+| State | HDR_EN | ISO | READY | Next state |
 | --- | --- | --- | --- | --- |
-| ASLEEP | 0 | 1 | 0 | WAKING when SLEEP is low |
-| WAKING | 1 | 1 | 0 | ASLEEP when SLEEP is high, ACTIVE after N_s edges |
-| ACTIVE | 1 | 0 | 1 | ENTERING when SLEEP is high |
-| ENTERING | 1 | 0 | 0 | ASLEEP |
+| ASLEEP | 0 | 1 | 0 | WAKING at a rising edge that samples SLEEP low |
+| WAKING | 1 | 1 | 0 | ASLEEP at a rising edge with SLEEP high, ACTIVE after N_s rising edges, or at the falling edge after E1 with SETTLE = 0 |
+| ACTIVE | 1 | 0 | 1 | ENTERING at a rising edge with SLEEP high |
+| ENTERING | 1 | 0 | 0 | ASLEEP at the next rising edge |
 
 Sleep entry takes two edges. The edge that samples SLEEP high lowers READY, and the access
 accepted at that edge completes. The next edge raises ISO and lowers HDR_EN, and the clock may
 then stop. Reset puts the sequencer in ASLEEP, so power-up is a wake like any other, with the
 cells holding random data.
 
+### Modes
+
+SD and TEST_EN act only while HDR_EN is low. The sequencer gates them into CUT, which opens the
+clamp's series switch, and TEST, which closes the VCELL_TEST switch, and both are driven into
+the header through always-on inverters. An awake macro ignores both pins.
+
+| Mode | Pins | VCELL | VPERI and bitlines | Data |
+| --- | --- | --- | --- | --- |
+| active | SLEEP low | VDD through the header | VDD, precharged | kept |
+| retention sleep | SLEEP high | held by the clamp | pulled to VSS | kept |
+| shutdown | SLEEP and SD high | falls to VSS, clamp cut | pulled to VSS | lost |
+| rail test | SLEEP and TEST_EN high | VCELL_TEST, clamp cut | pulled to VSS | kept while VCELL_TEST stays above the die's retention voltage |
+
+A wake from shutdown is a power-up: the header charges VCELL from VSS, the cells come up with
+random data, and READY and DOUT behave as after any wake. In rail test the tester writes a
+checkerboard, raises SLEEP and then TEST_EN, steps VCELL_TEST down to the screen level and holds
+it, returns it to VDD, lowers TEST_EN, releases SLEEP and reads all 32 words, then repeats with
+the inverse pattern. A die passes at a level if both patterns read back.
+
 ### Wake timing against SETTLE
 
 Wake starts at the first rising edge E1 that samples SLEEP low, where HDR_EN rises and the
-header segments turn on one after another. ISO falls and READY rises at E1 + N_s, and the first
-read is accepted at E1 + N_s + 1. With SLEEP launched 0.1 ns after the edge E0 before E1 and a
-clock period T, the wake time is
+header segments turn on one after another. For SETTLE of 1 to 3, ISO falls and READY rises at
+E1 + N_s, with N_s = SETTLE, and the first read is accepted at E1 + N_s + 1. With SLEEP launched
+0.1 ns after the edge E0 before E1 and a clock period T, the wake time is
 
     t_wake = (N_s + 2) T - 0.1 ns + t_read
 
-where t_read is clock to latched DOUT of that first read.
+where t_read is clock to latched DOUT of that first read. With SETTLE = 0, ISO falls and READY
+rises at the falling edge after E1, one CLK high time after HDR_EN, and the first read is
+accepted at E2, so t_wake = 2T - 0.1 ns + t_read. VPERI must then hold the row drivers' first
+stage by that falling edge and reach 95% of VDD by E2, so the CLK high time in the cycle after
+E1 must be at least 8 ns for SETTLE = 0.
 
 | SETTLE[1:0] | N_s | READY rises | First read accepted | t_wake at 50 MHz, tt | t_wake at 50 MHz, ss |
 | --- | --- | --- | --- | --- | --- |
-| 0 | 1 | E2 | E3 | 61.71 ns | 62.48 ns |
-| 1 | 2 | E3 | E4 | 81.72 ns | 82.48 ns |
-| 2 | 3 | E4 | E5 | 101.72 ns | 102.48 ns |
-| 3 | 4 | E5 | E6 | 121.72 ns | 122.48 ns |
+| 0 | | falling edge after E1 | E2 | 41.79 ns | 42.60 ns |
+| 1 | 1 | E2 | E3 | 61.79 ns | 62.60 ns |
+| 2 | 2 | E3 | E4 | 81.79 ns | 82.60 ns |
+| 3 | 3 | E4 | E5 | 101.79 ns | 102.60 ns |
 
 `make settle` runs the transistor wake of the model bench (benches/model_wake.sp) at each
 setting, from the operating point of the sleeping macro holding the checkerboard, with SETTLE
-fed to the sequencer RTL and the first read at E1 + N_s + 1. The runs carry no mismatch, and the
-ss runs use the sequence bench's reltol of 2.5e-4 at 1.08 V. Every first read returns its word
-with no bit wrong, with at least 477 mV of bitline split at sense enable at tt and 326 mV at ss.
-The figures come from these runs, on the circuits of commit 3ada1ba:
+fed to the sequencer RTL and a 50% CLK duty cycle (10 ns high). The runs carry no mismatch, and
+the ss runs use the sequence bench's reltol of 2.5e-4 at 1.08 V. Every first read returns its
+word with no bit wrong, with at least 476 mV of bitline split at sense enable at tt and 324 mV
+at ss. The figures come from this run, 27.1 CPU minutes of ngspice for the eight wakes:
 
-    signoff sim benches/datasheet.toml settle --corner tt --samples 0 -j 1 --out build/helper_sheet/settle_tt
-    signoff sim benches/datasheet.toml settle --corner ss --samples 0 -j 1 --out build/helper_sheet/settle_ss
+    make settle JOBS=4 DATASHEET_OUT=build/lead/datasheet
 
-At SETTLE = 1 they agree with the model bench at tt (81.72 ns) and with the worst sequence run
-at ss (82.48 ns).
-
-The wake row and every other transistor bench run with SETTLE = 1, at every corner. The other
-settings have been simulated at tt and ss only. The RTL bench (`make seq_bench`) checks the
-sequencer at all four settings. If SLEEP rises again before READY, the sequencer returns to
-sleep at the next edge.
+The wake row and every other transistor bench run with SETTLE = 2, at every corner, and the
+sequence bench's second wake runs at SETTLE = 0 with an 8 ns CLK high time at every corner
+(the fast_wake rows). The other settings have been simulated at tt and ss only. The RTL bench
+(`make seq_bench`) checks the sequencer at all four settings and in every mode. If SLEEP rises
+again before READY, the sequencer returns to sleep at the next edge.
 
 ### Setup and hold at CLK
 
@@ -110,9 +136,9 @@ to the input's first crossing after it.
 
 | Figure | Corner | Passes at | Fails at | Run |
 | --- | --- | --- | --- | --- |
-| setup | ss, 1.08 V, -20 C | 0.053 ns | 0.023 ns | build/helper_sheet/setup_ss |
-| setup | ss, 1.08 V, 85 C | 0.053 ns | 0.022 ns | build/helper_sheet/setup_ss85 |
-| hold | ff, 1.32 V, 85 C | 0.015 ns | -0.018 ns | build/helper_sheet/hold_ff |
+| setup | ss, 1.08 V, -20 C | 0.009 ns | -0.022 ns | build/lead/datasheet/setup |
+| setup | ss, 1.08 V, 85 C | 0.011 ns | -0.021 ns | build/lead/datasheet/setup |
+| hold | ff, 1.32 V, 85 C | 0.019 ns | -0.012 ns | build/lead/datasheet/hold |
 
 `make setup_hold` runs benches/setup_hold.py on the access bench's netlist, the extracted header
 and the reduced view of the extracted array. Each trial wakes the macro from reset, writes 0xFF
@@ -123,11 +149,9 @@ written words with a DOUT edge on every bit and no unselected wordline rises abo
 steps of a bisection between 1.5 and -0.5 ns at the sources (setup) and between 1.0 and -1.0 ns
 (hold) give a resolution of 31 ps. The figure in the table is the largest pin margin of the last
 trial that passed, and the pins of one trial differ by at most 7 ps. The runs in the table were
-made on the circuits of commit 3ada1ba by these commands:
+made on the circuits and host of this commit by one command, 50.6 CPU minutes in all:
 
-    signoff sim benches/datasheet.toml setup --corner ss --samples 0 -j 1 --out build/helper_sheet/setup_ss
-    signoff sim benches/datasheet.toml setup --corner ss --at temp=85 --samples 0 -j 1 --out build/helper_sheet/setup_ss85
-    signoff sim benches/datasheet.toml hold --corner ff --samples 0 -j 1 --out build/helper_sheet/hold_ff
+    make setup_hold JOBS=2 DATASHEET_OUT=build/lead/datasheet
 
 At the setup limit the first write is lost, and CS falling late makes the idle edge after the
 last read an access of its own, which the wordline check sees on WL15. At the hold limit the
@@ -137,9 +161,10 @@ and ADDR[4:1] moves only at the first write.
 
 The benches launch every input 0.1 ns after the rising edge of the bench clock source, the
 fast-corner clock-to-output delay of sg13g2_dfrbpq_1, through its own sg13g2_buf_1, and CLK
-reaches the macro through an sg13g2_buf_8 (benches/stimulus.py and benches/host.inc). At ff that
-gives about 0.145 ns of hold at the pins, 0.13 ns more than the macro needs, and about 19.9 ns of
-setup.
+reaches the macro through an sg13g2_buf_8 with 100 fF of clock-branch load beside the pin
+(benches/stimulus.py and benches/host.inc). In a scratch deck with 130 fF on the pin, that
+buffer is 0.16 ns late at ss and 0.085 ns at ff, against 0.23 and 0.17 ns for the inputs, so the
+inputs change about 70 ps (ss) and 80 ps (ff) after CLK at the pins.
 
 The OpenROAD flow of the sequencer (`make seq_flow`) reports the sequencer's own slack, which is
 a different figure: setup 15.09 ns and hold 0.198 ns at the slow corner, 15.62 and 0.136 ns at
@@ -290,6 +315,50 @@ these two corners, because samples stop there.
 
     signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs -j 1 --out build/helper_datasheet/drv
     python3 doc/plots.py retention build/helper_datasheet/drv/spec/drv
+
+### Rail-test screen
+
+![Screen levels against the drv bench](img/screen_cdf.png)
+
+The screen holds the sleeping array and header at each VCELL_TEST level for 5 us, stepping
+down from 0.5 V in 25 mV steps to 0.1 V, and reads all 256 storage nodes after each return to
+VDD, with the checkerboard and with its inverse. Each run's level is the lowest at which both
+patterns came back, every level above it having passed too. The solid steps are the cumulative
+distribution of that level over eight fixed seeds at each corner, and the dotted steps the drv
+bench's retention voltages of its 16 samples of 32 cells, as in the seed method of statistical
+minimum-voltage testing (Kim, Zhang and Kim, Fig. 7).
+
+| Corner | Lowest passing level, seeds 1 to 8 | Worst | Runs that stopped |
+| --- | --- | --- | --- |
+| tt | 0.100 V for every seed | 0.100 V | none |
+| ss | none | none | all 8, after holding 0.125 to 0.200 V |
+| ff | 0.150 V, 0.175 V for seed 5 | 0.175 V | none |
+| sf | 0.100 V for every seed | 0.100 V | none |
+| fs | 0.250 V, 0.275 V for seed 5 | 0.275 V | none |
+
+Every level was screened over all 256 cells. At tt and sf no seed failed at 0.1 V, the lowest
+level screened, because a 5 us hold is shorter than the time in which a floating storage node
+loses its charge at those temperatures, so the screen measures retention through a short hold
+and not the static retention voltage. At fs, the corner of the highest retention voltage, the
+whole array's worst cell sits 25 to 50 mV above the worst of the drv bench's 32-cell samples.
+Every ss run stopped with 'timestep too small' on a rise back from its lowest levels, so ss
+gives no level (listed in signoff/pending). The screen's highest level is 0.275 V, against the
+specification's 0.5 V.
+
+    signoff sim benches/screen.toml screen --corner tt,ss,ff,sf,fs --samples 8 --at inverse=0,1 -j 3 --out build/h_rail/screen
+    signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs --samples 16 -j 2 --out build/h_drv/final_corners
+    python3 doc/plots.py screen_cdf build/lead/screenplot
+
+The production sequence was run once on the whole macro at tt, with the sequencer RTL through
+d_cosim and the extracted array and header. Each pattern was held at 0.5 V through VCELL_TEST
+for 5 us, with VCELL within 0.62 mV of the pin, and the macro was then woken at SETTLE = 2 and
+all 32 words were read. The checkerboard and its inverse both read back with no bit wrong, and
+each wake took 81.8 ns (30.9 CPU minutes):
+
+    signoff sim benches/screen.toml screen_wake --corner tt --samples 0 -j 1 --out build/h_swake/tt
+
+`make screen` runs the same steps into build/screen. The plot's folder above holds the two
+runs as screen and drv.
 
 ### Layout of the array and header
 

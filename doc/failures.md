@@ -331,13 +331,22 @@ the flat names.
 
 ## Retention-voltage staircase stops at the cold corners
 
-In the corner runs (the small-bench runs and the CI run of commit f377cdf), 2 of 16 drv samples at
-ss and 2 of 16 at sf stopped with 'timestep too small' at about 17.6 ms, and 1 of 16 at the ss_bcs
-crossing. Each stop falls where the rail rises again from its lowest steps, the same place as the
-fs stops noted above under the retention voltage read on the rail edge, and ngspice names the
-filtered rail node. The cause inside those samples was not looked into further this time, and
-there is no fix yet: the rows are stretch rows, which gate nothing, and the stops are listed in
-signoff/pending.
+At ss and sf, 2 of 16 drv samples stopped with 'timestep too small' as the rail rose again
+from its lowest steps, and 1 of 16 at the ss_bcs crossing. On a 0.25 V rail at -20 C a storage
+node is held by femtoamperes and carries about 0.1 fC, far below the default ABSTOL (1 pA) and
+CHGTOL (10 fC), so the solver let storage nodes drift, cells seemed to lose data that they keep,
+and some runs could not continue. Raising rshunt to 1e16 alone only moved the stops (7 of 80),
+and ITL4, first-order Gear and a 2 us TMAX did not remove them. The bench now sets abstol=1e-15
+and chgtol=1e-18, rshunt=1e16 (the configuration's 1 pS draws more than the pull-up supplies near
+0.17 V at -20 C) and Gear integration, which the crossings configuration does not set. Every run
+at the five corners and five crossings finishes (runs build/h_drv/final_corners and
+build/h_drv/final_crossings). Tighter tolerances (abstol 1e-17, chgtol 1e-20, reltol 1e-4) give
+the same levels and splits within 0.1 mV on four samples. The cold-corner figures fell from 0.25
+to 0.33 V to the 0.12 V floor at ss and sf, and tt fell by 2 to 5 steps, so the earlier cold
+figures were numerical. A DC transfer curve of the nominal half-cell at ss and -20 C has a peak
+gain of 5.8 at 0.12 V. Because every sample at ss and sf now reaches the floor, the bench also
+prints the smallest held split at the lowest level (q0_split_mv, q1_split_mv), which shows the
+mismatch of each sample.
 
 ## A rail crossing taken before the wake began
 
@@ -415,18 +424,17 @@ build/helper_model/fault). It stays as a listed miss.
 
 ## Planted faults that the rows do not catch
 
-Three planted faults were built on copies of the project and run at their rows' corners. None
-fails the row it was aimed at, so none has a [[fault]] entry, and each is listed open:
+Three planted faults were built on copies of the project and run at their rows' corners. Two
+of them still fail no row, and each is listed open:
 - Segment 2 of the header left open (tests/faults/header_segment2_open.patch), in the note above.
-- Sense enable gated with ADDR[0] (tests/faults/sense_enable_odd_only.patch): the access bench
-  reads 32 bits wrong at ss, but benches/readback.py then stops without printing the access time
-  or the split, so read_access and access_split give no value, which signoff does not count as a
-  catch. A row on the access bench's error count would catch it; the march would be voided the
-  same way.
-- The sleep bench's sleep cut from 200 to 20 us (tests/faults/sleep_cut_to_20us.patch): at ff
-  VCELL is within 0.28 mV of its sleeping level 2.4 us after the last edge, so
-  sleep_current_settled stays at 0 mV. The sleep current reads 1.549 uA instead, because its
-  20 us window then takes in the charge of sleep entry, so the cut fails sleep_current.
+- The sleep bench cut short (tests/faults/sleep_cut_to_20us.patch), in the note on the sleep
+  bench's shutdown below.
+
+Sense enable gated with ADDR[0] (tests/faults/sense_enable_odd_only.patch) read 32 bits wrong at
+ss, but benches/readback.py then stopped without printing the access time or the split, so
+read_access and access_split gave no value, which signoff does not count as a catch. The access
+bench now prints its error count even when the read takes no access time, the row access_errors
+holds it to 0, and the patch has a [[fault]] entry on that row.
 
 ## The model's read bench on the VPERI ramp
 
@@ -434,3 +442,100 @@ The model's read bench drives VPERI from 0 V to VDD in 2.5 ns. At ngspice's defa
 stopped with 'timestep too small' at 11.65 ns, 1.4 ns into the ramp, and named node cs. Only the
 ramp and the 3 ns after it run at reltol 5e-4 and trtol 1 (`stop when`, `option`, `delete all`,
 `resume`), and the run goes to its end in 155 CPU seconds.
+
+## Sleep samples that stopped before the sleep
+
+At ff, six of eight mismatch samples of the sleep bench stopped with 'timestep too small' at
+136 ns, in the active cycles before the sleep, on a node of the host's clock buffer under
+trapezoidal integration. The deck still printed currents from a window that began before time
+zero. The sleep bench now starts from the operating point of the sleeping macro, as the
+sequence bench does, so no active cycle comes before its current windows, and it quits with an
+error when the run ends before its last window. With gear integration at ngspice's default
+tolerance the run then stopped 1 ns after E1 of the wake from shutdown, again on the clock
+buffer's internal node, so the deck runs at reltol 2.5e-4, which the sequence bench already uses
+at ss and sf.
+
+## A host clock edge sharper than a clock tree's
+
+The host drove CLK from an sg13g2_buf_8 with nothing else on its output. Its falling edge took
+about 25 ps at ss, and the clock pin overshot VDD by 105 mV on every falling edge. A clock pin is
+driven from the last buffer of a clock tree, which also drives the rest of its branch, so 100 fF
+of branch load now sits beside the pin.
+
+The first try put an sg13g2_buf_4 into that load. Its edge was slow enough, but it reached the
+pin 0.26 ns after the bench edge at ss, while the inputs, launched 0.1 ns after the same edge
+through an sg13g2_buf_1, arrived after 0.23 ns. The macro's input latches then took the next
+cycle's inputs: in the sequence bench at ss the read of address 31 became a write of address 0,
+so the first reads failed, a wordline rose where none should (1132 mV on WL0) and 8 cells of
+row 0 were overwritten (run `sequence --corner ss`). In a scratch deck with 130 fF on the pin the
+buf_8 is 0.16 ns late at ss and 0.085 ns at ff, against 0.23 and 0.17 ns for the inputs, and it
+falls in 90 and 46 ps. With it the access bench at ss reads 31 and 27 mV of overshoot on CLK at
+-20 and 85 C.
+
+## Shutdown over its target
+
+With the clamp cut, the first sleep bench at ff drew 0.358 uA in shutdown against the
+architecture's 0.35 uA: the always-on share 0.250, the off VPERI switch 0.086 and the cell feed
+0.022 uA (run `signoff sim signoff/devnap.toml sleep --corner ff --samples 0`). The VPERI switch's
+two PMOS were 0.15 um long. At 0.18 um a scratch deck of the header alone gave 49 against 86 nA of
+off-current at ff, and 5.7 against 5.1 ns from HDR_EN to VPERI at 80% of VDD at ss, inside the 8 ns
+CLK high time of the two-cycle wake. With them the same run gave 0.321 uA in shutdown, 0.701 uA
+asleep on the clamp, and 1.69 mA of peak VDD current in the wake from shutdown (1.87 mA before).
+
+## VCELL above VDD in the wake
+
+In the first wake VCELL rose 36 to 39 mV above VDD at tt, ss and ff, when the 32 bitlines
+precharged from 0 V. The extracted array puts 85.8 fF of VCELL's 213 fF of wiring against the
+bitlines, since the VCELL tracks and the bitlines run side by side on Metal2 in the half-cell.
+A scratch deck of the extracted header and array at tt, with every bitline charged through 2 kOhm
+from the header's VPERI, gave 9.7 mV of overshoot, and 1.9 mV with the same capacitors taken to
+VSS instead of the bitlines, so the coupling carries most of it. The deck is milder than the
+macro because its bitlines rise with VPERI rather than after it. We leave it unfixed: the level
+stays within 40 mV of VDD for a few nanoseconds, a selected wordline, whose last stage sits
+on VCELL, only drives its access devices harder by as much, and unselected wordlines stay at
+VSS. The sequence bench prints the peak
+levels of VCELL and the wordlines over VDD at every corner (vcell_over_mv and wl_over_mv).
+
+## Rail test at 50 mV that kept every bit
+
+The rail-test bench's second hold was first 5 us at 50 mV, as long as a screen level. At tt
+and ss every cell came back with its bit: the high storage node floats above the rail once the
+pull-up turns off, and the weakest cell still held 85 mV (tt) and 244 mV (ss) against its low
+node at the end of the hold. At ff all 256 cells lost their bits. In a 320 us hold at 50 mV the
+two nodes of a cell met after about 200 us at tt, while at ss the high node still held 145 mV
+(runs build/h_rail/exp). The hold at 50 mV now lasts 300 us, and then 256 cells at tt, 11 at ss
+and 256 at ff lose the checkerboard (run `railtest --corner tt,ss,ff`). The rise back from 50 mV
+stopped with 'timestep too small' as the rail passed the floating nodes: with a 1 us rise at
+tt, and with the 300 us hold at ngspice's default reltol at tt or ss, with TMAX 0.1 or 0.5 us.
+A 5 us rise at reltol 2.5e-4 and TMAX 0.5 us runs to its end at all three corners.
+
+## A screen level that is not a retention voltage
+
+The screen holds each level for 5 us, as a tester would, so it measures whether a cell keeps
+its bit through a short hold, not the static retention voltage of the drv bench, which holds
+each step for its full period. With eight seeds at each corner, every run at tt and sf kept
+both patterns down to 0.1 V, the lowest level screened, where the drv bench finds 0.12 to
+0.15 V, because the floating storage nodes keep the bit for much longer than 5 us at those
+temperatures (`make screen`, runs build/h_rail/screen and build/h_rail/drv). Every run at ss
+stopped with 'timestep too small' on a rise from a level between 0.125 and 0.2 V, as the rail
+passed the floating nodes, so the ss column gives no level. Mismatch samples of the rail-test
+bench stopped in the same place at tt and ss, so the CI bench runs without mismatch.
+
+## The model's modes
+
+The model first set its shutdown flag on the edges of CUT and TEST. The two move in separate
+delta cycles when TEST_EN changes, so every rail test looked like a shutdown and lost its data
+at the wake. The flag is now taken from the settled mode bits at each rail step. The clamp's
+exponential fit gave amperes, and then NaN, on a wake from VSS, far outside the range it was
+fitted on, so the clamp current is now bounded at 10 uA, an estimate that acts only in the first
+nanoseconds of such a wake. The drv deck's lowest step is 0.12 V, so at a corner where every
+cell keeps its bit down to that step the model's retention voltage is that bound, not a
+measurement.
+
+## A wake that starts on a full rail
+
+The whole-macro wake after a screen first took its figures through `rails.py sequence`, whose
+recovery figure needs VCELL to rise through 95% of VDD after HDR_EN. After a screen the port has
+already returned VCELL to VDD before SLEEP falls, so that crossing never comes and the script
+refused the run. The screen-wake deck now counts the storage nodes itself, with the half-rail
+rule of the rail-test bench, and takes its read figures from `readback.py sequence`.
