@@ -28,11 +28,11 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we 
 
 * TOLERANCE
 * At 1.08 V and -20 C (ss and sf) and ngspice's default reltol of 1e-3, two of the
-* four runs stop with 'timestep too small' 2 ns into the first wake. At 5e-4 they run
-* to their end, but one lets VCELL drift 17 mV off its sleeping level, which 1e-3,
-* 2.5e-4 and 1e-4 hold. 2.5e-4 costs 1.4 times 1e-3; tt, ff and fs keep the default
-* for the CI budget.
-.csparam vdd_run={vdd}
+* four runs stopped with 'timestep too small' 2 ns into the first wake, and at 5e-4
+* one let VCELL drift 17 mV off its sleeping level, which 2.5e-4 holds. At tt the
+* default stopped at E1 of the second wake, after the 2 ms sleep, on the host clock
+* buffer's inner node, as the sleep bench's wake from shutdown did. Every corner
+* therefore runs at 2.5e-4, which costs about 1.4 times the default.
 
 * The run starts from the operating point of the sleeping macro holding the
 * checkerboard, which also sets the settled levels of VCELL, VPERI and the
@@ -126,11 +126,7 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we 
 .control
 set wr_singlescale
 set wr_vecnames
-if vdd_run < 1.1
-  if $temp < 0
-    option reltol=2.5e-4
-  end
-end
+option reltol=2.5e-4
 run
 
 * WAVEFORMS FOR THE READ-BACK AND RAIL CHECKS

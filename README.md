@@ -3,7 +3,7 @@
 devnap is a 256-bit single-port SRAM hard macro for IHP SG13G2, built for a wearable chip that
 sleeps between sensor bursts. It holds 32 words of 8 bits in a 16 x 16 array of our own 6T cells.
 The array and the last wordline stage sit on their own rail, VCELL, behind a segmented PMOS
-header. In sleep a diode-connected PMOS clamps VCELL a subthreshold drop below VDD, always-on
+header. In sleep a long diode-connected PMOS clamps VCELL below VDD, always-on
 NMOS devices pull the periphery rail (VPERI) and every bitline to VSS, and the always-on
 sequencer holds the wordlines and DOUT low with ISO. Its main figure is wake-up: a stored
 checkerboard must read back correctly within 150 ns of SLEEP release at every corner.
@@ -49,64 +49,90 @@ ISO and READY at the falling edge after E1, so the first read is accepted at E2.
 ## Results
 
 The array and header are drawn (layout/devnap_layout.py) and pass DRC and LVS in signoff. The
-march, sequence, sleep and power benches simulate their extracted netlists, and the other
-blocks as schematics with estimated wire loads. The access bench simulates the extracted header
-and a reduced view of the extracted array (benches/access_view.py): row 15 and columns 14 and 15,
-the columns of bit 7 at the far end of the wordlines, keep their cells, and every other tile
-keeps its two access devices and all its parasitic capacitance, so that it loads its wordline and
-bitlines as drawn. rsnm and drv simulate the schematic half-cell and cell, sa_offset the
-schematic column and sense amplifier, and array_block and header_block the extracted array and
-header alone. The real-number model (model/devnap_model.sv) takes its parameters from block
-benches of the extracted header and array, which the model bench runs at the same corner before
-it runs the model's wake in Icarus and the transistor wake. Each figure names its run: the CI
-run of commit 6bb5d4b, or a `signoff sim signoff/devnap.toml BENCH --corner C` run (with
-`--samples 0` where the bench's rows have no samples) on the circuits, layout and benches of
-this commit. What is not met, or not built, is listed in signoff/pending, and CI prints that
-list.
+march, sequence, sleep, shutdown wake, power and rail-test benches simulate their extracted
+netlists, and the other blocks as schematics with estimated wire loads. The access bench
+simulates the extracted header and a reduced view of the extracted array (benches/access_view.py):
+row 15 and columns 14 and 15, the columns of bit 7 at the far end of the wordlines, keep their
+cells, and every other tile keeps its two access devices and all its parasitic capacitance, so
+that it loads its wordline and bitlines as drawn. rsnm and drv simulate the schematic half-cell
+and cell, sa_offset the schematic column and sense amplifier, rowdec_hold the schematic row
+driver, and array_block and header_block the extracted array and header alone. The real-number
+model (model/devnap_model.sv) takes its parameters from block benches of the extracted header
+and array, which the model bench runs at the same corner before it runs the model in Icarus and
+the transistor wakes and rail test.
+
+The CI run of commit c6dbbd9 did not end green: the sequence bench at tt, sample 2, stopped in
+the solver at the first edge of its second wake, so signoff voided every sequence row and CI
+stopped after the devnap configuration. The bench now runs at reltol 2.5e-4 at every corner (see
+the notes on design failures), and its rows below come from the CI run at ss and sf, which ran
+at that tolerance already, and from `signoff sim signoff/devnap.toml sequence --corner tt,ff,fs`
+at the new tolerance (run build/lead/seq_fix). Every other figure comes from the CI run of
+c6dbbd9, whose circuits are those of this commit, or from the run it names. What is not met, or
+not built, is listed in signoff/pending, and CI prints that list.
 
 | Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
 | function_typical | 0 bits | 0 bits of 256 | tt | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner, CI run of 6bb5d4b |
-| wordline_glitch (own) | 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | as function |
-| read_dip (own) | 25 % | 2.24 tt, 1.82 ss, 2.36 ff, 1.66 sf, 2.53 fs | all | as function |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | march at each corner |
+| wordline_glitch (own) | 100 mV | 12.1 tt, 9.2 ss, 17.9 ff, 12.7 sf, 10.1 fs | all | as function |
+| read_dip (own) | 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | as function |
 | address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
 | data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
-| wake | 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | sequence at each corner, CI run of 6bb5d4b |
-| wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake |
-| retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake |
-| retention_window_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
-| sleep_rails_settled (own) | 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | as wake |
-| first_read_split (own) | 100 mV | worst 304 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 367 sf | all, 2 samples | as wake |
-| pull_down_release (own) | 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.368 ss, 0.281 fs, 0.246 sf | all, 2 samples | as wake |
-| sleep_current | 1.0 uA | 0.884 uA | ff | sleep at ff |
-| sleep_current_settled (own) | 10 mV | 0 mV | ff | sleep at ff |
-| read_access | 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C (slowest bit 3) | ss | access at ss on the reduced array view, `--at temp=-20` and `temp=85` |
-| access_split (own) | 100 mV | 331 mV at -20 C (bit 1), 388 mV at 85 C (bit 0) | ss | as read_access |
-| sense_margin (own) | 0.5 ns | 0.657 ns at -20 C (bit 7), 0.858 ns at 85 C (bit 0) | ss | as read_access |
-| active_power | 300 uW | 139.1 uW (2.78 pJ a cycle) | tt | power at tt |
-| read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | rsnm at every corner |
-| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf (open) | all | drv at every corner |
-| sense_offset_sigma (own) | 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | sa_offset at every corner |
-| sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset at every corner |
-| model_agreement | 15 % | 0.10 % (model 81.63 ns, extracted transistors 81.72 ns) | tt | model at tt |
-| model_recovery (own) | 15 % | 2.81 % (model 1.868 ns, transistors 1.922 ns, HDR_EN to VCELL at 95 %) | tt | as model_agreement |
-| model_clamp (own) | 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_agreement |
-| sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 17,465 checks | | `make seq_bench` |
+| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/lead/seq_fix, fs sample 1) and CI at ss and sf |
+| wake_read | 0 bits | 0 in every run | all, 2 samples | as wake |
+| retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake |
+| retention_window_settled, sleep_rails_settled (own) | 10 mV | missed at ff sample 2, 10.20 mV, where the second sleep settles 10.2 mV under the checkerboard's operating point because it holds the inverse (open in signoff/pending); 2.95 ff sample 1, 1.82 tt, 0.36 fs, 0.20 sf, 0 ss | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | worst 299.7 mV (ss sample 2); 453.9 tt, 615.9 ff, 394.0 fs, 365.6 sf | all, 2 samples | as wake |
+| pull_down_release (own) | 0 ns | worst 0.137 ns (ff sample 2); 0.224 tt, 0.377 ss, 0.329 fs, 0.259 sf | all, 2 samples | as wake |
+| wake_inrush (own) | 2 mA | worst 1.979 mA (ff sample 2); 1.279 tt, 0.844 ss, 0.918 fs, 1.003 sf | all, 2 samples | as wake |
+| fast_wake (own) | 43 ns | worst 42.62 ns (ss sample 1); 41.77 tt, 41.39 ff, 42.34 fs, 42.15 sf | all, 2 samples | as wake |
+| fast_wake_read (own) | 0 bits | 0 in every run | all, 2 samples | as wake |
+| fast_wake_iso_release (own) | 80 % | lowest 95.02 % (ff sample 2) | all, 2 samples | as wake |
+| fast_wake_rails (own) | 95 % | lowest 99.99 % (ff) | all, 2 samples | as wake |
+| sleep_current | 1.0 uA | 0.701 uA | ff | sleep at ff |
+| sleep_current_settled (own) | 10 mV | 0.01 mV | ff | sleep at ff |
+| sleep_current_mismatch (own) | 0.85 uA | worst 0.754 uA (sample 6) of eight, from 0.723 | ff, 8 samples | sleep at ff |
+| shutdown_current (own) | 0.35 uA | 0.321 uA | ff | sleep at ff |
+| shutdown_settled (own) | 10 mV | 0.0003 mV | ff | sleep at ff |
+| shutdown_inrush (own) | 2 mA | 1.704 mA | ff | shutdown_wake at ff |
+| rail_test_hold (own) | 0 bits | 0 of 256 at tt, ss and ff | tt, ss, ff | railtest at each corner |
+| rail_test_tracking (own) | 10 mV | 0.62 tt, 2.10 ss, 0.29 ff | tt, ss, ff | as rail_test_hold |
+| rail_test_floor_level (own) | 60 mV | 50.28 tt, 50.33 ss, 50.50 ff | tt, ss, ff | as rail_test_hold |
+| rail_test_floor (own) | at least 1 bit | 256 tt, 11 ss, 256 ff of 256 | tt, ss, ff | as rail_test_hold |
+| read_access | 5 ns | 2.762 ns at -20 C, 2.960 ns at 85 C | ss | access at ss on the reduced array view, `--at temp=-20` and `temp=85` |
+| access_split (own) | 100 mV | 330 mV at -20 C, 389 mV at 85 C | ss | as read_access |
+| access_errors (own) | 0 bits | 0 at both temperatures | ss | as read_access |
+| sense_margin (own) | 0.5 ns | 0.659 ns at -20 C, 0.863 ns at 85 C | ss | as read_access |
+| row_driver_hold (own) | 80 % | 56.8 tt, 54.0 ss, 60.7 ff, 58.6 sf, 54.0 fs | all | rowdec_hold at each corner |
+| active_power | 300 uW | 138.9 uW | tt | power at tt |
+| read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs) | all | rsnm at every corner |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.22 and 0.23 V (fs samples 2 and 11); 0.14 and 0.15 tt, 0.15 and 0.15 ff; every sample at ss and sf keeps its data at the lowest step, 0.12 V | all | drv at every corner |
+| sense_offset_sigma (own) | 10 mV | worst 6.98 mV (ff, 30 samples) | all | sa_offset at every corner |
+| sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset |
+| model_agreement | 15 % | 0.17 % (model 81.66 ns, extracted transistors 81.80 ns, SETTLE = 2) | tt | model at tt |
+| model_recovery (own) | 15 % | 6.37 % (model 2.121 ns, transistors 2.265 ns, HDR_EN to VCELL at 95 %) | tt | as model_agreement |
+| model_clamp (own) | 15 % | 0.17 % (model 0.8262 V, transistors 0.8276 V) | tt | as model_agreement |
+| model_fast_wake (own) | 15 % | 0.32 % (model 41.66 ns, transistors 41.79 ns, SETTLE = 0) | tt | as model_agreement |
+| model_rail_test (own) | 0 words | 0 (all 32 held at 0.5 V and all 32 lost at 50 mV, in both) | tt | as model_agreement |
+| sequencer_bench, sequencer_bench_ran | 0 failures | 0 failures in 106,285 checks | | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | | `make seq_reset` |
-| sequencer_route, derate, setup and hold | 0, 5 %, 0 ns | 0 violations, 5 % derate; setup slack 15.09 and hold slack 0.198 ns slow, 15.62 and 0.136 ns fast | | `make seq_flow` |
-| bitline_split (array, own) | 0.4 ns | 0.080 ns worst (ss), extracted array | tt, ss, ff | `signoff run signoff/devnap_array.toml` |
-| vcell_recovery (header, own) | 15 ns | 3.89 ns worst (ss), extracted header | tt, ss, ff | `signoff run signoff/devnap_header.toml` |
-| array and header layout | DRC 0, LVS match | DRC and LVS pass (1,536 devices in the array); 2,647.7 and 2,260.3 um2; our LU.b and wide-metal rules 0 violations | | the two configurations above, `make rules` |
+| sequencer_route, derate, setup and hold | 0, 5 %, 0 ns | 0 violations, 5 % derate; setup slack 3.767 and hold slack 0.166 ns slow, 3.914 and 0.122 ns fast, at an 8 ns CLK high time | | `make seq_flow` |
+| bitline_split (array, own) | 0.4 ns | 0.080 ns worst (ss), extracted array | tt, ss, ff | `signoff run signoff/devnap_array.toml`, CI run of 6bb5d4b; the array has not changed since |
+| vcell_recovery (header, own) | 15 ns | 4.87 ns worst (ss), extracted header | tt, ss, ff | `signoff run signoff/devnap_header.toml` on this commit's header |
+| vcell_recovery_shutdown (header, own) | 15 ns | 5.45 ns worst (ss) | tt, ss, ff | as vcell_recovery |
+| cell_feed_inrush_shutdown (header, own) | 2 mA | 0.616 mA worst (ff) | tt, ss, ff | as vcell_recovery |
+| port_hold (header, own) | 10 mV | 5.86 mV worst (ss), VCELL_TEST from 0.1 V to VDD with 1 uA drawn | tt, ss, ff | as vcell_recovery |
+| port_leakage (header, own) | 20 nA | 9.52 nA | ff | as vcell_recovery |
+| array and header layout | DRC 0, LVS match | DRC and LVS pass; 2,647.7 and 2,260.3 um2; our LU.b and wide-metal rules 0 violations | | the two configurations above, `make rules` |
 
-The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD) and peak VDD
-current: at most 2.97 ns (fs) and 1.76 mA (ff) over the ten runs, against the architecture's
-2 mA. At tt, ff and fs the bench runs at ngspice's default reltol with xtrtol = 7, where the
-inrush reads up to 7.6% low against XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt; see the
-failure notes); at ss and sf, at reltol 2.5e-4, it is within 0.9%. The sleeping macro's clamp
-holds VCELL at 0.930 V at tt, 0.942 V at ff, 0.846 V at sf, 0.777 V at ss and 0.705 V at fs
-(sample 1; the sleep bench's 0.957 V at ff below comes from its own operating point, without
-mismatch). The crossings beyond the five corners are in doc/crossings.md.
+The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD), at most
+3.70 ns (fs), and the peak VDD current of a read, at most 2.76 mA (ff sample 1), beside the
+wake's 1.98 mA. VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss, 39.7 at ff, 35.1 at
+sf and 29.6 at fs in the wake, and a selected wordline by at most 51.8, 53.3, 43.3, 55.8 and
+37.8 mV; the cause and why it is left are in the notes on design failures. The sleeping macro's
+clamp holds VCELL at 0.821 V at tt, 0.451 V at ff, 0.783 V at sf, 0.685 V at ss and 0.391 V at
+fs (sample 1), at least 0.16 V above the worst retention voltage of the drv bench at every corner
+(0.23 V at fs). The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain
 
@@ -140,42 +166,53 @@ models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow s
 | `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 15 CPU minutes each |
 | `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
-`make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 27 CPU minutes), both outside CI and written into the datasheet. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
+`make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 27 CPU minutes), both outside CI and written into the datasheet. `make screen` runs the rail-test screen at the five
+corners, eight seeds and both patterns (about 150 CPU minutes), the drv bench beside it and the
+whole-macro wake and read-back after a screen at tt (about 31 CPU minutes), outside CI. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
 measures our two layout rules on it, and `make crossings` runs each block's shortest bench at the
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
-The CI run of commit 6bb5d4b, in a clean clone with an empty HOME, ended green: SIGNOFF PASS on
-devnap (35 of 35 rows met, and its three planted faults caught), SIGNOFF OPEN on devnap_array and
-devnap_header (their LU.b and wide-metal rows, listed in signoff/pending), and 296 tests passed.
-Every figure in the table above comes from that run or from the runs it names. It took 52.4
-minutes of wall time and 359.7 CPU minutes (user and system time of `.ci/run`), within the
-budgets of 60 minutes and 400 CPU minutes, with signoff at one run a core.
+The CI run of commit c6dbbd9, in a clean clone with an empty HOME and an otherwise empty
+environment, failed: SIGNOFF FAIL on devnap, because the sequence bench's run at tt, sample 2,
+stopped in the solver and voided the twelve sequence rows (40 of 52 rows passed, and all five
+planted faults were caught). CI stops at the first configuration that fails, so the array and
+header configurations and the tests did not run in it; `signoff run signoff/devnap_header.toml`
+and `make test` (399 passed) were run on their own on this commit's files. It took 59.4 minutes
+of wall time and 426.5 CPU minutes (user and system time of `.ci/run`), against budgets of 60
+minutes and 400 CPU minutes, so the budget is open (signoff/pending, ci_budget).
 
 ## Benches
 
-CPU time is for one run, read as its duration in the CI run of commit 6bb5d4b, where signoff
-ran one run a core (ngspice with one thread), so each run had a core of its own.
+CPU time is for one run, read as its duration in the CI run of commit c6dbbd9, where signoff
+ran one run a core (ngspice with one thread), so each run had a core of its own. The new rows of
+the modes ride on the sequence bench (the second wake at SETTLE = 0, its inrush and levels), on
+the sleep bench (shutdown and the mismatch samples), and on three small benches of their own
+(shutdown_wake, railtest and rowdec_hold).
 
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
-| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles; reltol 5e-4 at ss and sf (1.08 V, -20 C), ngspice's default 1e-3 at tt, ff and fs | 5 corners | 18.9 (fs) to 21.5 min (tt) at 1e-3, 26.8 and 27.3 min at ss and sf |
-| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 47 cycles and two sleeps; reltol 2.5e-4 at ss and sf, 1e-3 at tt, ff and fs | 5 corners x 2 samples | 12.4 to 13.9 min at tt, ff and fs; 22.6 to 23.7 min at ss and sf |
-| sleep | whole macro, one source a domain, 5 cycles and a 200 us sleep, trapezoidal integration | ff | 2.1 min |
-| power | whole macro, 57 cycles: {~ADDR[2:0], ADDR[4:0]} written to all 32 words and checked on every cell's storage nodes, then ten write-read pairs of the inverse words | tt | 18.4 min |
-| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 2.6 and 2.7 min |
-| model | header DC, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus, and the whole-macro wake from the sleeping operating point (7 cycles) | tt | 5.2 min |
+| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles; reltol 5e-4 at ss and sf (1.08 V, -20 C), ngspice's default 1e-3 at tt, ff and fs | 5 corners | 21.8 (fs) to 23.5 min (ff) at 1e-3, 30.5 and 30.8 min at sf and ss |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, two sleeps and wakes (SETTLE = 2, then SETTLE = 0 with an 8 ns CLK high time); reltol 2.5e-4 | 5 corners x 2 samples | 23.5 to 25.4 min at ss and sf; at tt, ff and fs 13.5 to 15.1 min at the earlier 1e-3, RUNS_AT_FIX |
+| sleep | whole macro, one source a domain, from the sleeping operating point: 30 us of retention, then 100 us of shutdown, clock stopped | ff, and 8 mismatch samples at ff | 1.0 to 1.7 min |
+| shutdown_wake | the sleep deck's run, then the wake from shutdown (5 cycles) | ff | 3.1 min |
+| power | whole macro, 57 cycles: {~ADDR[2:0], ADDR[4:0]} written to all 32 words and checked on every cell's storage nodes, then ten write-read pairs of the inverse words | tt | 19.7 min |
+| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 3.3 min each |
+| railtest | extracted header and array asleep with the clock stopped, columns and wordline drivers' last stages as schematics; VCELL_TEST holds 0.5 V for 5 us and 50 mV for 300 us | tt, ss, ff | 0.6 to 0.7 min |
+| rowdec_hold | one row driver, DC sweep of VPERI | 5 corners | about 2 s |
+| model | header DC, port DC, drv staircase, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus (wakes and rail test), the whole-macro wakes at SETTLE = 0 and 2 from the sleeping operating point, and the rail-test deck | tt | about 8 min |
 | rsnm | 32 half-cells, DC | 5 corners x 16 samples | about 1 s |
-| drv | 32 cells, rail staircase | 5 corners x 16 samples | about 9 s |
-| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | about 6 s |
+| drv | 32 cells, rail staircase | 5 corners x 16 samples | about 14 s |
+| sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | about 7 s |
 | seq_bench, seq_reset | Icarus | once | under 1 s |
-| seq_flow | OpenROAD flow of the sequencer | once | 38 s |
-| array_block, header_block | extracted array, extracted header | 3 corners each | 35 s and 3 s |
+| seq_flow | OpenROAD flow of the sequencer | once | about 40 s |
+| array_block, header_block | extracted array, extracted header (two wakes, the port on and off) | 3 corners each | 35 s and about 10 s |
 
-The runs of the devnap configuration sum to 348 minutes. The planted faults take 5.2 minutes of
-wall time after them (the model bench on the header with segment 1 open, and the access bench at
-both temperatures with sense enable one delay cell early), and the layout, the two block
-configurations and the tests the rest of the 359.7 CPU minutes.
+The runs of the devnap configuration summed to about 404 minutes, and the five planted faults
+took 7.8 minutes of wall time after them (the model bench with segment 1 of the header open, the
+access bench at both temperatures with sense enable one delay cell early and with sense enable
+gated by ADDR[0], the sleep bench with its shutdown cut short, and the sequencer bench with its
+settle count off by one). The CI budget is open: see signoff/pending.
 
 A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
 ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known
@@ -189,8 +226,8 @@ limit of the project, not a target.
 | layout/ | the layout script of the array and header, and our rule script for LU.b and wide-metal spacing |
 | rtl/ | the sequencer, its Yosys script, the netlister to kit-cell SPICE, its self-checking bench and reset test |
 | flow/ | the OpenROAD flow script of the sequencer |
-| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, the crossings configuration, and the datasheet configuration with its setup-and-hold and settle scripts |
+| benches/ | ngspice decks, the host include, the stimulus generator with its output, measurement scripts, the access bench's reduced array view, the rail-test bench with its initial conditions, the crossings configuration, the screen configuration of `make screen`, and the datasheet configuration with its setup-and-hold and settle scripts |
 | signoff/ | the configurations, the copy of the locked limits, and the pending list |
 | doc/ | the design review table, the crossings, the notes on design failures, the datasheet (first draft), and its plot script doc/plots.py with the plots under doc/img |
-| model/ | the real-number model, its Icarus testbench, and the model bench with its stimulus |
+| model/ | the real-number model, its Icarus testbench, and the model bench with its stimulus and its port deck |
 | tests/ | pytest tests, their inputs under tests/cases/, and the planted faults under tests/faults/ |

@@ -3,13 +3,15 @@
 devnap is a 256-bit single-port SRAM hard macro for IHP SG13G2, organised as 32 words of 8 bits
 in a 16 x 16 array of 6T cells. It keeps its data through sleep on a clamped cell rail. The array
 and the last wordline stage sit on VCELL, which a segmented PMOS header connects to VDD. In sleep
-the header is off, a diode-connected PMOS holds VCELL a subthreshold drop below VDD, the
-periphery rail (VPERI) and every bitline are pulled to VSS, and ISO holds the wordlines and DOUT
-low. An always-on sequencer runs sleep entry, the settle count after wake and READY.
+the header is off, a long diode-connected PMOS holds VCELL below VDD (0.82 V at tt, 0.45 V at
+ff), the periphery rail (VPERI) and every bitline are pulled to VSS, and ISO holds the wordlines
+and DOUT low. An always-on sequencer runs sleep entry, the settle count after wake and READY.
+The macro can also shut down, losing its data, or hand its cell rail to a tester through
+VCELL_TEST (see Modes).
 
 The main figure is wake-up. A stored checkerboard reads back correctly within 150 ns of SLEEP
-falling at every corner. The worst wake of the ten sequence runs (five corners, two mismatch
-samples each) is 82.48 ns, at ss.
+falling at every corner. The worst wake of the sequence runs (five corners, two mismatch samples
+each) is 82.62 ns at SETTLE = 2, at ss, and 42.62 ns with the two-cycle wake (SETTLE = 0).
 
 Every figure in the electrical tables is taken from the README's results and names the run that
 made it. The wake against SETTLE, setup and hold come from runs outside CI that their sections
@@ -18,7 +20,7 @@ benches come from the extracted array and header with the other blocks as schema
 estimated wire loads. The access bench uses a reduced view of the extracted array, in which row 15 and
 columns 14 and 15 keep their cells and every other tile keeps its access devices and parasitics.
 The model rows compare the real-number model (model/devnap_model.sv) with the extracted
-transistors in one wake at tt. Rows that are open are listed at the end, as signoff/pending has
+transistors in two wakes and a rail test at tt. Rows that are open are listed at the end, as signoff/pending has
 them.
 
 ## Ports
@@ -167,8 +169,9 @@ buffer is 0.16 ns late at ss and 0.085 ns at ff, against 0.23 and 0.17 ns for th
 inputs change about 70 ps (ss) and 80 ps (ff) after CLK at the pins.
 
 The OpenROAD flow of the sequencer (`make seq_flow`) reports the sequencer's own slack, which is
-a different figure: setup 15.09 ns and hold 0.198 ns at the slow corner, 15.62 and 0.136 ns at
-the fast corner, with a 5% derate.
+a different figure: setup 3.767 ns and hold 0.166 ns at the slow corner, 3.914 and 0.122 ns at
+the fast corner, with a 5% derate, timed with an 8 ns CLK high time, since the released bit of
+the two-cycle wake changes at the falling edge.
 
 ## Electrical characteristics
 
@@ -180,67 +183,84 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wake | at most 150 ns | worst 82.48 ns (ss sample 2); tt 81.72, ff 81.36, fs 82.27, sf 82.04 (sample 2) | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at each corner, CI run of 6bb5d4b |
-| wake_read | 0 bits | 0 in all ten runs | all, 2 samples | as wake | as wake |
-| retention | 0 bits | 0 of 256 cells in all ten runs, both patterns | all, 2 samples | as wake | as wake |
-| sleep_current | at most 1.0 uA | 0.884 uA | ff | extracted, sequencer as kit cells | sleep at ff |
-| read_access | at most 5 ns | 2.697 ns at -20 C, 2.900 ns at 85 C | ss | extracted header, reduced extracted array, sequencer as kit cells | access at ss, `--at temp=-20` and `temp=85` |
-| active_power | at most 300 uW | 139.1 uW (2.78 pJ a cycle) | tt | extracted, sequencer as kit cells | power at tt |
-| read_stability_q0, q1 | at least 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs); 204.9 and 203.0 tt, 225.4 and 224.7 ss, 178.6 and 176.4 ff, 230.9 and 229.6 sf | all | schematic half-cells | rsnm at every corner |
-| retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.17 tt, 0.15 ff, 0.23 fs; of the 14 that finish, 0.33 ss and 0.21 sf; 2 of 16 samples stop at ss and at sf | all | schematic cells | drv at every corner |
-| model_agreement | within 15 % | 0.10 % (model 81.63 ns, transistors 81.72 ns) | tt | model against extracted transistors | model at tt |
+| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/lead/seq_fix, fs sample 1) and CI at ss and sf |
+| wake_read | 0 bits | 0 in every run | all, 2 samples | as wake | as wake |
+| retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake | as wake |
+| sleep_current | at most 1.0 uA | 0.701 uA | ff | extracted, sequencer as kit cells | sleep at ff |
+| read_access | at most 5 ns | 2.762 ns at -20 C, 2.960 ns at 85 C | ss | extracted header, reduced extracted array, sequencer as kit cells | access at ss, `--at temp=-20` and `temp=85` |
+| active_power | at most 300 uW | 138.9 uW | tt | extracted, sequencer as kit cells | power at tt |
+| read_stability_q0, q1 | at least 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs) | all | schematic half-cells | rsnm at every corner |
+| retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.22 and 0.23 V (fs); 0.14 and 0.15 tt, 0.15 and 0.15 ff; 0.12 V, the lowest step, at ss and sf | all | schematic cells | drv at every corner |
+| model_agreement | within 15 % | 0.17 % (model 81.66 ns, transistors 81.80 ns) | tt | model against extracted transistors | model at tt |
 | function_typical | 0 bits | 0 bits of 256 | tt | extracted, sequencer as kit cells | march at tt |
-| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner, CI run of 6bb5d4b |
-| sequencer_bench | 0 failures | 0 failures in 17,465 checks | none | RTL in Icarus | `make seq_bench` |
+| function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner |
+| sequencer_bench | 0 failures | 0 failures in 106,285 checks | none | RTL in Icarus | `make seq_bench` |
 | sequencer_reset | 0 unknowns | 0 | none | RTL in Icarus | `make seq_reset` |
-| sequencer_route, derate, setup and hold | 0 violations, 5 %, no negative slack | 0 violations, 5 % derate; setup slack 15.09 and hold slack 0.198 ns slow, 15.62 and 0.136 ns fast | slow and fast Liberty | routed kit cells | `make seq_flow` |
-
+| sequencer_route, derate, setup and hold | 0 violations, 5 %, no negative slack | 0 violations, 5 % derate; setup slack 3.767 and hold slack 0.166 ns slow, 3.914 and 0.122 ns fast | slow and fast Liberty | routed kit cells | `make seq_flow` |
 
 ### Rows of our own
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wordline_glitch | at most 100 mV | 12.4 tt, 9.3 ss, 18.5 ff, 13.0 sf, 10.2 fs | all | extracted | march at each corner |
-| read_dip | at most 25 % | 2.24 tt, 1.82 ss, 2.36 ff, 1.66 sf, 2.53 fs | all | extracted | march at each corner |
-| address_alias | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | extracted | power at tt |
-| data_bit_order | 0 bits | 0 bits in the ten reads of the inverse words | tt | extracted | power at tt |
-| retention_window_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
-| sleep_rails_settled | at most 10 mV | worst 2.96 mV (fs sample 1) | all, 2 samples | extracted | as wake |
-| first_read_split | at least 100 mV | worst 304 mV (ss sample 1); 456 tt, 608 ff, 395 fs, 367 sf | all, 2 samples | extracted | as wake |
-| pull_down_release | at least 0 ns | worst 0.117 ns (ff sample 1); 0.199 tt, 0.368 ss, 0.281 fs, 0.246 sf | all, 2 samples | extracted | as wake |
-| sleep_current_settled | at most 10 mV | 0 mV | ff | extracted | sleep at ff |
-| access_split | at least 100 mV | 331 mV at -20 C, 388 mV at 85 C | ss | as read_access | as read_access |
-| sense_margin | at least 0.5 ns | 0.657 ns at -20 C, 0.858 ns at 85 C | ss | as read_access | as read_access |
-| model_recovery | within 15 % | 2.81 % (model 1.868 ns, transistors 1.922 ns) | tt | model against extracted transistors | model at tt |
-| model_clamp | within 15 % | 0.013 % (model 0.9404 V, transistors 0.9405 V) | tt | as model_recovery | model at tt |
-| sense_offset_sigma | at most 10 mV | 4.92 tt, 4.78 ss, 6.98 ff, 5.12 sf, 4.60 fs (30 samples) | all | schematic column and sense amplifier | sa_offset at every corner |
-| sense_resolve | at most 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | schematic column and sense amplifier | sa_offset at ss |
+| wordline_glitch | at most 100 mV | 12.1 tt, 9.2 ss, 17.9 ff, 12.7 sf, 10.1 fs | all | extracted | march at each corner |
+| read_dip | at most 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | extracted | march at each corner |
+| address_alias, data_bit_order | 0 bits | 0 and 0 | tt | extracted | power at tt |
+| retention_window_settled, sleep_rails_settled | at most 10 mV | missed at ff sample 2 (10.20 mV, see Open items); worst elsewhere 2.95 mV | all, 2 samples | extracted | as wake |
+| first_read_split | at least 100 mV | worst 299.7 mV (ss sample 2) | all, 2 samples | extracted | as wake |
+| pull_down_release | at least 0 ns | worst 0.137 ns (ff sample 2) | all, 2 samples | extracted | as wake |
+| wake_inrush | at most 2 mA | worst 1.979 mA (ff sample 2) | all, 2 samples | extracted | as wake |
+| fast_wake | at most 43 ns | worst 42.62 ns (ss sample 1); tt 41.77, ff 41.39 | all, 2 samples | extracted | as wake |
+| fast_wake_read | 0 bits | 0 in every run | all, 2 samples | extracted | as wake |
+| fast_wake_iso_release, fast_wake_rails | at least 80 %, 95 % | lowest 95.02 % and 99.99 % (ff) | all, 2 samples | extracted | as wake |
+| sleep_current_mismatch | at most 0.85 uA | worst 0.754 uA of eight samples | ff | extracted | sleep at ff |
+| shutdown_current | at most 0.35 uA | 0.321 uA | ff | extracted | sleep at ff |
+| shutdown_settled, sleep_current_settled | at most 10 mV | 0.0003 and 0.01 mV | ff | extracted | sleep at ff |
+| shutdown_inrush | at most 2 mA | 1.704 mA | ff | extracted | shutdown_wake at ff |
+| rail_test_hold | 0 bits | 0 of 256 | tt, ss, ff | extracted header and array | railtest |
+| rail_test_tracking | at most 10 mV | 0.62 tt, 2.10 ss, 0.29 ff | tt, ss, ff | as rail_test_hold | railtest |
+| rail_test_floor_level | at most 60 mV | 50.3 to 50.5 mV | tt, ss, ff | as rail_test_hold | railtest |
+| rail_test_floor | at least 1 bit | 256 tt, 11 ss, 256 ff | tt, ss, ff | as rail_test_hold | railtest |
+| access_split, access_errors | at least 100 mV, 0 bits | 330 and 389 mV, 0 bits | ss, -20 and 85 C | as read_access | access at ss |
+| sense_margin | at least 0.5 ns | 0.659 ns at -20 C, 0.863 ns at 85 C | ss | as read_access | access at ss |
+| row_driver_hold | at most 80 % | 56.8 tt, 54.0 ss, 60.7 ff, 58.6 sf, 54.0 fs | all | schematic row driver | rowdec_hold |
+| model_recovery, model_clamp | within 15 % | 6.37 % and 0.17 % | tt | model against extracted transistors | model at tt |
+| model_fast_wake, model_rail_test | within 15 %, 0 words | 0.32 %, 0 words | tt | as model_recovery | model at tt |
+| sense_offset_sigma | at most 10 mV | 4.6 to 6.98 mV (30 samples) | all | schematic column and sense amplifier | sa_offset at every corner |
+| sense_resolve | at most 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | as sense_offset_sigma | sa_offset at ss |
 | bitline_split (array) | at most 0.4 ns | 0.080 ns worst (ss) | tt, ss, ff | extracted array alone | `signoff run signoff/devnap_array.toml` |
-| vcell_recovery (header) | at most 15 ns | 3.89 ns worst (ss) | tt, ss, ff | extracted header alone | `signoff run signoff/devnap_header.toml` |
+| vcell_recovery, from the clamp and from shutdown (header) | at most 15 ns | 4.87 and 5.45 ns worst (ss) | tt, ss, ff | extracted header alone | `signoff run signoff/devnap_header.toml` |
+| port_hold, port_leakage (header) | at most 10 mV, 20 nA | 5.86 mV (ss), 9.52 nA (ff) | tt, ss, ff; ff | extracted header alone | as vcell_recovery |
 
-The sequence runs also print the recovery from HDR_EN to VCELL at 95% of VDD and the peak VDD
-current of the wake. Over the ten runs, these are at most 2.97 ns (fs) and 1.76 mA (ff) against
-the 2 mA of the wake budget. At tt, ff and fs the inrush may read up to 7.6% low against
-XSPICE's own trtol of 1 (1.13 against 1.22 mA at tt).
+Supply current for sizing a chip's supply, at ff and 1.32 V unless stated: the peak VDD current
+is 1.98 mA in a wake from retention (sequence bench, ff sample 2), 1.70 mA in a wake from
+shutdown (shutdown_wake bench), and 2.76 mA in a read (sequence bench, ff sample 1, the largest
+of its reads).
 
-The clamp holds the sleeping VCELL at these levels in the sequence runs:
+The clamp holds the sleeping VCELL at these levels in the sequence runs, against the drv bench's
+worst retention voltage at each corner:
 
 | Corner | tt | ff | sf | ss | fs |
 | --- | --- | --- | --- | --- | --- |
-| VCELL asleep (sample 1) | 0.930 V | 0.942 V | 0.846 V | 0.777 V | 0.705 V |
+| VCELL asleep (sample 1) | 0.821 V | 0.451 V | 0.783 V | 0.685 V | 0.391 V |
+| worst retention voltage (drv) | 0.15 V | 0.15 V | 0.12 V | 0.12 V | 0.23 V |
+
+In the wake VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss and ff, 35.1 at sf and
+29.6 at fs, by coupling from the bitlines as they precharge, and a selected wordline by at most
+55.8 mV (sf), for a few nanoseconds.
 
 ## Sleep current by domain
 
-The sleep bench at ff (1.32 V, 85 C, run `sleep --corner ff`) feeds each domain from its own
-source. The clamp holds VCELL at 0.957 V in that bench, and VPERI and the bitlines sit at 0 V.
+The sleep bench at ff (1.32 V, 85 C) feeds each domain from its own source. The clamp holds
+VCELL at 0.486 V in retention, VCELL falls to 7 mV in shutdown, and VPERI and the bitlines sit at
+0 V in both.
 
-| Domain | Source in the bench | Current |
-| --- | --- | --- |
-| array on the clamped rail | cell feed of the header | 0.565 uA |
-| periphery through the off VPERI switch | periphery feed | 0.086 uA |
-| always on: sequencer | its own supply | 0.144 uA |
-| always on: header drivers, pull-down enable, ISO and DOUT gates | VDD | 0.089 uA |
-| total | | 0.884 uA |
+| Domain | Source in the bench | Retention | Shutdown |
+| --- | --- | --- | --- |
+| array on VCELL, through the clamp or the off segments | cell feed of the header | 0.402 uA | 0.022 uA |
+| periphery through the off VPERI switch | periphery feed | 0.049 uA | 0.049 uA |
+| always on: sequencer | its own supply | 0.159 uA | 0.159 uA |
+| always on: header and mode drivers, pull-down enable, ISO and DOUT gates | VDD | 0.090 uA | 0.090 uA |
+| total | | 0.701 uA | 0.321 uA |
 
 ## Area
 
@@ -259,9 +279,9 @@ the whole macro is not known yet.
 ## Plots
 
 Each plot is made by doc/plots.py from a run folder, and its footnote names the command. The run
-folders are under build/ and are not committed. The read plot was made on the circuits and
-benches of commit 3ada1ba, and the others on those of commit 2afe6f7, whose circuits are the
-same. The commands under each plot made the runs and give the figures quoted in the captions.
+folders are under build/ and are not committed. The commands under each plot made the runs and
+give the figures quoted in the captions. The butterfly plot was made on the circuits of commit
+2afe6f7, whose half-cell is the same as this commit's.
 
 ### First wake at tt
 
@@ -270,10 +290,10 @@ same. The commands under each plot made the runs and give the figures quoted in 
 SLEEP, HDR_EN, PD, VCELL, VPERI and DOUT[7:0] from SLEEP falling to the end of the second read
 after the first wake, mismatch sample 1 at tt. The dotted lines are the edges of the two first
 reads (0xFF, then 0x00 in row 15). The wake time of this sleep, measured as benches/readback.py
-measures it, is 81.71 ns with no bit wrong.
+measures it, is 81.77 ns with no bit wrong.
 
-    signoff sim signoff/devnap.toml sequence --corner tt -j 1 --out build/helper_datasheet/sequence_tt
-    python3 doc/plots.py wake build/helper_datasheet/sequence_tt/spec/sequence/tt_sample_1
+    signoff sim signoff/devnap.toml sequence --corner tt,ff,fs --samples 2 -j 5 --out build/lead/seq_fix
+    python3 doc/plots.py wake build/lead/seq_fix/spec/sequence/tt_sample_1
 
 ### Read at the slow corner
 
@@ -282,11 +302,12 @@ measures it, is 81.71 ns with no bit wrong.
 CLK, the selected wordline, SAE, the sense-amplifier inputs and DOUT of the slowest bit of the
 access bench at ss and -20 C, on the extracted header and the reduced view of the extracted
 array that the read_access row uses. The script picks the read and bit whose DOUT moves last,
-which is address 30, bit 3, at 2.697 ns after CLK, with a 333 mV split at sense enable. The same
-run gives the read_access figure at -20 C in the tables, 2.697 ns, and 2.900 ns at 85 C.
+which is address 30, bit 3, at 2.762 ns after CLK. The same run gives the read_access figure at
+-20 C in the tables, and 2.960 ns at 85 C. The run is the access bench of the CI run of commit
+c6dbbd9:
 
-    signoff sim signoff/devnap.toml access --corner ss --samples 0 -j 1 --out build/helper_sheet/access
-    python3 doc/plots.py read build/helper_sheet/access/spec/access/ss_temp_-20
+    signoff run signoff/devnap.toml
+    python3 doc/plots.py read build/signoff/devnap/spec/access/ss_temp_-20
 
 ### Read butterfly of the worst sample
 
@@ -372,25 +393,23 @@ that `make layout` writes.
 
 ## Open items
 
-The first four items are open in signoff/pending, and no release is cut while one of them
-stands, except the stretch row, which is printed and gates nothing. The last is a limit of this
-datasheet.
+Each item stands in signoff/pending with its reason and figure. None of them is a row of the
+specification that fails.
 
-- retention_voltage (stretch): 2 of 16 samples at ss and at sf stop with 'timestep too small'
-  where the rail rises again from its lowest steps, between 16.95 and 20.35 ms in the run of the
-  retention plot.
-- Planted faults that no row catches, kept as listed misses: segment 2 of the header left open
-  (model_recovery 13.3 %), sense enable suppressed on even addresses (the read rows give no
-  figure rather than failing), and the sleep bench cut to 20 us (the sleep current fails rather
-  than the settled gap). The faults with [[fault]] entries are caught in CI: segment 1 left open
-  (model_recovery), sense enable one delay cell early (sense_margin), a settle count off by one
-  (sequencer_bench) and a missing wordline contact in the array (LVS).
+- The LU.b and wide-metal rows of the array and header are judged by `make rules` in CI,
+  because signoff gives our rule script, which reads the GDS, no figure.
+- Segment 2 of the header left open (a planted fault) now fails model_recovery at 18.2 %, but
+  has no [[fault]] entry in CI, because it would rerun the whole model bench for the row that
+  segment 1's entry already catches.
 - At tt, ff and fs the sequence bench runs at reltol 1e-3 with xtrtol = 7, which moves
   pd_lead_ns, the recovery and the inrush by up to 7.6% against trtol 1 at tt, and the march
   runs at 1e-3 there, which moves the read dip by up to 3.4% against 5e-4.
-- The LU.b and wide-metal rows of the array and header are judged by `make rules` in CI, because
-  signoff gives our rule script, which reads the GDS, no figure.
-- Setup and hold are taken with all inputs moving together on the reduced array view, so the
-  pin that limits them is not known. The wake against SETTLE is simulated at tt and ss without
-  mismatch only, and the area of the whole macro is not known, because only the array and header
-  are drawn.
+- Every screen run at ss stops in the solver on a rise back from its lowest levels, so the
+  screen gives no ss level.
+- The drv bench holds its bitlines at VDD rather than at VSS as in sleep, and at ss and sf every
+  sample keeps its data down to the staircase's lowest step of 0.12 V, so the figure there is a
+  bound.
+- The control block's delay cells are not yet protected in a flow run, and the flow blocks
+  keep the stock core margin, because the control block, rowdec, columns and sense amplifiers
+  are not drawn yet. Setup and hold are taken with all inputs moving together on the reduced
+  array view, and the wake against SETTLE is simulated at tt and ss without mismatch only.

@@ -539,3 +539,25 @@ recovery figure needs VCELL to rise through 95% of VDD after HDR_EN. After a scr
 already returned VCELL to VDD before SLEEP falls, so that crossing never comes and the script
 refused the run. The screen-wake deck now counts the storage nodes itself, with the half-rail
 rule of the rail-test bench, and takes its read figures from `readback.py sequence`.
+
+## The second wake stopped at the default tolerance
+
+In the CI run of commit c6dbbd9 the sequence bench at tt, sample 2, stopped with 'timestep
+too small' at 2005.81 us, the first edge of the second wake after its 2 ms sleep, on the inner
+node of the host's clock buffer (sg13g2_buf_8 into its 100 fF branch). That is the stop that the
+sleep bench's wake from shutdown met at ngspice's default reltol. In the same run ff sample 2
+let the sleeping rails drift 10.20 mV off the operating point by the second retention window,
+over the 10 mV of retention_window_settled and sleep_rails_settled, as the ss runs had at 5e-4
+before. At ss and sf, at reltol 2.5e-4, every figure held. The bench now runs at 2.5e-4 at every
+corner, which costs about 1.4 times the default at tt, ff and fs.
+
+## A settled rail that missed its settled row
+
+With the clamp lengthened, the sequence bench at ff sample 2 gives 10.20 mV on
+retention_window_settled and sleep_rails_settled, against 10 mV, at reltol 1e-3 and 2.5e-4
+alike. VCELL is flat at 0.44688 V from 50 us into the second sleep to its end at 2 ms, so it has
+settled, but 10.2 mV below the operating point of 0.45708 V, with which the rows compare it. The
+operating point holds the checkerboard and the second sleep the inverse, and under that sample's
+mismatch the two patterns leak differently, which moves a clamp that now runs above threshold at
+the hot corner. The rows are left open: they need the inverse pattern's own settled level as
+their reference, which no run gives yet.
