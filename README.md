@@ -78,11 +78,11 @@ not built, is listed in signoff/pending, and CI prints that list.
 | read_dip (own) | 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | as function |
 | address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
 | data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
-| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/lead/seq_fix, fs sample 1) and CI at ss and sf |
+| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/lead/seq_fix, all six runs) and CI at ss and sf |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake |
 | retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake |
-| retention_window_settled, sleep_rails_settled (own) | 10 mV | missed at ff sample 2, 10.20 mV, where the second sleep settles 10.2 mV under the checkerboard's operating point because it holds the inverse (open in signoff/pending); 2.95 ff sample 1, 1.82 tt, 0.36 fs, 0.20 sf, 0 ss | all, 2 samples | as wake |
-| first_read_split (own) | 100 mV | worst 299.7 mV (ss sample 2); 453.9 tt, 615.9 ff, 394.0 fs, 365.6 sf | all, 2 samples | as wake |
+| retention_window_settled, sleep_rails_settled (own) | 10 mV | missed at ff sample 2, 10.20 mV, where the second sleep settles 10.2 mV under the checkerboard's operating point because it holds the inverse (open in signoff/pending); 7.84 fs sample 2, 2.95 ff sample 1, 1.82 tt, 0.20 sf, 0 ss | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | worst 299.7 mV (ss sample 2); 453.9 tt, 615.9 ff, 389.5 fs, 365.6 sf | all, 2 samples | as wake |
 | pull_down_release (own) | 0 ns | worst 0.137 ns (ff sample 2); 0.224 tt, 0.377 ss, 0.329 fs, 0.259 sf | all, 2 samples | as wake |
 | wake_inrush (own) | 2 mA | worst 1.979 mA (ff sample 2); 1.279 tt, 0.844 ss, 0.918 fs, 1.003 sf | all, 2 samples | as wake |
 | fast_wake (own) | 43 ns | worst 42.62 ns (ss sample 1); 41.77 tt, 41.39 ff, 42.34 fs, 42.15 sf | all, 2 samples | as wake |

@@ -183,7 +183,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/lead/seq_fix, fs sample 1) and CI at ss and sf |
+| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/lead/seq_fix, all six runs) and CI at ss and sf |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake | as wake |
 | retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake | as wake |
 | sleep_current | at most 1.0 uA | 0.701 uA | ff | extracted, sequencer as kit cells | sleep at ff |
@@ -205,7 +205,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | wordline_glitch | at most 100 mV | 12.1 tt, 9.2 ss, 17.9 ff, 12.7 sf, 10.1 fs | all | extracted | march at each corner |
 | read_dip | at most 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | extracted | march at each corner |
 | address_alias, data_bit_order | 0 bits | 0 and 0 | tt | extracted | power at tt |
-| retention_window_settled, sleep_rails_settled | at most 10 mV | missed at ff sample 2 (10.20 mV, see Open items); worst elsewhere 2.95 mV | all, 2 samples | extracted | as wake |
+| retention_window_settled, sleep_rails_settled | at most 10 mV | missed at ff sample 2 (10.20 mV, see Open items); worst elsewhere 7.84 mV (fs sample 2) | all, 2 samples | extracted | as wake |
 | first_read_split | at least 100 mV | worst 299.7 mV (ss sample 2) | all, 2 samples | extracted | as wake |
 | pull_down_release | at least 0 ns | worst 0.137 ns (ff sample 2) | all, 2 samples | extracted | as wake |
 | wake_inrush | at most 2 mA | worst 1.979 mA (ff sample 2) | all, 2 samples | extracted | as wake |
