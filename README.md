@@ -66,7 +66,7 @@ the solver at the first edge of its second wake, so signoff voided every sequenc
 stopped after the devnap configuration. The bench now runs at reltol 2.5e-4 at every corner (see
 the notes on design failures), and its rows below come from the CI run at ss and sf, which ran
 at that tolerance already, and from `signoff sim signoff/devnap.toml sequence --corner tt,ff,fs`
-at the new tolerance (run build/lead/seq_fix). Every other figure comes from the CI run of
+at the new tolerance (run build/runs/seq_fix). Every other figure comes from the CI run of
 c6dbbd9, whose circuits are those of this commit, or from the run it names. What is not met, or
 not built, is listed in signoff/pending, and CI prints that list.
 
@@ -78,7 +78,7 @@ not built, is listed in signoff/pending, and CI prints that list.
 | read_dip (own) | 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | as function |
 | address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
 | data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
-| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/lead/seq_fix, all six runs) and CI at ss and sf |
+| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/runs/seq_fix, all six runs) and CI at ss and sf |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake |
 | retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake |
 | retention_window_settled, sleep_rails_settled (own) | 10 mV | missed at ff sample 2, 10.20 mV, where the second sleep settles 10.2 mV under the checkerboard's operating point because it holds the inverse (open in signoff/pending); 7.84 fs sample 2, 2.95 ff sample 1, 1.82 tt, 0.20 sf, 0 ss | all, 2 samples | as wake |

@@ -121,7 +121,7 @@ the ss runs use the sequence bench's reltol of 2.5e-4 at 1.08 V. Every first rea
 word with no bit wrong, with at least 476 mV of bitline split at sense enable at tt and 324 mV
 at ss. The figures come from this run, 27.1 CPU minutes of ngspice for the eight wakes:
 
-    make settle JOBS=4 DATASHEET_OUT=build/lead/datasheet
+    make settle JOBS=4 DATASHEET_OUT=build/runs/datasheet
 
 The wake row and every other transistor bench run with SETTLE = 2, at every corner, and the
 sequence bench's second wake runs at SETTLE = 0 with an 8 ns CLK high time at every corner
@@ -138,9 +138,9 @@ to the input's first crossing after it.
 
 | Figure | Corner | Passes at | Fails at | Run |
 | --- | --- | --- | --- | --- |
-| setup | ss, 1.08 V, -20 C | 0.009 ns | -0.022 ns | build/lead/datasheet/setup |
-| setup | ss, 1.08 V, 85 C | 0.011 ns | -0.021 ns | build/lead/datasheet/setup |
-| hold | ff, 1.32 V, 85 C | 0.019 ns | -0.012 ns | build/lead/datasheet/hold |
+| setup | ss, 1.08 V, -20 C | 0.009 ns | -0.022 ns | build/runs/datasheet/setup |
+| setup | ss, 1.08 V, 85 C | 0.011 ns | -0.021 ns | build/runs/datasheet/setup |
+| hold | ff, 1.32 V, 85 C | 0.019 ns | -0.012 ns | build/runs/datasheet/hold |
 
 `make setup_hold` runs benches/setup_hold.py on the access bench's netlist, the extracted header
 and the reduced view of the extracted array. Each trial wakes the macro from reset, writes 0xFF
@@ -153,7 +153,7 @@ steps of a bisection between 1.5 and -0.5 ns at the sources (setup) and between 
 trial that passed, and the pins of one trial differ by at most 7 ps. The runs in the table were
 made on the circuits and host of this commit by one command, 50.6 CPU minutes in all:
 
-    make setup_hold JOBS=2 DATASHEET_OUT=build/lead/datasheet
+    make setup_hold JOBS=2 DATASHEET_OUT=build/runs/datasheet
 
 At the setup limit the first write is lost, and CS falling late makes the idle edge after the
 last read an access of its own, which the wordline check sees on WL15. At the hold limit the
@@ -183,7 +183,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/lead/seq_fix, all six runs) and CI at ss and sf |
+| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/runs/seq_fix, all six runs) and CI at ss and sf |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake | as wake |
 | retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake | as wake |
 | sleep_current | at most 1.0 uA | 0.701 uA | ff | extracted, sequencer as kit cells | sleep at ff |
@@ -292,8 +292,8 @@ after the first wake, mismatch sample 1 at tt. The dotted lines are the edges of
 reads (0xFF, then 0x00 in row 15). The wake time of this sleep, measured as benches/readback.py
 measures it, is 81.77 ns with no bit wrong.
 
-    signoff sim signoff/devnap.toml sequence --corner tt,ff,fs --samples 2 -j 5 --out build/lead/seq_fix
-    python3 doc/plots.py wake build/lead/seq_fix/spec/sequence/tt_sample_1
+    signoff sim signoff/devnap.toml sequence --corner tt,ff,fs --samples 2 -j 5 --out build/runs/seq_fix
+    python3 doc/plots.py wake build/runs/seq_fix/spec/sequence/tt_sample_1
 
 ### Read at the slow corner
 
@@ -368,7 +368,7 @@ specification's 0.5 V.
 
     signoff sim benches/screen.toml screen --corner tt,ss,ff,sf,fs --samples 8 --at inverse=0,1 -j 3 --out build/h_rail/screen
     signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs --samples 16 -j 2 --out build/h_drv/final_corners
-    python3 doc/plots.py screen_cdf build/lead/screenplot
+    python3 doc/plots.py screen_cdf build/runs/screenplot
 
 The production sequence was run once on the whole macro at tt, with the sequencer RTL through
 d_cosim and the extracted array and header. Each pattern was held at 0.5 V through VCELL_TEST

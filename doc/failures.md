@@ -561,3 +561,11 @@ operating point holds the checkerboard and the second sleep the inverse, and und
 mismatch the two patterns leak differently, which moves a clamp that now runs above threshold at
 the hot corner. The rows are left open: they need the inverse pattern's own settled level as
 their reference, which no run gives yet.
+
+## The settle runs refused a two-cycle wake
+
+`make settle` first failed at SETTLE = 0 at both corners: readback.py required a wake with SETTLE
+above 0 before it printed any wake figure, and a settle run holds a single wake. readback.py now
+prints the SETTLE = 0 figures under their own names (fast_wake_ns) whenever such a wake is
+present, and wake_ns only where a wake with SETTLE above 0 is, and benches/settle.py reads the
+names that belong to its setting. A run with no wake at all still fails.
