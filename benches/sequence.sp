@@ -1,4 +1,4 @@
-devnap sequence: checkerboard and inverse kept asleep on the clamp rail, then woken and read
+devnap sequence: a pattern kept asleep on the clamp rail, woken and read, then put to sleep and woken again
 
 .include $ROOT/cells/devnap.spice
 .include $ROOT/benches/devnap_sequencer_cosim.spice
@@ -36,7 +36,9 @@ xdut vdd 0 clk_d rst_n_d sleep_d settle1_d settle0_d sd_d test_en_d ready cs we 
 
 * The run starts from the operating point of the sleeping macro holding the
 * checkerboard, which also sets the settled levels of VCELL, VPERI and the
-* bitlines. The clock stops in sleep, so the steps there grow to TMAX.
+* bitlines. The clock stops in sleep, so the steps there grow to TMAX. The bench's
+* post runs this deck once more with the other node of each cell held, so that the
+* inverse starts from its own operating point (benches/inverse_run.py).
 .tran 50p {t_end} 0 20u
 
 .save v(clk) v(sleep) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

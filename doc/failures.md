@@ -308,6 +308,14 @@ look further into why a change of options at a stop fails where the same options
 run. The model's read bench uses the same construct across its VPERI ramp, where it ran to its
 end.
 
+The opposite change failed in the same way. To save CPU we ran the sequence bench at 2.5e-4 up to
+its writes of the inverse, at the default 1e-3 across those 32 writes, and at 2.5e-4 again from
+the last write on, changing reltol alone at each stop. All eight runs that started (tt, ss, ff and
+sf, both samples, `signoff sim` in a scratch clone) stopped with 'timestep too small' on the host
+clock buffer's inner node at the first clock edge after the first change, 5.14 to 5.15 us, and
+the other two were not started. A change of tolerance at a stop is therefore not used in any
+bench with the co-simulated sequencer.
+
 ## DAC bridges on the macro pins
 
 The first digital-source version of the sequence bench drove the macro's analog pins from the
@@ -559,8 +567,30 @@ alike. VCELL is flat at 0.44688 V from 50 us into the second sleep to its end at
 settled, but 10.2 mV below the operating point of 0.45708 V, with which the rows compare it. The
 operating point holds the checkerboard and the second sleep the inverse, and under that sample's
 mismatch the two patterns leak differently, which moves a clamp that now runs above threshold at
-the hot corner. The rows are left open: they need the inverse pattern's own settled level as
-their reference, which no run gives yet.
+the hot corner. The rows needed the inverse pattern's own settled level as their reference.
+
+An operating point of the same deck with the other node of each cell held at 0 V gives it: run by
+ngspice on the deck that signoff wrote for ff sample 2, with the same seed line, it put VCELL at
+0.446895 V, 0.015 mV from the level of the second sleep, and the same deck with the held nodes
+unchanged gave the first run's operating point, 0.45708392 V, to all ten digits, so the
+mismatch is the same in both. The sequence bench now takes the inverse from such an operating
+point (the next note), so each of its sleeps is compared with the operating point of the
+pattern that it holds.
+
+## The sequence bench over the CPU budget
+
+With every sequence run at reltol 2.5e-4, the ten runs would take about 240 CPU minutes and CI
+about 485, against 400. At that tolerance 9,400 of a run's 12,260 time points (ff sample 1,
+build/runs/seq_fix) fell in the 32 writes of the inverse, and running them at the default
+tolerance failed (the note on tolerances changed in the middle of a run). The writes are gone.
+The deck runs the checkerboard from its operating point through both sleeps and wakes, and its
+post runs the same deck again with the other storage node of each cell held at 0 V, so that the
+inverse starts from its own operating point and goes through the same sleeps and wakes. The same
+seed line gives the same mismatch (the note above). A switch parameter swaps the words of each
+pair of first reads in that run, so that each wake still reads a 0xFF word first, and the bench's
+figures are the worse of the two runs. Each sleep now starts from the operating point of the
+pattern that it holds, or enters sleep from an awake macro that holds it, so the settled rows
+compare like with like. The writes of every cell at every corner stay in the march.
 
 ## The settle runs refused a two-cycle wake
 
