@@ -175,8 +175,11 @@ macro misses it. A cover that names a part not built yet is on the pending list.
        were over the plan's table.
      - blocks
      - The sequence starts from the sleeping operating point holding the
-       checkerboard and writes only the inverse (47 cycles). Inputs come through
-       kit buffers, and the co-simulated sequencer from digital sources.
+       checkerboard, and a second run of the same deck and sample starts from
+       the one holding the inverse, so neither writes (15 cycles each; the 32
+       writes of the inverse took three quarters of a run's time points).
+       Inputs come through kit buffers, and the co-simulated sequencer from
+       digital sources.
      - The README's bench table with each bench's measured CPU time, and the
        summed CPU time of the CI run. A 2-core machine cannot run CI within its
        limit, which the README states.
