@@ -176,7 +176,7 @@ macro misses it. A cover that names a part not built yet is on the pending list.
      - blocks
      - The sequence starts from the sleeping operating point holding the
        checkerboard, and a second run of the same deck and sample starts from
-       the one holding the inverse, so neither writes (15 cycles each; the 32
+       the one holding the inverse, so neither writes (13 clock edges each; the 32
        writes of the inverse took three quarters of a run's time points).
        Inputs come through kit buffers, and the co-simulated sequencer from
        digital sources.

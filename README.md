@@ -61,14 +61,9 @@ model (model/devnap_model.sv) takes its parameters from block benches of the ext
 and array, which the model bench runs at the same corner before it runs the model in Icarus and
 the transistor wakes and rail test.
 
-The CI run of commit c6dbbd9 did not end green: the sequence bench at tt, sample 2, stopped in
-the solver at the first edge of its second wake, so signoff voided every sequence row and CI
-stopped after the devnap configuration. The bench now runs at reltol 2.5e-4 at every corner (see
-the notes on design failures), and its rows below come from the CI run at ss and sf, which ran
-at that tolerance already, and from `signoff sim signoff/devnap.toml sequence --corner tt,ff,fs`
-at the new tolerance (run build/runs/seq_fix). Every other figure comes from the CI run of
-c6dbbd9, whose circuits are those of this commit, or from the run it names. What is not met, or
-not built, is listed in signoff/pending, and CI prints that list.
+Every figure below comes from the CI run of commit 4a1777a (SIGNOFF PASS on devnap, 52 of 52
+rows and 5 of 5 planted faults), or from the run that it names. What is not met, or not built,
+is listed in signoff/pending, and CI prints that list.
 
 | Row | Limit | Figure | Corners | Run |
 | --- | --- | --- | --- | --- |
@@ -78,16 +73,16 @@ not built, is listed in signoff/pending, and CI prints that list.
 | read_dip (own) | 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | as function |
 | address_alias (own) | 0 bits | 0 of 256 cells, from their storage nodes after every address is written with its own word | tt | power at tt |
 | data_bit_order (own) | 0 bits | 0 bits in the ten reads of the inverse words | tt | power at tt |
-| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | sequence at tt, ff and fs (run build/runs/seq_fix, all six runs) and CI at ss and sf |
+| wake | 150 ns | worst 82.62 ns (ss sample 1); tt 81.78, ff 81.39, fs 82.35, sf 82.15 | all, 2 samples | sequence at each corner, both patterns |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake |
-| retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake |
-| retention_window_settled, sleep_rails_settled (own) | 10 mV | missed at ff sample 2, 10.20 mV, where the second sleep settles 10.2 mV under the checkerboard's operating point because it holds the inverse (open in signoff/pending); 7.84 fs sample 2, 2.95 ff sample 1, 1.82 tt, 0.20 sf, 0 ss | all, 2 samples | as wake |
-| first_read_split (own) | 100 mV | worst 299.7 mV (ss sample 2); 453.9 tt, 615.9 ff, 389.5 fs, 365.6 sf | all, 2 samples | as wake |
-| pull_down_release (own) | 0 ns | worst 0.137 ns (ff sample 2); 0.224 tt, 0.377 ss, 0.329 fs, 0.259 sf | all, 2 samples | as wake |
-| wake_inrush (own) | 2 mA | worst 1.979 mA (ff sample 2); 1.279 tt, 0.844 ss, 0.918 fs, 1.003 sf | all, 2 samples | as wake |
+| retention | 0 bits | 0 of 256 cells in every run, checkerboard and inverse | all, 2 samples | as wake |
+| retention_window_settled, sleep_rails_settled (own) | 10 mV | worst 0.10 mV (sf sample 1); 0.00 tt, 0.01 ss, 0.01 ff, 0.00 fs | all, 2 samples | as wake |
+| first_read_split (own) | 100 mV | worst 299.7 mV (ss sample 2); 452.9 tt, 616.2 ff, 389.5 fs, 365.8 sf | all, 2 samples | as wake |
+| pull_down_release (own) | 0 ns | worst 0.137 ns (ff sample 2); 0.223 tt, 0.377 ss, 0.311 fs, 0.259 sf | all, 2 samples | as wake |
+| wake_inrush (own) | 2 mA | worst 1.428 mA (ff sample 1); 1.274 tt, 0.844 ss, 0.882 fs, 0.951 sf | all, 2 samples | as wake |
 | fast_wake (own) | 43 ns | worst 42.62 ns (ss sample 1); 41.77 tt, 41.39 ff, 42.34 fs, 42.15 sf | all, 2 samples | as wake |
 | fast_wake_read (own) | 0 bits | 0 in every run | all, 2 samples | as wake |
-| fast_wake_iso_release (own) | 80 % | lowest 95.02 % (ff sample 2) | all, 2 samples | as wake |
+| fast_wake_iso_release (own) | 80 % | lowest 97.48 % (ff sample 2) | all, 2 samples | as wake |
 | fast_wake_rails (own) | 95 % | lowest 99.99 % (ff) | all, 2 samples | as wake |
 | sleep_current | 1.0 uA | 0.701 uA | ff | sleep at ff |
 | sleep_current_settled (own) | 10 mV | 0.01 mV | ff | sleep at ff |
@@ -127,12 +122,13 @@ not built, is listed in signoff/pending, and CI prints that list.
 
 The sequence runs also print the wake's recovery (HDR_EN to VCELL at 95% of VDD), at most
 3.70 ns (fs), and the peak VDD current of a read, at most 2.76 mA (ff sample 1), beside the
-wake's 1.98 mA. VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss, 39.7 at ff, 35.1 at
-sf and 29.6 at fs in the wake, and a selected wordline by at most 51.8, 53.3, 43.3, 55.8 and
-37.8 mV; the cause and why it is left are in the notes on design failures. The sleeping macro's
-clamp holds VCELL at 0.821 V at tt, 0.451 V at ff, 0.783 V at sf, 0.685 V at ss and 0.391 V at
-fs (sample 1), at least 0.16 V above the worst retention voltage of the drv bench at every corner
-(0.23 V at fs). The crossings beyond the five corners are in doc/crossings.md.
+wake's 1.43 mA. In the wakes and first reads VCELL rises above VDD by at most 38.0 mV at tt,
+39.7 at ss, 36.2 at ff, 35.1 at sf and 29.6 at fs, and a selected wordline by at most 41.1, 44.4,
+34.7, 45.5 and 32.6 mV; the cause and why it is left are in the notes on design failures. The
+sleeping macro's clamp holds VCELL at 0.819 to 0.821 V at tt, 0.447 to 0.457 V at ff, 0.781 to
+0.783 V at sf, 0.685 V at ss and 0.388 to 0.396 V at fs over both samples and both patterns, at
+least 0.15 V above the worst retention voltage of the drv bench at every corner (0.23 V at fs).
+The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain
 
@@ -140,7 +136,7 @@ The sleep bench at ff (1.32 V, 85 C) feeds each domain from its own source, star
 operating point of the sleeping macro. Its retention window takes 10 to 30 us of sleep on the
 clamp, and its shutdown window the last 20 us of a 100 us shutdown. The clamp holds VCELL at
 0.486 V in retention, VCELL falls to 7 mV in shutdown, and VPERI and the bitlines sit at 0 V in
-both (CI run of commit COMMIT).
+both (CI run of commit 4a1777a).
 
 | Domain | Source in the bench | Retention | Shutdown |
 | --- | --- | --- | --- |
@@ -163,7 +159,7 @@ models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow s
 
 | Command | What it does |
 | --- | --- |
-| `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 15 CPU minutes each |
+| `make sequence` | the main job: synthesises the sequencer, draws the array and header, and runs the sequence bench at the typical corner on their extracted netlists, two mismatch samples of about 11 CPU minutes each (the checkerboard run and the inverse run) |
 | `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
 `make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 27 CPU minutes), both outside CI and written into the datasheet. `make screen` runs the rail-test screen at the five
@@ -173,34 +169,36 @@ measures our two layout rules on it, and `make crossings` runs each block's shor
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff
 run` on each configuration in signoff/, runs `make test` and prints signoff/pending.
 
-The CI run of commit c6dbbd9, in a clean clone with an empty HOME and an otherwise empty
-environment, failed: SIGNOFF FAIL on devnap, because the sequence bench's run at tt, sample 2,
-stopped in the solver and voided the twelve sequence rows (40 of 52 rows passed, and all five
-planted faults were caught). CI stops at the first configuration that fails, so the array and
-header configurations and the tests did not run in it; `signoff run signoff/devnap_header.toml`
-and `make test` (399 passed) were run on their own on this commit's files. It took 59.4 minutes
-of wall time and 426.5 CPU minutes (user and system time of `.ci/run`), against budgets of 60
-minutes and 400 CPU minutes, so the budget is open (signoff/pending, ci_budget).
+The CI run of commit 4a1777a, in a clean clone with an empty HOME and an otherwise empty
+environment, passed: SIGNOFF PASS on devnap (52 of 52 rows, 5 of 5 planted faults caught),
+SIGNOFF OPEN on the array and header for their four 'tool:' rows alone, and 420 tests passed. It
+took 47.8 minutes of wall time and 311.4 CPU minutes (user and system time of `.ci/run`),
+against budgets of 60 minutes and 400 CPU minutes.
 
 ## Benches
 
-CPU time is for one run, read as its duration in the CI run of commit c6dbbd9, where signoff
+CPU time is for one run, read as its duration in the CI run of commit 4a1777a, where signoff
 ran one run a core (ngspice with one thread), so each run had a core of its own. The new rows of
 the modes ride on the sequence bench (the second wake at SETTLE = 0, its inrush and levels), on
 the sleep bench (shutdown and the mismatch samples), and on three small benches of their own
-(shutdown_wake, railtest and rowdec_hold).
+(shutdown_wake, railtest and rowdec_hold). They fit because the sequence bench no longer writes
+the inverse: its 32 writes had taken three quarters of a run's time points, and at reltol 2.5e-4
+at every corner the ten runs would have taken about 240 CPU minutes. The bench now runs its deck
+twice a sample, once from the operating point holding the checkerboard and once from the one
+holding the inverse, each through both sleeps and wakes, in 110 CPU minutes for the ten samples
+(the notes on design failures).
 
 | Bench | Netlist | Runs in CI | CPU a run |
 | --- | --- | --- | --- |
-| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles; reltol 5e-4 at ss and sf (1.08 V, -20 C), ngspice's default 1e-3 at tt, ff and fs | 5 corners | 21.8 (fs) to 23.5 min (ff) at 1e-3, 30.5 and 30.8 min at sf and ss |
-| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, two sleeps and wakes (SETTLE = 2, then SETTLE = 0 with an 8 ns CLK high time); reltol 2.5e-4 | 5 corners x 2 samples | 23.5 to 25.4 min at ss and sf; at tt, ff and fs 13.5 to 15.1 min at the earlier 1e-3, RUNS_AT_FIX |
-| sleep | whole macro, one source a domain, from the sleeping operating point: 30 us of retention, then 100 us of shutdown, clock stopped | ff, and 8 mismatch samples at ff | 1.0 to 1.7 min |
-| shutdown_wake | the sleep deck's run, then the wake from shutdown (5 cycles) | ff | 3.1 min |
-| power | whole macro, 57 cycles: {~ADDR[2:0], ADDR[4:0]} written to all 32 words and checked on every cell's storage nodes, then ten write-read pairs of the inverse words | tt | 19.7 min |
-| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 3.3 min each |
-| railtest | extracted header and array asleep with the clock stopped, columns and wordline drivers' last stages as schematics; VCELL_TEST holds 0.5 V for 5 us and 50 mV for 300 us | tt, ss, ff | 0.6 to 0.7 min |
+| march | whole macro, extracted array and header, sequencer as kit cells, 67 cycles; reltol 5e-4 at ss and sf (1.08 V, -20 C), ngspice's default 1e-3 at tt, ff and fs | 5 corners | 17.8 (fs) to 19.1 min (ff) at 1e-3, 24.3 and 25.0 min at sf and ss |
+| sequence | whole macro, extracted array and header, sequencer RTL through d_cosim, 13 clock edges: the 5 us window from the operating point, a wake at SETTLE = 2 and two reads, sleep entry, 2 ms of sleep and a wake at SETTLE = 0 with an 8 ns CLK high time and two reads; run once holding the checkerboard and once holding the inverse; reltol 2.5e-4 | 5 corners x 2 samples | 9.5 (ff) to 12.7 min (ss) for both runs, about half each |
+| sleep | whole macro, one source a domain, from the sleeping operating point: 30 us of retention, then 100 us of shutdown, clock stopped | ff, and 8 mismatch samples at ff | 0.8 to 1.3 min |
+| shutdown_wake | the sleep deck's run, then the wake from shutdown (5 cycles) | ff | 2.5 min |
+| power | whole macro, 57 cycles: {~ADDR[2:0], ADDR[4:0]} written to all 32 words and checked on every cell's storage nodes, then ten write-read pairs of the inverse words | tt | 16.1 min |
+| access | whole macro with the extracted header and the reduced array (row 15 and columns 14 and 15 as cells, the other 210 tiles as their access devices and parasitics), 9 cycles in the critical row | ss at -20 and 85 C | 2.7 and 2.8 min |
+| railtest | extracted header and array asleep with the clock stopped, columns and wordline drivers' last stages as schematics; VCELL_TEST holds 0.5 V for 5 us and 50 mV for 300 us | tt, ss, ff | 0.5 to 0.6 min |
 | rowdec_hold | one row driver, DC sweep of VPERI | 5 corners | about 2 s |
-| model | header DC, port DC, drv staircase, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus (wakes and rail test), the whole-macro wakes at SETTLE = 0 and 2 from the sleeping operating point, and the rail-test deck | tt | about 8 min |
+| model | header DC, port DC, drv staircase, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus (wakes and rail test), the whole-macro wakes at SETTLE = 0 and 2 from the sleeping operating point, and the rail-test deck | tt | 6.8 min |
 | rsnm | 32 half-cells, DC | 5 corners x 16 samples | about 1 s |
 | drv | 32 cells, rail staircase | 5 corners x 16 samples | about 14 s |
 | sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | about 7 s |
@@ -208,15 +206,17 @@ the sleep bench (shutdown and the mismatch samples), and on three small benches 
 | seq_flow | OpenROAD flow of the sequencer | once | about 40 s |
 | array_block, header_block | extracted array, extracted header (two wakes, the port on and off) | 3 corners each | 35 s and about 10 s |
 
-The runs of the devnap configuration summed to about 404 minutes, and the five planted faults
-took 7.8 minutes of wall time after them (the model bench with segment 1 of the header open, the
-access bench at both temperatures with sense enable one delay cell early and with sense enable
-gated by ADDR[0], the sleep bench with its shutdown cut short, and the sequencer bench with its
-settle count off by one). The CI budget is open: see signoff/pending.
+The runs of the devnap configuration summed to about 290 minutes (march 105, sequence 109, drv
+18, power 16, sa_offset 15, sleep 10, model 7, access 6 and the rest under 3 each), and the five
+planted faults took 6.5 minutes of wall time after them (the model bench with segment 1 of the
+header open, the access bench at both temperatures with sense enable one delay cell early and
+with sense enable gated by ADDR[0], the sleep bench with its shutdown cut short, and the
+sequencer bench with its settle count off by one).
 
-A 2-core machine cannot run CI within its 120-minute limit: the locked rows need five marches and
-ten sequence runs of the whole macro, which alone take about five hours of CPU. That is a known
-limit of the project, not a target.
+A 2-core machine cannot run CI within its 120-minute limit: CI takes about 311 CPU minutes, of
+which the five marches and ten sequence samples of the whole macro that the locked rows need take
+about 214, so two cores would need over two and a half hours. That is a known limit of the
+project, not a target.
 
 ## Files
 

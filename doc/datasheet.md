@@ -183,7 +183,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 
 | Row | Limit | Figure | Corners | Netlist | Run |
 | --- | --- | --- | --- | --- | --- |
-| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.77, ff 81.39, fs 82.34, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at tt, ff and fs (run build/runs/seq_fix, all six runs) and CI at ss and sf |
+| wake | at most 150 ns | worst 82.62 ns (ss sample 1); tt 81.78, ff 81.39, fs 82.35, sf 82.15 | all, 2 samples | extracted, sequencer RTL through d_cosim | sequence at each corner, checkerboard and inverse runs |
 | wake_read | 0 bits | 0 in every run | all, 2 samples | as wake | as wake |
 | retention | 0 bits | 0 of 256 cells in every run, both patterns | all, 2 samples | as wake | as wake |
 | sleep_current | at most 1.0 uA | 0.701 uA | ff | extracted, sequencer as kit cells | sleep at ff |
@@ -205,13 +205,13 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | wordline_glitch | at most 100 mV | 12.1 tt, 9.2 ss, 17.9 ff, 12.7 sf, 10.1 fs | all | extracted | march at each corner |
 | read_dip | at most 25 % | 2.24 tt, 1.81 ss, 2.28 ff, 1.66 sf, 2.51 fs | all | extracted | march at each corner |
 | address_alias, data_bit_order | 0 bits | 0 and 0 | tt | extracted | power at tt |
-| retention_window_settled, sleep_rails_settled | at most 10 mV | missed at ff sample 2 (10.20 mV, see Open items); worst elsewhere 7.84 mV (fs sample 2) | all, 2 samples | extracted | as wake |
+| retention_window_settled, sleep_rails_settled | at most 10 mV | worst 0.10 mV (sf sample 1) | all, 2 samples | extracted | as wake |
 | first_read_split | at least 100 mV | worst 299.7 mV (ss sample 2) | all, 2 samples | extracted | as wake |
 | pull_down_release | at least 0 ns | worst 0.137 ns (ff sample 2) | all, 2 samples | extracted | as wake |
-| wake_inrush | at most 2 mA | worst 1.979 mA (ff sample 2) | all, 2 samples | extracted | as wake |
+| wake_inrush | at most 2 mA | worst 1.428 mA (ff sample 1) | all, 2 samples | extracted | as wake |
 | fast_wake | at most 43 ns | worst 42.62 ns (ss sample 1); tt 41.77, ff 41.39 | all, 2 samples | extracted | as wake |
 | fast_wake_read | 0 bits | 0 in every run | all, 2 samples | extracted | as wake |
-| fast_wake_iso_release, fast_wake_rails | at least 80 %, 95 % | lowest 95.02 % and 99.99 % (ff) | all, 2 samples | extracted | as wake |
+| fast_wake_iso_release, fast_wake_rails | at least 80 %, 95 % | lowest 97.48 % and 99.99 % (ff) | all, 2 samples | extracted | as wake |
 | sleep_current_mismatch | at most 0.85 uA | worst 0.754 uA of eight samples | ff | extracted | sleep at ff |
 | shutdown_current | at most 0.35 uA | 0.321 uA | ff | extracted | sleep at ff |
 | shutdown_settled, sleep_current_settled | at most 10 mV | 0.0003 and 0.01 mV | ff | extracted | sleep at ff |
@@ -232,7 +232,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | port_hold, port_leakage (header) | at most 10 mV, 20 nA | 5.86 mV (ss), 9.52 nA (ff) | tt, ss, ff; ff | extracted header alone | as vcell_recovery |
 
 Supply current for sizing a chip's supply, at ff and 1.32 V unless stated: the peak VDD current
-is 1.98 mA in a wake from retention (sequence bench, ff sample 2), 1.70 mA in a wake from
+is 1.43 mA in a wake from retention (sequence bench, ff sample 1), 1.70 mA in a wake from
 shutdown (shutdown_wake bench), and 2.76 mA in a read (sequence bench, ff sample 1, the largest
 of its reads).
 
@@ -241,12 +241,13 @@ worst retention voltage at each corner:
 
 | Corner | tt | ff | sf | ss | fs |
 | --- | --- | --- | --- | --- | --- |
-| VCELL asleep (sample 1) | 0.821 V | 0.451 V | 0.783 V | 0.685 V | 0.391 V |
+| VCELL asleep (both samples, both patterns) | 0.819 to 0.821 V | 0.447 to 0.457 V | 0.781 to 0.783 V | 0.685 V | 0.388 to 0.396 V |
 | worst retention voltage (drv) | 0.15 V | 0.15 V | 0.12 V | 0.12 V | 0.23 V |
 
-In the wake VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss and ff, 35.1 at sf and
-29.6 at fs, by coupling from the bitlines as they precharge, and a selected wordline by at most
-55.8 mV (sf), for a few nanoseconds.
+In the wake VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss, 36.2 at ff, 35.1 at sf
+and 29.6 at fs, by coupling from the bitlines as they precharge, and a selected wordline by at
+most 45.5 mV (sf), for a few nanoseconds. An earlier form of the sequence bench, which also wrote
+all 32 words, saw up to 55.8 mV on a wordline.
 
 ## Sleep current by domain
 
@@ -288,12 +289,14 @@ give the figures quoted in the captions. The butterfly plot was made on the circ
 ![First wake at tt](img/wake.png)
 
 SLEEP, HDR_EN, PD, VCELL, VPERI and DOUT[7:0] from SLEEP falling to the end of the second read
-after the first wake, mismatch sample 1 at tt. The dotted lines are the edges of the two first
-reads (0xFF, then 0x00 in row 15). The wake time of this sleep, measured as benches/readback.py
-measures it, is 81.77 ns with no bit wrong.
+after the first wake, mismatch sample 1 at tt, in the run that holds the checkerboard. The
+dotted lines are the edges of the two first reads (0xFF, then 0x00 in row 15), and SLEEP rises
+again after them for the second sleep. The wake time of this sleep, measured as
+benches/readback.py measures it, is 81.77 ns with no bit wrong. The run is the sequence bench's
+of the CI run of commit 4a1777a, whose sequence folders were copied to build/runs/ci_4a1777a:
 
-    signoff sim signoff/devnap.toml sequence --corner tt,ff,fs --samples 2 -j 5 --out build/runs/seq_fix
-    python3 doc/plots.py wake build/runs/seq_fix/spec/sequence/tt_sample_1
+    signoff run signoff/devnap.toml
+    python3 doc/plots.py wake build/runs/ci_4a1777a/sequence/tt_sample_1
 
 ### Read at the slow corner
 
@@ -401,9 +404,8 @@ specification that fails.
 - Segment 2 of the header left open (a planted fault) now fails model_recovery at 18.2 %, but
   has no [[fault]] entry in CI, because it would rerun the whole model bench for the row that
   segment 1's entry already catches.
-- At tt, ff and fs the sequence bench runs at reltol 1e-3 with xtrtol = 7, which moves
-  pd_lead_ns, the recovery and the inrush by up to 7.6% against trtol 1 at tt, and the march
-  runs at 1e-3 there, which moves the read dip by up to 3.4% against 5e-4.
+- At tt, ff and fs the march runs at reltol 1e-3, which moves the read dip by up to 3.4%
+  against 5e-4.
 - Every screen run at ss stops in the solver on a rise back from its lowest levels, so the
   screen gives no ss level.
 - The drv bench holds its bitlines at VDD rather than at VSS as in sleep, and at ss and sf every
