@@ -570,7 +570,8 @@ mismatch the two patterns leak differently, which moves a clamp that now runs ab
 the hot corner. The rows needed the inverse pattern's own settled level as their reference.
 
 An operating point of the same deck with the other node of each cell held at 0 V gives it: run by
-ngspice on the deck that signoff wrote for ff sample 2, with the same seed line, it put VCELL at
+ngspice on the deck that signoff wrote for ff sample 2 in the CI run of commit c6dbbd9, with the
+same seed line, it put VCELL at
 0.446895 V, 0.015 mV from the level of the second sleep, and the same deck with the held nodes
 unchanged gave the first run's operating point, 0.45708392 V, to all ten digits, so the
 mismatch is the same in both. The sequence bench now takes the inverse from such an operating
@@ -590,7 +591,11 @@ seed line gives the same mismatch (the note above). A switch parameter swaps the
 pair of first reads in that run, so that each wake still reads a 0xFF word first, and the bench's
 figures are the worse of the two runs. Each sleep now starts from the operating point of the
 pattern that it holds, or enters sleep from an awake macro that holds it, so the settled rows
-compare like with like. The writes of every cell at every corner stay in the march.
+compare like with like. The writes of every cell at every corner stay in the march. In the CI
+run of commit 4a1777a the ten samples took 9.5 to 12.7 CPU minutes each for both runs, 109
+minutes in all, with every sequence row met and the settled gaps at most 0.10 mV (sf sample 1);
+the first `signoff sim` of the new bench at the five corners (build/runs/seq_inverse_run) gave
+the same figures.
 
 ## The settle runs refused a two-cycle wake
 
