@@ -198,7 +198,7 @@ def sequence_programme():
     # The inverse run of the same deck holds the inverse from its operating point and
     # sets pattern_inverse = 1, which swaps the two words of each pair of first reads,
     # so that each wake still reads a 0xFF word first.
-    for index, (time, pins) in enumerate(timeline.edges):
+    for time, pins in timeline.edges:
         if any(access["edge_ns"] == round(time, 3) and access["phase"] == "first" for access in timeline.accesses):
             pins["a0"] = "{vdd*(1-pattern_inverse)}" if pins["a0"] else "{vdd*pattern_inverse}"
     return timeline
