@@ -7,12 +7,14 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+from bench import log_errors  # noqa: E402
+
 SCHEDULE = ROOT / "benches" / "stimulus" / "sequence_inverse.json"
 CELLS = 256
 HELD = re.compile(r"^\.ic\s+v\((xdut\.xcore\.xarray\.xcell_(\d+)_(\d+))_(q|qb)\)\s*=\s*0\s*$", re.IGNORECASE)
 SWITCH = re.compile(r"^\.param\s+pattern_inverse\s*=\s*0\s*$", re.IGNORECASE)
 LOCAL = re.compile(r'"\./([\w.+-]+)"')
-FAILED = re.compile(r"^(error.*|.*timestep too small.*|.*simulation\(s\) aborted.*)$", re.IGNORECASE | re.MULTILINE)
 
 
 class InputError(Exception):
@@ -76,9 +78,9 @@ def main(argv=None):
         with open(inverse / "run.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=inverse, stdout=log, stderr=subprocess.STDOUT)
         output = (inverse / "run.log").read_text(errors="replace")
-        failed = FAILED.search(output)
+        failed = log_errors(output)
         if done.returncode != 0 or failed or "Doing analysis at TEMP" not in output:
-            reason = failed[0].strip() if failed else f"exit {done.returncode}"
+            reason = failed[0] if failed else f"exit {done.returncode}"
             raise InputError(f"the inverse run failed ({reason}); see {inverse / 'run.log'}")
         for name in ("waves.dat", "cells.dat"):
             if not (inverse / name).is_file():

@@ -6,6 +6,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "model"))
+from bench import BenchError, log_values  # noqa: E402
 
 # How each figure of the two runs makes the bench's figure
 WORST = {
@@ -26,17 +28,12 @@ class InputError(Exception):
 
 
 def parse(text, where):
-    figures, lines = {}, []
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if not equals:
-            lines.append(line)
-            continue
-        try:
-            figures[name.strip()] = float(value)
-        except ValueError:
-            raise InputError(f"{where} printed '{line}', which is not a figure")
-    return figures, lines
+    """The figures of a script's output, and its other lines."""
+    try:
+        figures = log_values(text)
+    except BenchError as error:
+        raise InputError(f"{where}: {error}")
+    return figures, [line for line in text.splitlines() if "=" not in line]
 
 
 def combine(runs):
