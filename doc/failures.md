@@ -578,6 +578,18 @@ mismatch is the same in both. The sequence bench now takes the inverse from such
 point (the next note), so each of its sleeps is compared with the operating point of the
 pattern that it holds.
 
+## A second circuit in the same ngspice process
+
+Our first way to the inverse's operating point stayed inside the sequence deck: `listing r`
+wrote the expanded deck, the .ic lines were swapped, and `source` loaded it as a second circuit.
+The expanded listing lost the deck's `.temp` line, so the second circuit ran at 27 C, and the
+d_cosim model lost the quotes of its arguments, so the co-simulated sequencer came up with no
+inputs or outputs ('mismatched XSPICE/co-simulator input counts: 7/0'). The sed that swapped the
+.ic lines also failed, because ngspice's `shell` took the parentheses of its pattern apart. The
+inverse run is therefore a separate ngspice process on a copy of the deck as signoff wrote it,
+with the held nodes swapped by a script (benches/inverse_run.py), which keeps the seed line,
+the temperature and the co-simulator's arguments as they are.
+
 ## The sequence bench over the CPU budget
 
 With every sequence run at reltol 2.5e-4, the ten runs would take about 240 CPU minutes and CI
@@ -591,7 +603,9 @@ seed line gives the same mismatch (the note above). A switch parameter swaps the
 pair of first reads in that run, so that each wake still reads a 0xFF word first, and the bench's
 figures are the worse of the two runs. Each sleep now starts from the operating point of the
 pattern that it holds, or enters sleep from an awake macro that holds it, so the settled rows
-compare like with like. The writes of every cell at every corner stay in the march. In the CI
+compare like with like. Their gaps are now hundredths of a millivolt, which signoff first took for
+a figure missing its unit prefix and left unmeasured, so the bench lists them in as_printed.
+The writes of every cell at every corner stay in the march. In the CI
 run of commit 4a1777a the ten samples took 9.5 to 12.7 CPU minutes each for both runs, 109
 minutes in all, with every sequence row met and the settled gaps at most 0.10 mV (sf sample 1);
 the first `signoff sim` of the new bench at the five corners (build/runs/seq_inverse_run) gave
