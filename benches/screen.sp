@@ -44,6 +44,12 @@ btester tester 0 v = {vdd} - v(depth) * ({vdd} - {top} + {step} * floor((time - 
 * shunt is out of the way and every run here finishes.
 .option rshunt=1e16
 
+* LEAKAGE TOLERANCES
+* As in the drv bench: a floating storage node at -20 C is held by femtoamperes and
+* carries about 0.1 fC, below the default ABSTOL and CHGTOL, and with them every run at
+* ss stopped with 'timestep too small' as the rail rose from its lowest levels.
+.option abstol=1e-15 chgtol=1e-18
+
 * TMAX is 0.1 us, as in the rail-test bench. With 1 us a cell that rose from a
 * low level was stepped across its regeneration and left at its metastable point.
 .param tmax=0.1u

@@ -163,7 +163,7 @@ models, Yosys with read_slang, Icarus Verilog, KLayout, OpenROAD with its flow s
 | `make test` | the pytest tests of the measurement scripts, the netlister, the layout rule script and the flow report reader |
 
 `make setup_hold` bisects setup at ss (-20 and 85 C) and hold at ff on the access bench's netlist (about 47 CPU minutes), `make settle` runs the transistor wake at SETTLE 0 to 3 at tt and ss (about 27 CPU minutes), both outside CI and written into the datasheet. `make screen` runs the rail-test screen at the five
-corners, eight seeds and both patterns (about 150 CPU minutes), the drv bench beside it and the
+corners, eight seeds and both patterns (about 190 CPU minutes), the drv bench beside it and the
 whole-macro wake and read-back after a screen at tt (about 31 CPU minutes), outside CI. `make BENCH CORNER=ss` runs any other bench at one corner, `make layout rules` draws the core and
 measures our two layout rules on it, and `make crossings` runs each block's shortest bench at the
 crossings beyond the five corners (doc/crossings.md). `.ci/run` builds everything, runs `signoff

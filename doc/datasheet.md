@@ -355,23 +355,26 @@ minimum-voltage testing (Kim, Zhang and Kim, Fig. 7).
 | Corner | Lowest passing level, seeds 1 to 8 | Worst | Runs that stopped |
 | --- | --- | --- | --- |
 | tt | 0.100 V for every seed | 0.100 V | none |
-| ss | none | none | all 8, after holding 0.125 to 0.200 V |
+| ss | 0.100 V for every seed | 0.100 V | none |
 | ff | 0.150 V, 0.175 V for seed 5 | 0.175 V | none |
 | sf | 0.100 V for every seed | 0.100 V | none |
 | fs | 0.250 V, 0.275 V for seed 5 | 0.275 V | none |
 
-Every level was screened over all 256 cells. At tt and sf no seed failed at 0.1 V, the lowest
-level screened, because a 5 us hold is shorter than the time in which a floating storage node
+Every level was screened over all 256 cells, and all 80 runs finished. At tt, ss and sf no seed
+failed at 0.1 V, the lowest level screened, because a 5 us hold is shorter than the time in which a floating storage node
 loses its charge at those temperatures, so the screen measures retention through a short hold
 and not the static retention voltage. At fs, the corner of the highest retention voltage, the
 whole array's worst cell sits 25 to 50 mV above the worst of the drv bench's 32-cell samples.
-Every ss run stopped with 'timestep too small' on a rise back from its lowest levels, so ss
-gives no level (listed in signoff/pending). The screen's highest level is 0.275 V, against the
-specification's 0.5 V.
+The screen
+runs with the drv bench's leakage tolerances (ABSTOL 1e-15 A, CHGTOL 1e-18 C), without which
+every ss run had stopped in the solver; the other corners gave the same levels with and without
+them. The screen's highest level is 0.275 V, against the specification's 0.5 V. The screen took
+193 CPU minutes for its 80 runs:
 
-    signoff sim benches/screen.toml screen --corner tt,ss,ff,sf,fs --samples 8 --at inverse=0,1 -j 3 --out build/h_rail/screen
+    signoff sim benches/screen.toml screen --corner tt,ss,ff,sf,fs --samples 8 --at inverse=0,1 -j 8 --out build/runs/screen_tol/screen
     signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs --samples 16 -j 2 --out build/h_drv/final_corners
-    python3 doc/plots.py screen_cdf build/runs/screenplot
+    python3 benches/railtest.py levels --dir build/runs/screen_tol/screen/spec/screen
+    python3 doc/plots.py screen_cdf build/runs/screenplot_tol
 
 The production sequence was run once on the whole macro at tt, with the sequencer RTL through
 d_cosim and the extracted array and header. Each pattern was held at 0.5 V through VCELL_TEST
@@ -406,8 +409,6 @@ specification that fails.
   segment 1's entry already catches.
 - At tt, ff and fs the march runs at reltol 1e-3, which moves the read dip by up to 3.4%
   against 5e-4.
-- Every screen run at ss stops in the solver on a rise back from its lowest levels, so the
-  screen gives no ss level.
 - The drv bench holds its bitlines at VDD rather than at VSS as in sleep, and at ss and sf every
   sample keeps its data down to the staircase's lowest step of 0.12 V, so the figure there is a
   bound.

@@ -526,8 +526,15 @@ both patterns down to 0.1 V, the lowest level screened, where the drv bench find
 0.15 V, because the floating storage nodes keep the bit for much longer than 5 us at those
 temperatures (`make screen`, runs build/h_rail/screen and build/h_rail/drv). Every run at ss
 stopped with 'timestep too small' on a rise from a level between 0.125 and 0.2 V, as the rail
-passed the floating nodes, so the ss column gives no level. Mismatch samples of the rail-test
+passed the floating nodes, so the ss column gave no level. Mismatch samples of the rail-test
 bench stopped in the same place at tt and ss, so the CI bench runs without mismatch.
+
+The stops had the drv bench's cause: a floating storage node at -20 C is held by femtoamperes
+and carries about 0.1 fC, below ngspice's default ABSTOL and CHGTOL. With the drv bench's
+ABSTOL of 1e-15 A and CHGTOL of 1e-18 C in the screen deck, all 80 runs of `make screen`
+finished (build/runs/screen_tol). Every ss seed kept both patterns down to 0.1 V. tt, ff, sf and
+fs gave the levels of the earlier runs (0.1, 0.15 to 0.175, 0.1 and 0.25 to 0.275 V), at 193 CPU
+minutes against about 150.
 
 ## The model's modes
 
