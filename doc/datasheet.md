@@ -344,7 +344,8 @@ these two corners, because samples stop there.
 
 ![Screen levels against the drv bench](img/screen_cdf.png)
 
-The screen holds the sleeping array and header at each VCELL_TEST level for 5 us, stepping
+The screen holds the sleeping extracted array and header (columns and the wordline drivers' last
+stages as schematics) at each VCELL_TEST level for 5 us, stepping
 down from 0.5 V in 25 mV steps to 0.1 V, and reads all 256 storage nodes after each return to
 VDD, with the checkerboard and with its inverse. Each run's level is the lowest at which both
 patterns came back, every level above it having passed too. The solid steps are the cumulative
