@@ -9,7 +9,8 @@ devnap data-retention voltage, 16 cells storing 0 and 16 storing 1
 .param period={hold + 2*ramp + 2u}
 
 * BIAS
-* Wordlines are held low and bitlines high, as in sleep.
+* Wordlines are held low, as in sleep. Bitlines are held at vdd, while the
+* sleeping macro pulls them to vss (signoff/pending, drv_bitline_bias).
 vwl wl 0 0
 vbl bl 0 {vdd}
 

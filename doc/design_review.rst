@@ -279,6 +279,7 @@ macro misses it. A cover that names a part not built yet is on the pending list.
        corner, while it stays at least 100 mV above the worst retention voltage
        at every corner.
      - ``sleep_current_mismatch`` (worst of eight samples at ff), the clamp
-       levels of the sequence bench against the drv bench's worst samples in
-       the README, and ``rail_test_hold`` at tt, ss and ff, which holds the
+       levels of the sequence bench against the drv bench's worst samples
+       (bitlines at VDD) and the screen's worst level at fs (bitlines at VSS)
+       in the README, and ``rail_test_hold`` at tt, ss and ff, which holds the
        array at the specification's retention voltage through the port.

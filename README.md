@@ -101,7 +101,7 @@ is listed in signoff/pending, and CI prints that list.
 | row_driver_hold (own) | 80 % | 56.8 tt, 54.0 ss, 60.7 ff, 58.6 sf, 54.0 fs | all | rowdec_hold at each corner |
 | active_power | 300 uW | 138.9 uW | tt | power at tt |
 | read_stability_q0, q1 | 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs) | all | rsnm at every corner |
-| retention_voltage_q0, q1 (stretch) | 0.5 V | worst of 16: 0.22 and 0.23 V (fs samples 2 and 11); 0.14 and 0.15 tt, 0.15 and 0.15 ff; every sample at ss and sf keeps its data at the lowest step, 0.12 V | all | drv at every corner |
+| retention_voltage_q0, q1 (stretch) | 0.5 V | bitlines at VDD, not at VSS as in sleep; worst of 16: 0.22 and 0.23 V (fs samples 2 and 11); 0.14 and 0.15 tt, 0.15 and 0.15 ff; every sample at ss and sf keeps its data at the lowest step, 0.12 V, through that step's 200 us hold | all | drv at every corner |
 | sense_offset_sigma (own) | 10 mV | worst 6.98 mV (ff, 30 samples) | all | sa_offset at every corner |
 | sense_resolve (own) | 0.9 ns | 0.711 ns at -20 C, 0.737 ns at 85 C | ss | sa_offset |
 | model_agreement | 15 % | 0.17 % (model 81.66 ns, extracted transistors 81.80 ns, SETTLE = 2) | tt | model at tt |
@@ -126,8 +126,12 @@ wake's 1.43 mA. In the wakes and first reads VCELL rises above VDD by at most 38
 39.7 at ss, 36.2 at ff, 35.1 at sf and 29.6 at fs, and a selected wordline by at most 41.1, 44.4,
 34.7, 45.5 and 32.6 mV; the cause and why it is left are in the notes on design failures. The
 sleeping macro's clamp holds VCELL at 0.819 to 0.821 V at tt, 0.447 to 0.457 V at ff, 0.781 to
-0.783 V at sf, 0.685 V at ss and 0.388 to 0.396 V at fs over both samples and both patterns, at
-least 0.15 V above the worst retention voltage of the drv bench at every corner (0.23 V at fs).
+0.783 V at sf, 0.685 V at ss and 0.388 to 0.396 V at fs over both samples and both patterns. That
+is at least 0.15 V above the drv bench's worst level at every corner, taken with the bitlines at
+VDD (0.23 V at fs, and at ss and sf the lowest step held, 0.12 V). Against the rail-test screen of
+the whole array at the sleep bias, bitlines at VSS, whose worst seed at fs keeps every cell down to
+0.275 V and no lower (run build/runs/screen_tol), the sleeping rail at fs is 0.11 to 0.12 V above
+the worst cell.
 The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain
@@ -200,7 +204,7 @@ holding the inverse, each through both sleeps and wakes, in 110 CPU minutes for 
 | rowdec_hold | one row driver, DC sweep of VPERI | 5 corners | about 2 s |
 | model | header DC, port DC, drv staircase, array and header asleep, the macro core with driven rails (10 cycles), the model in Icarus (wakes and rail test), the whole-macro wakes at SETTLE = 0 and 2 from the sleeping operating point, and the rail-test deck | tt | 6.8 min |
 | rsnm | 32 half-cells, DC | 5 corners x 16 samples | about 1 s |
-| drv | 32 cells, rail staircase | 5 corners x 16 samples | about 14 s |
+| drv | 32 cells, rail staircase, wordlines at VSS and bitlines at VDD | 5 corners x 16 samples | about 14 s |
 | sa_offset | one column and one sense amplifier, 14 transients | 5 corners x 30 samples, ss at -20 and 85 C | about 7 s |
 | seq_bench, seq_reset | Icarus | once | under 1 s |
 | seq_flow | OpenROAD flow of the sequencer | once | about 40 s |

@@ -36,7 +36,9 @@ no kit resistor or capacitor.
 Every row holds at every crossing, and no block stopped working. The drv rows come from a later
 run of the drv bench alone with its tightened solver tolerances (`signoff sim
 benches/crossings.toml drv --corner ss_hot,ff_hot_low,ff_cold,ss_bcs,ff_wcs --samples 16`, run
-build/h_drv/final_crossings), in which every sample finishes; at ss_bcs every sample keeps its
-data down to the staircase's lowest step of 0.12 V. The header rows are those of commit 10a3a5f's
+build/h_drv/final_crossings), in which every sample finishes. The drv bench holds its bitlines
+at VDD, not at VSS as in sleep. At ss_bcs every sample keeps its data through the 200 us hold at
+the staircase's lowest step, 0.12 V, which is the lowest step held rather than a retention
+voltage. The header rows are those of commit 10a3a5f's
 header, before its clamp was lengthened and its VPERI switch made 0.18 um long, and have not been
 rerun at the crossings.

@@ -136,11 +136,17 @@ in which CS, WE, ADDR and DIN must be stable is narrow and sits at the edge. Set
 pins from an input's last crossing of VDD/2 to CLK rising through VDD/2, and hold from CLK rising
 to the input's first crossing after it.
 
-| Figure | Corner | Passes at | Fails at | Run |
-| --- | --- | --- | --- | --- |
-| setup | ss, 1.08 V, -20 C | 0.009 ns | -0.022 ns | build/runs/datasheet/setup |
-| setup | ss, 1.08 V, 85 C | 0.011 ns | -0.021 ns | build/runs/datasheet/setup |
-| hold | ff, 1.32 V, 85 C | 0.019 ns | -0.012 ns | build/runs/datasheet/hold |
+| Figure | Corner | CLK at the pin | Passes at | Fails at | Run |
+| --- | --- | --- | --- | --- | --- |
+| setup | ss, 1.08 V, -20 C | sg13g2_buf_8 with 100 fF beside the pin | 0.009 ns | -0.022 ns | build/runs/datasheet/setup |
+| setup | ss, 1.08 V, 85 C | sg13g2_buf_8 with 100 fF beside the pin | 0.011 ns | -0.021 ns | build/runs/datasheet/setup |
+| hold | ff, 1.32 V, 85 C | sg13g2_buf_8 with 100 fF beside the pin | 0.019 ns | -0.012 ns | build/runs/datasheet/hold |
+
+These figures hold for that CLK edge only. With a sharper CLK edge, from the same buffer with
+less load beside the pin, a setup close to the one in the table has been seen to fail at ss on
+the same netlist: the macro took in the previous access's address and data. Where CLK reaches
+the pin with a sharper edge than the benches', give the inputs more setup than the table does.
+The project's benches have not bisected setup at another CLK edge.
 
 `make setup_hold` runs benches/setup_hold.py on the access bench's netlist, the extracted header
 and the reduced view of the extracted array. Each trial wakes the macro from reset, writes 0xFF
@@ -190,7 +196,7 @@ periphery as schematics, and "schematic" means schematic transistors only.
 | read_access | at most 5 ns | 2.762 ns at -20 C, 2.960 ns at 85 C | ss | extracted header, reduced extracted array, sequencer as kit cells | access at ss, `--at temp=-20` and `temp=85` |
 | active_power | at most 300 uW | 138.9 uW | tt | extracted, sequencer as kit cells | power at tt |
 | read_stability_q0, q1 | at least 90 mV | worst of 16 samples at 1.08 V: 172.8 and 170.7 mV (fs) | all | schematic half-cells | rsnm at every corner |
-| retention_voltage_q0, q1 (stretch) | at most 0.5 V | worst of 16: 0.22 and 0.23 V (fs); 0.14 and 0.15 tt, 0.15 and 0.15 ff; 0.12 V, the lowest step, at ss and sf | all | schematic cells | drv at every corner |
+| retention_voltage_q0, q1 (stretch) | at most 0.5 V | bitlines at VDD, not at VSS as in sleep; worst of 16: 0.22 and 0.23 V (fs); 0.14 and 0.15 tt, 0.15 and 0.15 ff; at ss and sf 0.12 V, the lowest step, held through its 200 us hold | all | schematic cells | drv at every corner |
 | model_agreement | within 15 % | 0.17 % (model 81.66 ns, transistors 81.80 ns) | tt | model against extracted transistors | model at tt |
 | function_typical | 0 bits | 0 bits of 256 | tt | extracted, sequencer as kit cells | march at tt |
 | function | 0 bits | 0 at tt, ss, ff, sf and fs | all | as function_typical | march at each corner |
@@ -237,12 +243,17 @@ shutdown (shutdown_wake bench), and 2.76 mA in a read (sequence bench, ff sample
 of its reads).
 
 The clamp holds the sleeping VCELL at these levels in the sequence runs, against the drv bench's
-worst retention voltage at each corner:
+worst level at each corner, which the bench takes with the bitlines at VDD:
 
 | Corner | tt | ff | sf | ss | fs |
 | --- | --- | --- | --- | --- | --- |
 | VCELL asleep (both samples, both patterns) | 0.819 to 0.821 V | 0.447 to 0.457 V | 0.781 to 0.783 V | 0.685 V | 0.388 to 0.396 V |
-| worst retention voltage (drv) | 0.15 V | 0.15 V | 0.12 V | 0.12 V | 0.23 V |
+| worst retention voltage (drv, bitlines at VDD) | 0.15 V | 0.15 V | 0.12 V held, the lowest step | 0.12 V held, the lowest step | 0.23 V |
+
+In sleep the bitlines sit at VSS. The rail-test screen holds the whole array at that bias, and
+at fs its worst seed keeps every cell down to 0.275 V and no lower (Rail-test screen, below), so
+the sleeping rail at fs is 0.11 to 0.12 V above the worst cell of the array, against 0.16 to
+0.17 V above the drv bench's figure.
 
 In the wake VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss, 36.2 at ff, 35.1 at sf
 and 29.6 at fs, by coupling from the bitlines as they precharge, and a selected wordline by at
@@ -330,15 +341,16 @@ other 15 cells of that sample. The largest squares are not drawn.
 ![Retention voltage of every drv sample](img/retention.png)
 
 Each point is one mismatch sample, at the highest retention voltage of its 16 cells storing 0
-(q0_v) or of its 16 cells storing 1 (q1_v). A cell that keeps its data at every step reads 0.12 V,
-the lowest step of the rail. Samples that stopped with 'timestep too small' give no point and are
-counted under their corner. As in the README, 2 of 16 samples stop at ss (samples 6 and 8) and at
-sf (samples 2 and 14). The 14 that finish at ss reach 0.33 V (sample 12, storing 0), the highest
-of any corner, and those at sf reach 0.21 V. The retention_voltage row above gives no figure at
-these two corners, because samples stop there.
+(q0_v) or of its 16 cells storing 1 (q1_v), with the wordlines at VSS and the bitlines at VDD. A
+cell that keeps its data at every step reads 0.12 V, the lowest step of the rail, and the count
+under each corner gives the samples that finished. All 16 samples finish at every corner, and
+the worst are those of the retention_voltage row: 0.15 V at tt and ff and 0.23 V at fs. At ss and
+sf every sample keeps its data through the 200 us hold at 0.12 V, so the points there give the
+lowest step held, not a retention voltage. The run is on the drv bench of commit c6dbbd9; since
+then only a comment of its deck has changed, and not the half-cell:
 
-    signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs -j 1 --out build/helper_datasheet/drv
-    python3 doc/plots.py retention build/helper_datasheet/drv/spec/drv
+    signoff sim signoff/devnap.toml drv --corner tt,ss,ff,sf,fs --samples 16 -j 2 --out build/h_drv/final_corners
+    python3 doc/plots.py retention build/h_drv/final_corners/spec/drv
 
 ### Rail-test screen
 
@@ -365,7 +377,9 @@ Every level was screened over all 256 cells, and all 80 runs finished. At tt, ss
 failed at 0.1 V, the lowest level screened, because a 5 us hold is shorter than the time in which a floating storage node
 loses its charge at those temperatures, so the screen measures retention through a short hold
 and not the static retention voltage. At fs, the corner of the highest retention voltage, the
-whole array's worst cell sits 25 to 50 mV above the worst of the drv bench's 32-cell samples.
+whole array's worst cell sits 25 to 50 mV above the worst of the drv bench's 32-cell samples;
+the two differ both in the number of cells and in the bitline bias (VSS here, VDD in the drv
+bench).
 The screen
 runs with the drv bench's leakage tolerances (ABSTOL 1e-15 A, CHGTOL 1e-18 C), without which
 every ss run had stopped in the solver; the other corners gave the same levels with and without
@@ -410,10 +424,11 @@ specification that fails.
   segment 1's entry already catches.
 - At tt, ff and fs the march runs at reltol 1e-3, which moves the read dip by up to 3.4%
   against 5e-4.
-- The drv bench holds its bitlines at VDD rather than at VSS as in sleep, and at ss and sf every
-  sample keeps its data down to the staircase's lowest step of 0.12 V, so the figure there is a
-  bound.
+- The drv bench holds its bitlines at VDD rather than at VSS as in sleep. At ss and sf every
+  sample keeps its data through the 200 us hold at the staircase's lowest step, so 0.12 V there
+  is the lowest step held, not a retention voltage: that hold is short at -20 C.
 - The control block's delay cells are not yet protected in a flow run, and the flow blocks
   keep the stock core margin, because the control block, rowdec, columns and sense amplifiers
   are not drawn yet. Setup and hold are taken with all inputs moving together on the reduced
-  array view, and the wake against SETTLE is simulated at tt and ss without mismatch only.
+  array view and with the benches' CLK driver and load only, and the wake against SETTLE is
+  simulated at tt and ss without mismatch only.

@@ -625,3 +625,30 @@ above 0 before it printed any wake figure, and a settle run holds a single wake.
 prints the SETTLE = 0 figures under their own names (fast_wake_ns) whenever such a wake is
 present, and wake_ns only where a wake with SETTLE above 0 is, and benches/settle.py reads the
 names that belong to its setting. A run with no wake at all still fails.
+
+## Figures read wider than their runs
+
+Three statements in the README, the datasheet and the pending list claimed more than the runs
+behind them. The cause was the same each time: a figure written without the condition it was
+taken at, or a caption left from an earlier run.
+
+- The setup table named no CLK edge. A review run, not one of the project's benches, drove CLK
+  from the same sg13g2_buf_8 with 50 fF beside the pin at ss and 1.08 V, on the extracted array
+  and header: with every input settling about 0.02 ns before CLK at the pins, the macro took in
+  the previous access's address and data (44 bits wrong in six reads at -20 C, 26 at 85 C); with
+  about 0.07 ns every access was right, and with 100 fF 0.013 ns passed. The table now names the
+  driver and the load beside the pin, and says that a sharper edge needs more setup.
+- The drv bench holds its bitlines at VDD, while sleep pulls them to VSS. A review's static
+  butterfly of a 256-cell draw at fs needed 0.225 V with the bitlines at VDD and 0.25 V at 0 V,
+  and the project's screen of the whole array at the sleep bias gives 0.250 to 0.275 V at fs (run
+  build/runs/screen_tol). The clamp's margin of at least 0.15 V holds against the drv bench
+  alone; against the screen, the sleeping rail at fs is 0.11 to 0.12 V above the worst cell. The
+  drv rows, the clamp-level table and the clamp sentence now name the bias, and the pending list
+  no longer says that the bias barely moves the figures.
+- The retention plot's caption still described the run before the drv bench's tolerances, in
+  which samples stopped at ss and sf, while the plot came from the run after them
+  (build/h_drv/final_corners). The caption now follows that run. 0.12 V at ss and sf is written
+  as the lowest step held through the 200 us hold, not as a bound: review butterflies of a
+  256-cell draw at the sleep bias lose cells from 0.125 V at ss and from 0.15 V at sf.
+
+The review runs' decks and folders are not kept in the project.
