@@ -179,6 +179,16 @@ SIGNOFF OPEN on the array and header for their four 'tool:' rows alone, and 420 
 took 47.8 minutes of wall time and 311.4 CPU minutes (user and system time of `.ci/run`),
 against budgets of 60 minutes and 400 CPU minutes.
 
+The CI run of commit 60d6c8f, which changed documents and one comment of the drv deck and no
+circuit, passed in the same way (52 of 52 rows, 5 of 5 planted faults, 420 tests) but took 93.6
+minutes of wall time and 623.1 CPU minutes, over both budgets. Its host ran every bench 1.7 to
+2.1 times as long a run: march 215 CPU minutes (105 in the run of 4a1777a), sequence 222 (109),
+drv 31 (18), power 29 (16), sa_offset 27 (15) and sleep 20 (10), read as run durations as in the
+bench table, and the planted faults 12.8 minutes of wall time (6.5). On that host a drv run at fs
+took 17.5 s alone and 23 s with eight at once (runs build/runs/calib_drv_j1 and calib_drv_j8),
+against about 14 s in the run of 4a1777a. The bench table keeps the times of 4a1777a, and
+signoff/pending holds the overrun (ci_budget).
+
 ## Benches
 
 CPU time is for one run, read as its duration in the CI run of commit 4a1777a, where signoff
@@ -217,9 +227,9 @@ header open, the access bench at both temperatures with sense enable one delay c
 with sense enable gated by ADDR[0], the sleep bench with its shutdown cut short, and the
 sequencer bench with its settle count off by one).
 
-A 2-core machine cannot run CI within its 120-minute limit: CI takes about 311 CPU minutes, of
-which the five marches and ten sequence samples of the whole macro that the locked rows need take
-about 214, so two cores would need over two and a half hours. That is a known limit of the
+A 2-core machine cannot run CI within its 120-minute limit: CI took about 311 CPU minutes in the
+run of 4a1777a, of which the five marches and ten sequence samples of the whole macro that the
+locked rows need took about 214, so two cores would need over two and a half hours. That is a known limit of the
 project, not a target.
 
 ## Files
