@@ -127,11 +127,11 @@ wake's 1.43 mA. In the wakes and first reads VCELL rises above VDD by at most 38
 34.7, 45.5 and 32.6 mV; the cause and why it is left are in the notes on design failures. The
 sleeping macro's clamp holds VCELL at 0.819 to 0.821 V at tt, 0.447 to 0.457 V at ff, 0.781 to
 0.783 V at sf, 0.685 V at ss and 0.388 to 0.396 V at fs over both samples and both patterns. That
-is at least 0.15 V above the drv bench's worst level at every corner, taken with the bitlines at
-VDD (0.23 V at fs, and at ss and sf the lowest step held, 0.12 V). Against the rail-test screen of
-the whole array at the sleep bias, bitlines at VSS, whose worst seed at fs keeps every cell down to
-0.275 V and no lower (run build/runs/screen_tol), the sleeping rail at fs is 0.11 to 0.12 V above
-the worst cell.
+is at least 0.15 V above the drv bench's worst level at every corner, taken on schematic cells
+with the bitlines at VDD (0.23 V at fs, and at ss and sf the lowest step held, 0.12 V). Against
+the rail-test screen of the extracted array and header at the sleep bias, bitlines at VSS, whose
+worst seed at fs keeps every cell down to 0.275 V and no lower (run build/runs/screen_tol), the
+sleeping rail at fs is 0.11 to 0.12 V above the worst cell.
 The crossings beyond the five corners are in doc/crossings.md.
 
 ## Sleep current by domain

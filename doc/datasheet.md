@@ -250,10 +250,10 @@ worst level at each corner, which the bench takes with the bitlines at VDD:
 | VCELL asleep (both samples, both patterns) | 0.819 to 0.821 V | 0.447 to 0.457 V | 0.781 to 0.783 V | 0.685 V | 0.388 to 0.396 V |
 | worst retention voltage (drv, bitlines at VDD) | 0.15 V | 0.15 V | 0.12 V held, the lowest step | 0.12 V held, the lowest step | 0.23 V |
 
-In sleep the bitlines sit at VSS. The rail-test screen holds the whole array at that bias, and
-at fs its worst seed keeps every cell down to 0.275 V and no lower (Rail-test screen, below), so
-the sleeping rail at fs is 0.11 to 0.12 V above the worst cell of the array, against 0.16 to
-0.17 V above the drv bench's figure.
+In sleep the bitlines sit at VSS. The rail-test screen holds the whole extracted array at that
+bias, and at fs its worst seed keeps every cell down to 0.275 V and no lower (Rail-test screen,
+below), so the sleeping rail at fs is 0.11 to 0.12 V above the worst cell of the array, against
+0.16 to 0.17 V above the drv bench's figure from schematic cells.
 
 In the wake VCELL rises above VDD by at most 38.0 mV at tt, 39.7 at ss, 36.2 at ff, 35.1 at sf
 and 29.6 at fs, by coupling from the bitlines as they precharge, and a selected wordline by at

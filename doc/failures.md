@@ -651,4 +651,13 @@ taken at, or a caption left from an earlier run.
   as the lowest step held through the 200 us hold, not as a bound: review butterflies of a
   256-cell draw at the sleep bias lose cells from 0.125 V at ss and from 0.15 V at sf.
 
-The review runs' decks and folders are not kept in the project.
+The review runs' decks and folders are not kept in the project, and the netlist of the
+butterflies was not recorded.
+
+## CI over its budget on a slower host
+
+The CI run of commit 60d6c8f, with the circuits of the run of 4a1777a, passed but took 93.6
+minutes and 623.1 CPU minutes against 60 and 400. Its host ran every bench 1.7 to 2.1 times as
+long a run (README, Set-up), and a drv run at fs took 17.5 s alone and 23 s with eight at once
+against about 14 s before. Nothing in the project changed the cost; no bench has been cut yet,
+and ci_budget in the pending list holds the overrun.
